@@ -1,0 +1,56 @@
+# Maucap build: netlists, budget plot, sequencer, tests.
+#   make            netlist every leaf block, compile the sequencer, draw the budget plot
+#   make readout    the main job: simulate the readout at tt over C1-C2, print gain, offset, resolution
+#   make test       pytest, then the whole sign-off (SIGNOFF PASS is the only sign-off)
+SHELL := /bin/bash
+PYTHON ?= python3
+BLOCKS := ota cmfb chopper ctn bias phases
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+# xschem wants a writable home with a .xschem folder; give it one inside build/ so that
+# an empty HOME (CI) works the same as a developer's.
+XHOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+          --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist rtl plot test readout clean
+all: netlist rtl plot
+
+# The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
+plot: docs/mdc_vs_parasitics.png
+docs/mdc_vs_parasitics.png: $(wildcard budget/*.py)
+	$(PYTHON) -m budget.plot $@
+
+# The main job: the readout at tt over C1 - C2 (gain), at C1 = C2 (offset), and its resolution.
+readout: netlist rtl
+	signoff sim signoff/maucap.toml gain --corner tt
+	signoff sim signoff/maucap.toml offset --corner tt
+	signoff sim signoff/maucap.toml resolution --corner tt
+
+# The tests: the budget's known-answer tests, then the whole sign-off. Its last line is the verdict;
+# only SIGNOFF PASS is signed off. The pending list is printed first, so the verdict stays last.
+test: all
+	$(PYTHON) -m pytest -q tests
+	@echo "== signoff/pending: figures not yet met and parts not yet built =="
+	@cat signoff/pending
+	signoff run signoff/maucap.toml
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(XHOME)/.xschem
+	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+# The sequencer: a synthesis check (Yosys, read_slang) and the d_cosim image the benches load.
+rtl: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_synth.log
+
+build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
+
+build/rtl/sequencer_synth.log: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	yosys -q -l $@ -p 'read_slang $<; synth -top sequencer; check -assert; stat' > /dev/null
+
+clean:
+	rm -rf build/xschem build/rtl

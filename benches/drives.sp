@@ -1,0 +1,186 @@
+* Maucap drives bench: ctn + phases on the phase table, bench sensor, ideal amplifier stand-in.
+* Prints drive settling (tau, error at 5 ticks), refd's lead over mass at the start of ph2,
+* the true/complement skew of the six driver pairs, the drivers' average supply current and
+* S_A's lead over S_B at the end of reset (Maucap architecture, Phases; review R1, R6).
+* signoff prepends the models, .temp and .param vdd / vex, and the ctn and phases netlists.
+*
+* Amplifier stand-in (not the OTA): one pole, 100 dB, 30 MHz GBW, fully differential with its
+* output common mode held at vcm = 0.65 V; + input bp, outputs outp/outn (chop state 0).
+* Timeline: reset (ph1, ph1e, init high) for 1 us, then samples 0..4 of 2 us from t = 1 us.
+* Sample 0 ends the reset; figures come from sample 2 (drives), samples 1..4 (current, with
+* one chop edge per 4 samples as in operation) and the end of reset (S_A before S_B).
+
+.param tick = 125n  tsam = 2u  trst = 1u  tedge = 2n
+.param gm = 1m  a0 = 1e5  gbw = 30e6
+
+Vddp vddp 0 {vdd}
+Vdd vdd 0 {vdd}
+Vex vex 0 {vex}
+Vcm vcm 0 0.65
+Vss vss 0 0
+* reference levels for the measures
+Vh50 h50 0 {vex*0.5}
+Vh95 h95 0 {vex*0.95}
+Vh05 h05 0 {vex*0.05}
+Vhd hd 0 {vdd*0.5}
+
+* sequencer outputs (0/vdd, 2 ns edges) on the phase table; the reset holds ph1, ph1e, init
+Vph1 ph1_d 0 PULSE({vdd} 0 {trst+5*tick} {tedge} {tedge} {11*tick-tedge} {tsam})
+Vph1e ph1e_d 0 PULSE({vdd} 0 {trst+4*tick} {tedge} {tedge} {12*tick-tedge} {tsam})
+Vph2 ph2_d 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {9*tick-tedge} {tsam})
+Vph2e ph2e_d 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {8*tick-tedge} {tsam})
+Vchop chop_d 0 PULSE(0 {vdd} {trst+4*tsam+tick} {tedge} {tedge} {4*tsam-tedge} {8*tsam})
+Vinit init_d 0 PULSE({vdd} 0 {trst} {tedge} {tedge} 1 2)
+
+Xph ph1_d ph1e_d ph2_d ph2e_d chop_d init_d ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ch chb
++ init initb vddp vss phases
+Xctn senp senn mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb ph2 ph2b vdd vss ctn
+
+* estimated loads of the blocks not in this bench: CMFB (ph1, ph2, init), next stage (ph2e),
+* two choppers (ch, chb), 20 fF of wire on every line
+Clph1 ph1 0 40f
+Clph1b ph1b 0 20f
+Clph1e ph1e 0 20f
+Clph1eb ph1eb 0 20f
+Clph2 ph2 0 40f
+Clph2b ph2b 0 20f
+Clph2e ph2e 0 70f
+Clph2eb ph2eb 0 70f
+Clch ch 0 220f
+Clchb chb 0 220f
+Clinit init 0 50f
+Clinitb initb 0 50f
+
+* bench sensor: C1 = C2 = 2 pF from mass, 5 pF parasitics per side
+Cs1 mass senp 2p
+Cs2 mass senn 2p
+Cpp senp 0 5p
+Cpn senn 0 5p
+
+* amplifier stand-in and the 1 pF load per output
+Gamp 0 xd bp bn {gm}
+Ramp xd 0 {a0/gm}
+Camp xd 0 {gm/(6.2832*gbw)}
+Eop outp vcm xd 0 0.5
+Eon outn vcm xd 0 -0.5
+Clp outp 0 1p
+Cln outn 0 1p
+
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
+.tran 0.1n 11u
+
+.control
+set num_threads=1
+save v(mass) v(xctn.refd) v(vex) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
++ v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ch) v(chb) v(init) v(initb)
+run
+let tk = 125e-9
+let ts = 1e-6 + 2*2e-6
+* ph1 of sample 2: mass falls (MNM), refd rises (MPR)
+let t0 = ts - 2e-9
+meas tran mf50 when v(mass)=v(h50) fall=1 from=$&t0 > /dev/null
+meas tran mf05 when v(mass)=v(h05) fall=1 from=$&t0 > /dev/null
+meas tran rr50 when v(xctn.refd)=v(h50) rise=1 from=$&t0 > /dev/null
+meas tran rr95 when v(xctn.refd)=v(h95) rise=1 from=$&t0 > /dev/null
+let te1 = ts + 5*tk - 1e-9
+meas tran em1 find v(mass) at=$&te1 > /dev/null
+meas tran er1 find v(xctn.refd) at=$&te1 > /dev/null
+meas tran vx1 find v(vex) at=$&te1 > /dev/null
+* ph2 of sample 2: refd falls (MNR), mass rises (MPM)
+let t2 = ts + 6*tk - 2e-9
+meas tran mr50 when v(mass)=v(h50) rise=1 from=$&t2 > /dev/null
+meas tran mr95 when v(mass)=v(h95) rise=1 from=$&t2 > /dev/null
+meas tran rf50 when v(xctn.refd)=v(h50) fall=1 from=$&t2 > /dev/null
+meas tran rf05 when v(xctn.refd)=v(h05) fall=1 from=$&t2 > /dev/null
+let te2 = ts + 11*tk
+meas tran em2 find v(mass) at=$&te2 > /dev/null
+meas tran er2 find v(xctn.refd) at=$&te2 > /dev/null
+meas tran vx2 find v(vex) at=$&te2 > /dev/null
+let ln10 = 2.302585
+let tau_mf = (mf05 - mf50)/ln10
+let tau_mr = (mr95 - mr50)/ln10
+let tau_rf = (rf05 - rf50)/ln10
+let tau_rr = (rr95 - rr50)/ln10
+let tau_mass_ns = 1e9*max(tau_mf, tau_mr)
+let tau_refd_ns = 1e9*max(tau_rf, tau_rr)
+let sm1 = 100*abs(em1)/vx1
+let sm2 = 100*abs(vx2 - em2)/vx2
+let sr1 = 100*abs(vx1 - er1)/vx1
+let sr2 = 100*abs(er2)/vx2
+let settle_mass_pct = max(sm1, sm2)
+let settle_refd_pct = max(sr1, sr2)
+let refd_lead_ns = 1e9*(mr50 - rf50)
+echo "tau_mass_ns = $&tau_mass_ns"
+echo "tau_refd_ns = $&tau_refd_ns"
+echo "settle_mass_pct = $&settle_mass_pct"
+echo "settle_refd_pct = $&settle_refd_pct"
+echo "refd_lead_ns = $&refd_lead_ns"
+
+* true/complement skew at the 50 % points, both edges of each pair
+let tw = ts - 5e-9
+meas tran a1r when v(ph1)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b1f when v(ph1b)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a1f when v(ph1)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b1r when v(ph1b)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a2r when v(ph1e)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b2f when v(ph1eb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a2f when v(ph1e)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b2r when v(ph1eb)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a3r when v(ph2)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b3f when v(ph2b)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a3f when v(ph2)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b3r when v(ph2b)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a4r when v(ph2e)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b4f when v(ph2eb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a4f when v(ph2e)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b4r when v(ph2eb)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a5r when v(ch)=v(hd) rise=1 > /dev/null
+meas tran b5f when v(chb)=v(hd) fall=1 > /dev/null
+meas tran a6f when v(init)=v(hd) fall=1 > /dev/null
+meas tran b6r when v(initb)=v(hd) rise=1 > /dev/null
+let sk = vector(10)
+let sk[0] = abs(a1r - b1f)
+let sk[1] = abs(a1f - b1r)
+let sk[2] = abs(a2r - b2f)
+let sk[3] = abs(a2f - b2r)
+let sk[4] = abs(a3r - b3f)
+let sk[5] = abs(a3f - b3r)
+let sk[6] = abs(a4r - b4f)
+let sk[7] = abs(a4f - b4r)
+let sk[8] = abs(a5r - b5f)
+let sk[9] = abs(a6f - b6r)
+let xskew_ns = 1e9*vecmax(sk)
+echo "xskew_ns = $&xskew_ns"
+
+* drivers' average supply current over samples 1..4 (one chop edge, as in operation)
+let ti0 = 1e-6 + 2e-6
+let ti1 = 1e-6 + 5*2e-6
+meas tran iavg avg i(vddp) from=$&ti0 to=$&ti1 > /dev/null
+let idrv_ua = -1e6*iavg
+echo "idrv_ua = $&idrv_ua"
+
+* end of reset (sample 0): S_A (ph1e, ph1eb) opens before S_B and the drives (ph1, ph1b)
+let tr0 = 1e-6
+meas tran sa_f when v(ph1e)=v(hd) fall=1 from=$&tr0 > /dev/null
+meas tran sb_f when v(ph1)=v(hd) fall=1 from=$&tr0 > /dev/null
+meas tran sab_r when v(ph1eb)=v(hd) rise=1 from=$&tr0 > /dev/null
+meas tran sbb_r when v(ph1b)=v(hd) rise=1 from=$&tr0 > /dev/null
+let sa_before_sb_ns = 1e9*min(sb_f - sa_f, sbb_r - sab_r)
+echo "sa_before_sb_ns = $&sa_before_sb_ns"
+* start of ph1 (sample 2): S_B and drive edges no earlier than S_A's
+meas tran sa_r when v(ph1e)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran sbr when v(ph1)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran sab_f when v(ph1eb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran sbb_f when v(ph1b)=v(hd) fall=1 from=$&tw > /dev/null
+let sb_after_sa_close_ns = 1e9*min(sbr - sa_r, sbb_f - sab_f)
+echo "sb_after_sa_close_ns = $&sb_after_sa_close_ns"
+
+* sanity: differential output at the fall of ph2e (C1 = C2: offset and injection only)
+let tf2e = ts + 14*tk - 1e-9
+meas tran vop find v(outp) at=$&tf2e > /dev/null
+meas tran von find v(outn) at=$&tf2e > /dev/null
+let vdo = vop - von
+let vout_mv = 1e3*vdo
+echo "vout_c1eqc2_mv = $&vout_mv"
+.endc
+.end

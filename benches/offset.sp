@@ -1,0 +1,15 @@
+* Maucap offset bench: readout with the sequencer, 5 pF parasitics, C1 = C2 = 2 pF. The offset is
+* the mean differential output at the fall of ph2e over samples 32 to 39 (one chop period after
+* the 32-sample warm-up), divided by the nominal gain of 0.90 mV/fF. Sign-off runs it on 30
+* fixed-seed mismatch samples at typical (each must hold).
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/readout.spice
+.param dc=0 cp=5p
+.include $ROOT/benches/lib/readout_tb.spice
+.include $ROOT/benches/lib/readout_level.spice
+
+.control
+let off = level / 0.9e-3
+echo "offset_ff = $&off"
+.endc
+.end

@@ -1,0 +1,26 @@
+* Maucap power bench: readout with the sequencer, 5 pF parasitics, C1 = C2 = 2 pF; the supply power
+* averaged over one chop period (samples 32 to 39) after the 32-sample warm-up. power_uw counts vdd
+* (OTA, CMFB, bias, phase drivers) and vex (the drives that charge the sensor and C_R); the
+* sequencer's logic is outside the readout and not counted.
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/readout.spice
+.param dc=0 cp=5p
+.include $ROOT/benches/lib/readout_tb.spice
+.include $ROOT/benches/lib/readout_level.spice
+
+.control
+let vdd_v = @vdd[dc]
+let vex_v = @vex[dc]
+* one chop period: from the start of sample 32 to the start of sample 40 (release + 2 edges)
+let t0 = 1u + 1.5 * 125n + 32 * 2u
+let t1 = t0 + 16u
+meas tran idd avg i(vdd) from=$&t0 to=$&t1 > /dev/null
+meas tran iex avg i(vex) from=$&t0 to=$&t1 > /dev/null
+let pdd = -idd * vdd_v * 1e6
+let pex = -iex * vex_v * 1e6
+let ptot = pdd + pex
+echo "power_uw = $&ptot"
+echo "power_vdd_uw = $&pdd"
+echo "power_vex_uw = $&pex"
+.endc
+.end

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Static levels of C1 - C2 on the Maucap readout: the gain and INL benches (command benches).
+
+    python3 benches/readout_levels.py gain   # dC = -0.5 and +0.5 pF here, and at 1.8 V, 27 C
+    python3 benches/readout_levels.py inl    # nine levels, -0.5 to +0.5 pF in 0.125 pF steps
+
+Each level is one ngspice run of the whole readout with the sequencer (d_cosim runs its Verilog
+once per process, so one transient per run): benches/lib/readout_level.spice, the mean
+differential output at the fall of ph2e over samples 32 to 39, with 5 pF of parasitics. The runs
+use sign-off's header ($SIGNOFF_HEADER: models, corner, .temp, vdd) and the cells' netlists
+($SIGNOFF_NETLIST); for gain_drift the same process corner is run again with the header's
+temperature and vdd set to 27 C and 1.8 V. The runs go one after another, one thread each.
+
+Prints `name = number`:
+  gain: gain_mv_per_ff (slope between -0.5 and +0.5 pF), drift_pct (100 (gain / gain at 1.8 V,
+        27 C of this corner - 1)), gain_ref_mv_per_ff, mass_err_pct and refd_err_pct (how far the
+        drives have settled at the end of ph2, R6, worse of the two levels)
+  inl:  inl_pct (largest distance of the nine levels from their least-squares line, in % of the
+        output over the 1 pF span), gain_mv_per_ff (the line's slope), level<i>_v
+Exits non-zero when a run fails, prints an ngspice error, or leaves a figure out.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LINE = re.compile(r"^(\w+) = (\S+)$")
+REF_VDD, REF_TEMP = 1.8, 27.0
+C_P = 5e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    if name not in os.environ or not os.environ[name]:
+        raise BenchError(f"${name} is not set (run this bench through signoff)")
+    return os.environ[name]
+
+
+def header_at(header, vdd, temp):
+    """The sign-off header with its temperature and vdd lines set to (vdd, temp)."""
+    text, n_temp = re.subn(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+    text, n_vdd = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
+    if n_temp != 1 or n_vdd != 1:
+        raise BenchError("the sign-off header has no single '.temp' and '.param vdd=' line")
+    return text
+
+
+def run_level(work, name, header, netlist, dc):
+    """One ngspice run at C1 - C2 = dc (F); returns its figures."""
+    deck = os.path.join(work, f"{name}.sp")
+    parts = [f"* Maucap readout, one static level: {name}, dC = {dc:g} F", header,
+             f".include {netlist}"]
+    for rel in ("spice/core.spice", "spice/readout.spice"):
+        parts.append(f".include {os.path.join(ROOT, rel)}")
+    parts.append(f".param dc={dc!r} cp={C_P!r}")
+    with open(os.path.join(ROOT, "benches/lib/readout_tb.spice")) as f:
+        parts.append(f.read().replace("$ROOT", ROOT))
+    with open(os.path.join(ROOT, "benches/lib/readout_level.spice")) as f:
+        parts.append(f.read())
+    parts.append(".end")
+    with open(deck, "w") as f:
+        f.write("\n".join(parts) + "\n")
+    log = os.path.join(work, f"{name}.log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=work, timeout=3600)
+    with open(log) as f:
+        text = f.read()
+    errors = [l for l in text.splitlines() if l.lstrip().lower().startswith(("error", "fatal"))
+              or "can not be reused" in l]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice run {name} failed (exit {done.returncode}); see {log}: "
+                         + "; ".join(errors[:3]))
+    figures = {}
+    for line in text.splitlines():
+        m = LINE.match(line.strip())
+        if m and m.group(1) in ("level_v", "mass_err_pct", "refd_err_pct"):
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise BenchError(f"run {name}: '{line.strip()}' is not a number") from None
+    for key in ("level_v", "mass_err_pct", "refd_err_pct"):
+        if key not in figures:
+            raise BenchError(f"run {name} printed no {key}; see {log}")
+    return figures
+
+
+def main(mode):
+    work = env("SIGNOFF_DIR")
+    with open(env("SIGNOFF_HEADER")) as f:
+        header = f.read()
+    netlist = env("SIGNOFF_NETLIST")
+    vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
+
+    if mode == "gain":
+        here = [run_level(work, f"here_{s}", header, netlist, dc)
+                for s, dc in (("m05", -0.5e-12), ("p05", 0.5e-12))]
+        gain = (here[1]["level_v"] - here[0]["level_v"]) / 1000.0 * 1e3  # V per 1000 fF -> mV/fF
+        if abs(vdd - REF_VDD) < 1e-9 and abs(temp - REF_TEMP) < 1e-9:
+            gain_ref = gain
+        else:
+            ref_header = header_at(header, REF_VDD, REF_TEMP)
+            ref = [run_level(work, f"ref_{s}", ref_header, netlist, dc)
+                   for s, dc in (("m05", -0.5e-12), ("p05", 0.5e-12))]
+            gain_ref = (ref[1]["level_v"] - ref[0]["level_v"]) / 1000.0 * 1e3
+        print(f"gain_mv_per_ff = {gain:.6g}")
+        print(f"drift_pct = {100.0 * (gain / gain_ref - 1.0):.6g}")
+        print(f"gain_ref_mv_per_ff = {gain_ref:.6g}")
+        print(f"level_m05_v = {here[0]['level_v']:.6g}")
+        print(f"level_p05_v = {here[1]['level_v']:.6g}")
+        print(f"mass_err_pct = {max(r['mass_err_pct'] for r in here):.6g}")
+        print(f"refd_err_pct = {max(r['refd_err_pct'] for r in here):.6g}")
+    elif mode == "inl":
+        xs = [(i - 4) * 0.125 for i in range(9)]  # pF
+        ys = [run_level(work, f"level{i}", header, netlist, x * 1e-12)["level_v"]
+              for i, x in enumerate(xs)]
+        n = len(xs)
+        xm, ym = sum(xs) / n, sum(ys) / n
+        slope = (sum((x - xm) * (y - ym) for x, y in zip(xs, ys))
+                 / sum((x - xm) ** 2 for x in xs))  # V per pF
+        icpt = ym - slope * xm
+        worst = max(abs(y - (icpt + slope * x)) for x, y in zip(xs, ys))
+        print(f"inl_pct = {100.0 * worst / abs(slope):.6g}")  # % of the output over 1 pF
+        print(f"gain_mv_per_ff = {slope:.6g}")                # V/pF equals mV/fF
+        for i, y in enumerate(ys):
+            print(f"level{i}_v = {y:.6g}")
+    else:
+        raise BenchError(f"unknown mode '{mode}' (gain or inl)")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: readout_levels.py gain|inl", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(sys.argv[1])
+    except (BenchError, OSError, subprocess.TimeoutExpired) as err:
+        print(f"readout_levels: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,146 @@
+// Bench of the Maucap phase sequencer (RTL, Icarus Verilog; run by benches/sequencer_check.py).
+//
+// It runs the sequencer through a power-up reset, a release followed by the 32-sample warm-up and
+// two whole chop periods, and then asserts rst_n once in each of the 16 ticks of a sample, at three
+// places inside the tick (just after the clock edge, mid-tick, just before the next edge), each
+// followed by a release and two samples. Monitors watch the outputs at every change, not only at
+// clock edges, so an overlap shorter than a tick still counts (R8). It prints, as `name = number`:
+//   overlap_ticks      ticks in which a ph1-side phase (ph1, ph1e) and a ph2-side phase (ph2, ph2e)
+//                      were high together at any instant
+//   ticks_checked      master-clock ticks under the monitors
+//   chop_outside_ph1e  chop edges not strictly inside a ph1e pulse
+//   min_gap_ticks      shortest time between a fall of one of ph1, ph2 and the next rise of the other
+//   pattern_errors     ticks of normal running whose phases differ from the phase table
+//   valid_errors       valid pulses in the warm-up or missing after it
+//   unknown_ticks      ticks under the monitors with an output at x or z (chop has no power-up
+//                      value: it is x for the first ticks, until the reset configuration clears it)
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+  localparam real TICK = 125.0;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  wire ph1, ph1e, ph2, ph2e, chop, init, valid;
+
+  sequencer dut (.clk, .rst_n, .ph1, .ph1e, .ph2, .ph2e, .chop, .init, .valid);
+
+  always #(TICK / 2) clk = ~clk;
+
+  // ---- monitors -------------------------------------------------------------------------------
+  bit   armed = 1'b0;             // monitors count only once the power-up x has cleared
+  int   ticks_checked = 0;
+  int   overlap_ticks = 0;
+  int   unknown_ticks = 0;
+  int   chop_outside = 0;
+  bit   overlap_now = 1'b0, unknown_now = 1'b0;
+  real  min_gap = 1.0e9;
+  real  t_ph1_fall = -1.0, t_ph2_fall = -1.0, t_ph1e_rise = -1.0;
+
+  // any output at x or z (the reduction xor of the outputs is x then)
+  function automatic bit outputs_unknown();
+    outputs_unknown = (^{ph1, ph1e, ph2, ph2e, chop, init, valid}) === 1'bx;
+  endfunction
+
+  always @(posedge clk) if (armed) begin
+    ticks_checked++;
+    if (overlap_now) overlap_ticks++;
+    if (unknown_now) unknown_ticks++;
+    // a tick is clean only if nothing happens in it: start each tick from the present state
+    overlap_now = ((ph1 | ph1e) & (ph2 | ph2e)) === 1'b1;
+    unknown_now = outputs_unknown();
+  end
+
+  always @(ph1 or ph1e or ph2 or ph2e or chop or init or valid) if (armed) begin
+    if (((ph1 | ph1e) & (ph2 | ph2e)) === 1'b1) overlap_now = 1'b1;
+    if (outputs_unknown()) unknown_now = 1'b1;
+  end
+
+  always @(negedge ph1) t_ph1_fall = $realtime;
+  always @(negedge ph2) t_ph2_fall = $realtime;
+  always @(posedge ph2) if (armed && t_ph1_fall >= 0.0 && ($realtime - t_ph1_fall) < min_gap)
+    min_gap = $realtime - t_ph1_fall;
+  always @(posedge ph1) if (armed && t_ph2_fall >= 0.0 && ($realtime - t_ph2_fall) < min_gap)
+    min_gap = $realtime - t_ph2_fall;
+
+  // A chop edge is inside ph1e if ph1e rose strictly before it and is still high just after it.
+  always @(posedge ph1e) t_ph1e_rise = $realtime;
+  always @(chop) if (armed) begin : chop_edge
+    real t_edge;
+    t_edge = $realtime;
+    #0.001;
+    if (!(ph1e === 1'b1 && t_ph1e_rise >= 0.0 && t_ph1e_rise < t_edge)) chop_outside++;
+  end
+
+  // ---- phase table check in normal running ----------------------------------------------------
+  int pattern_errors = 0;
+  int valid_errors = 0;
+
+  // Expected outputs at tick k of a sample (Maucap architecture, section Phases).
+  function automatic logic [3:0] expected(input int k);  // {ph1e, ph1, ph2, ph2e}
+    expected = {k <= 3, k <= 4, (k >= 6 && k <= 14), (k >= 6 && k <= 13)};
+  endfunction
+
+  // Check one sample mid-tick; s is the sample index since release.
+  task automatic check_sample(input int s);
+    for (int k = 0; k < 16; k++) begin
+      @(posedge clk);
+      #(TICK / 2);
+      if ({ph1e, ph1, ph2, ph2e} !== expected(k)) pattern_errors++;
+      if (init !== 1'b0) pattern_errors++;
+      if (valid !== (s >= 32 && k == 13)) valid_errors++;
+      if (k == 8 && chop !== ((s / 4) % 2 == 1)) pattern_errors++;
+    end
+  endtask
+
+  // Release rst_n just after a clock edge; the first sample starts two edges later (synchroniser),
+  // at the edge that this task waits for last.
+  task automatic release_reset;
+    @(posedge clk);
+    #1 rst_n = 1'b1;
+    @(posedge clk);
+  endtask
+
+  initial begin
+    // power-up: reset held for six ticks; the monitors start once the outputs are known
+    repeat (3) @(posedge clk);
+    #1 armed = 1'b1;
+    overlap_now = 1'b0;
+    unknown_now = outputs_unknown();
+    repeat (3) @(posedge clk);
+    if (!(ph1 === 1'b1 && ph1e === 1'b1 && init === 1'b1 && ph2 === 1'b0)) pattern_errors++;
+
+    // release, warm-up of 32 samples, then two whole chop periods (16 samples)
+    release_reset;
+    for (int s = 0; s < 48; s++) check_sample(s);
+
+    // rst_n asserted in each of the 16 ticks of a sample, at three places in the tick
+    for (int place = 0; place < 3; place++) begin
+      for (int k = 0; k < 16; k++) begin
+        repeat (17 + k) @(posedge clk);   // tick k of the sample after next
+        case (place)
+          0: #1;                          // just after the edge
+          1: #(TICK / 2);                 // mid-tick
+          default: #(TICK - 1);           // just before the next edge
+        endcase
+        rst_n = 1'b0;
+        repeat (4) @(posedge clk);        // the reset configuration must be up by now
+        #1;
+        if (!(ph1 === 1'b1 && ph1e === 1'b1 && init === 1'b1 && ph2 === 1'b0 && chop === 1'b0))
+          pattern_errors++;
+        release_reset;
+        for (int s = 0; s < 2; s++) check_sample(s);
+      end
+    end
+
+    $display("overlap_ticks = %0d", overlap_ticks);
+    $display("ticks_checked = %0d", ticks_checked);
+    $display("chop_outside_ph1e = %0d", chop_outside);
+    $display("min_gap_ticks = %0.3f", min_gap / TICK);
+    $display("pattern_errors = %0d", pattern_errors);
+    $display("valid_errors = %0d", valid_errors);
+    $display("unknown_ticks = %0d", unknown_ticks);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,112 @@
+"""Maucap's numbers: the specification's, the architecture's and the sizes the budget fixes.
+
+Units are SI.  The OTA's own figures (g_m, lambda) are what the sizing table fixes for the OTA;
+the loads are first-cut estimates, named as such, until the drawn blocks replace them.
+"""
+
+import math
+
+from .forms import K_B, s_no_eq13
+from .resolution import beta_ph2, mdc
+
+ZERO_C = 273.15
+
+# Specification and architecture (Maucap specification; Maucap architecture, Signal path)
+C_A = 1e-12          # amplification capacitor
+C_R = 2e-12          # reference capacitor
+C_1 = 2e-12          # sensor capacitor, each side at rest (C1 = C2)
+C_P = 5e-12          # package parasitics per side, the resolution row's case
+VEX = 0.9            # excitation, V, at every corner
+T_S = 2e-6           # sampling period (500 kHz)
+F_CHOP = 62.5e3      # chopping frequency (every 4 samples)
+BW = 1e3             # detection band
+TEMP_WORST_C = 70.0  # the specification's hottest point
+TEMP_TT_C = 27.0     # the typical corner
+C_LOAD = 1e-12       # the bench's load per output
+
+# Fixed by the budget (sizing table, `python -m budget.sizing`)
+C_CDS = 18e-12       # 2 x C_0 at 5 pF: S_B's kT/C at 1.5 kT C_0; 27 pF would gain 2 aF only
+G_M = 0.55e-3        # per input device (ota bench at tt: 0.549 mS at 34 uA); sets GBW and the
+                     # chopper's share, not the white noise
+LAM = 4.5            # excess-noise factor of eq. 13. First budget: 2.0. The kit's NMOS model has a
+                     # channel-noise factor of about 2.1 (against 2/3 for the lvt pair), so the
+                     # folded cascode's sinks bring lambda to 4.5: the ota bench at tt gives
+                     # 13.7 nV/rtHz (1-5 MHz, incl. chop_in) at g_m = 0.55 mS.
+R_CHOP_IN = 161.0    # chop_in's R_on per side at 0.65 V, tt (chopper: lvt gates 8/0.15 and 24/0.35);
+                     # 8 kT R_on in S_no. First budget: 500 ohm, the block's limit.
+
+# First-cut load estimates (replace with the drawn OTA's and CMFB's figures)
+C_IN = 0.3e-12       # OTA input capacitance per side (PMOS pair in weak inversion, plus chop_in)
+C_CMFB = 0.3e-12     # SC CMFB per output (its block limit)
+C_OWN = 0.3e-12      # OTA output and chop_out parasitics per output
+
+# Targets (Maucap architecture, Budgets)
+TARGET_MDC_AF = 45.0
+TARGET_HELD_AF = 32.0
+TARGET_PH2_AF = 32.0
+SPEC_MDC_AF = 60.0
+OTA_MAX_SNO_NV = 15.0
+OTA_MIN_GBW_SS_HOT = 25e6
+OTA_MAX_CURRENT_UA = 110.0
+
+
+def c_0(c_p=C_P):
+    """Capacitance from A to ground: C_0 = C1 + C_R + C_p."""
+    return C_1 + C_R + c_p
+
+
+def _series(a, b):
+    return a * b / (a + b)
+
+
+def c_load_ph2(c_p=C_P, c_cds=C_CDS):
+    """ph2 load per output: bench load, CMFB, own parasitics, and the feedback network
+    C_A in series with (C_0 + C_CDS in series with C_in)."""
+    return C_LOAD + C_CMFB + C_OWN + _series(C_A, c_0(c_p) + _series(c_cds, C_IN))
+
+
+def c_load_ph1(c_p=C_P, c_cds=C_CDS):
+    """ph1 load per output with A floating: bench load, CMFB, own parasitics, C_in on B
+    (tied to the output through S_B), and (C_A + C_CDS) in series with C_0."""
+    return C_LOAD + C_CMFB + C_OWN + C_IN + _series(C_A + c_cds, c_0(c_p))
+
+
+def gbw(g_m=G_M, c_p=C_P, c_cds=C_CDS):
+    """Unity-gain bandwidth with the ph2 load: g_m / (2 pi C_L2) (differential half circuit)."""
+    return g_m / (2.0 * math.pi * c_load_ph2(c_p, c_cds))
+
+
+def beta(c_p=C_P, c_cds=C_CDS):
+    return beta_ph2(C_A, c_0(c_p), c_cds, C_IN)
+
+
+def f_c(g_m=G_M, c_p=C_P, c_cds=C_CDS, f_gbw=None):
+    """eq. 12 with the OTA's input capacitance: f_c = beta * GBW.  f_gbw fixed (e.g. the
+    table's GBW) keeps GBW constant as C_p changes, as the paper's eq. 12 does."""
+    if f_gbw is None:
+        f_gbw = gbw(g_m, c_p, c_cds)
+    return beta(c_p, c_cds) * f_gbw
+
+
+def bw1(g_m=G_M, c_p=C_P, c_cds=C_CDS):
+    """ph1 unity loop (beta = 1) with A floating: g_m / (2 pi C_L1)."""
+    return g_m / (2.0 * math.pi * c_load_ph1(c_p, c_cds))
+
+
+def s_no(temp_c, g_m=G_M, lam=LAM):
+    """S_no at temperature: eq. 13 plus chop_in's two R_on in series with the inputs."""
+    temp_k = temp_c + ZERO_C
+    return s_no_eq13(g_m, lam, temp_k) + 8.0 * K_B * temp_k * R_CHOP_IN
+
+
+def predict(temp_c=TEMP_WORST_C, c_p=C_P, g_m=G_M, lam=LAM, c_cds=C_CDS):
+    """The budget's own resolution at one temperature and parasitic: the sizing table's
+    g_m, lambda and GBW through the same function (budget.resolution.mdc) as the bench's post."""
+    return mdc(s_no(temp_c, g_m, lam), f_c(g_m, c_p, c_cds), bw1(g_m, c_p, c_cds),
+               temp_c + ZERO_C, C_A, c_0(c_p), c_cds, C_IN, VEX, T_S, F_CHOP, BW)
+
+
+def measured(s_no_v2hz, fc_hz, bw1_hz, temp_c, vex=VEX, c_p=C_P):
+    """The resolution from a bench's figures, with the design's capacitors."""
+    return mdc(s_no_v2hz, fc_hz, bw1_hz, temp_c + ZERO_C, C_A, c_0(c_p), C_CDS, C_IN,
+               vex, T_S, F_CHOP, BW)

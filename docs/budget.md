@@ -1,0 +1,187 @@
+# Maucap noise budget
+
+The Python budget (`budget/`) turns the OTA's figures into the minimum detectable capacitance
+at 5 pF of parasitics. The same function, `budget.resolution.mdc`, gives the budget's own
+prediction (`budget.design.predict`) and the resolution bench's figure
+(`benches/resolution_post.py`), so budget_ratio compares like with like.
+
+Source: N. Ebrahimi Seraji and M. Yavari, "Minimum Detectable Capacitance in Capacitive Readout
+Circuits", sections II and III (eqs. 1 to 13). Maucap architecture, section Budgets (Noise);
+Maucap design review, R2, R4, R10.
+
+## Conventions
+
+- S_no is the OTA's differential input-referred white noise, one-sided, V^2/Hz, including
+  chop_in's R_on (8 kT R_on for its two switches); eq. 13: S_no = 16 kT lambda / (3 g_m),
+  g_m per input device.
+- The series (eqs. 3, 8, 10) sum all integers n (and odd k) of a one-sided density and give the
+  one-sided output density. Check: one sample of S_no/(1 + (f/f_c)^2) has variance
+  S_no pi f_c / 2; held for T_s its one-sided density is 2 sigma^2 T_s = pi f_c T_s S_no, which
+  is what sum_n S_in(n/T_s) = S_no pi f_c T_s coth(pi f_c T_s) tends to.
+- Every form returns input-referred variance inside BW (the low-frequency density times BW, as
+  the paper integrates its closed forms; the hold's sinc^2 is 1 within 1.3e-5 at BW T_s = 1/500).
+  Resolution: Delta C = C_tot / vex * sqrt(variance), C_tot = C_A / beta.
+- Caps per side; differential noise in S_no; per-side switch charges add in power.
+
+## Formulas settled on
+
+| Form | Closed form (variance in BW) | Series |
+|---|---|---|
+| CDS, eq. 7 | BW 2 pi f_c T_s S_no tanh(pi f_c T_s / 2) | eq. 3 with eq. 5 |
+| chopping, eq. 9 | S_no BW (1 - (2/pi)(f_chop/f_c) tanh(pi f_c / (2 f_chop))) | eq. 8 |
+| combined, eq. 11 corrected | 2 pi f_c T_s S_no [BW (cosh x - cos(pi f_chop T_s))/sinh x - sin^2(pi BW T_s) sin(pi f_chop T_s) sinh x / (2 pi T_s (sinh^2 x + sin^2(pi f_chop T_s)))], x = pi f_c T_s | eq. 10 |
+| eq. 11 as printed | the same with 8 f_c T_s S_no / pi in front (kept for its test) | |
+
+Printed typos met (paper, section II.B and II.C):
+- eqs. 8 and 10 print beta^2 as a factor; eq. 3 divides by it, and the loop's output noise is
+  its input noise over beta. Here beta enters once, through C_tot.
+- eq. 10 opens its outer sum with index m and uses n inside: it is n.
+- eq. 11 as printed is 4/pi^2 of its own series in variance (2/pi in rms): the factor
+  sum over odd k of (2/(pi k))^2 = 1 became 4/pi^2 somewhere; 8/pi times pi^2/4 is 2 pi.
+  Chopping white noise leaves it white, so for white noise the series equals the CDS form
+  (design review, R4). The budget uses the corrected form.
+- `fc_eq12` is eq. 12 as printed; the design's f_c = beta GBW keeps C_in in beta.
+
+Truncation: each series is summed directly to a truncation set from an upper bound on its tail
+(Lorentzian tails bounded by S_no (f_c/f)^2; the chopping harmonics by 4/(pi^2 K); a lattice sum
+of a Lorentzian by its peak plus its integral), below 0.1 % of the partial sum, and integrated
+over [0, BW] by 4-point Gauss-Legendre. Result: the series sit 0.03 to 0.07 % below the closed
+forms. The combined form matches its series within 0.1 % for f_c T_s >= 2 and every
+f_s/f_chop in {2, 8, 32}; at f_c T_s = 1 and f_s/f_chop = 8 it is 1.4 % off, and at
+f_c T_s = 0.5 up to 19 % (the paper's approximations stop holding). Maucap has f_c T_s = 6.
+
+### The held part (R2, R4, R10)
+
+Small model (docstring of `budget/held.py`): A has C_0 = C1 + C_R + C_p to ground, C_A to the
+output, C_CDS to B; B has C_in to ground and S_B to the output in ph1. A's charge is frozen when
+S_A opens, B's when S_B opens; at S_B's opening the unity loop holds B and the output at the
+OTA's noise n1, and S_B leaves a charge dq on B; in ph2 B sits at the OTA's noise w. Charge
+conservation on A and B gives, at the output sample,
+
+    C_A v_out = C_tot w - (C_tot - C_A) n1 - (1 + C_x/C_CDS) dq,   C_x = C_0 + C_A,
+    C_tot = C_A / beta = C_x + C_in (1 + C_x/C_CDS).
+
+S_A's kT/C and A's reset charge drop out (R2). So:
+- ph2 part: one sample w, aliased through the ph2 loop (f_c): half of the corrected combined
+  (two-sample) variance, times C_tot/vex. The paper's CDS factor of two counts two samples of
+  the same loop; in Maucap the other sample is n1, which is counted here once, in the held part.
+- held part, per sample: (C_tot - C_A)^2 S_no (pi/2) bw1 (the unity loop as one pole at its own
+  -3 dB bandwidth bw1, A floating) plus 2 kT [C_x (1 + C_x/C_CDS) + C_in (1 + C_x/C_CDS)^2]
+  (S_B's kT/C, both sides). With C_A = C_in = 0 this is the architecture's kT C_0 (1 + C_0/C_CDS)
+  per side. The loop's suppression of S_B's noise on B below bw1 is left out: an upper bound.
+- both are white from sample to sample; in-band share 2 BW T_s = 1/250.
+- total: mdc = sqrt(ph2^2 + held^2).
+
+The OTA's sampled noise is S_no times a noise bandwidth g_m/(4 C_L): (4 lambda/3) kT/C_L in each
+phase, whatever g_m is. g_m sets GBW, settling and the chopper's share; lambda, C_CDS and the
+loads set the noise.
+
+## Sizing table
+
+Made by `build/venv/bin/python -m budget.sizing` (from the repository root):
+
+```
+Maucap noise budget, sizing table (made by `python -m budget.sizing`)
+Case: C_p = 5 pF per side, 70 C, vex = 0.9 V, T_s = 2 us, f_chop = 62.5 kHz, BW = 1 kHz; C_A = 1 pF, C_R = 2 pF, C1 = C2 = 2 pF, C_0 = 9 pF
+
+| Quantity | Value | Reason |
+|---|---|---|
+| C_CDS (fixed) | 18 pF | 2 x C_0: S_B's kT/C at kT C_x (1 + C_x/C_CDS); 27 pF gains 2 aF, 9 pF loses 5 aF |
+| g_m per input device (fixed) | 0.50 mS | sets GBW (settling) and chop_in's share; the OTA's sampled noise ~ lambda kT/C_L does not depend on it |
+| lambda (fixed, limit) | 2.00 | eq. 13 excess factor; <= 2 keeps the total <= 45 aF |
+| chop_in R_on per side | 500 ohm | chopper block limit, 8 kT R_on in S_no |
+| S_no incl. chop_in, 70 C | 10.96 nV/rtHz | <= 15 nV/rtHz (OTA first cut) |
+| C_in per side (estimate) | 0.30 pF | PMOS pair + chop_in; enters beta |
+| ph2 load per output C_L2 | 2.50 pF | 1 pF + CMFB 0.3 + own 0.3 + C_A in series with C_0 |
+| GBW with the ph2 load (fixed) | 31.8 MHz | g_m / (2 pi C_L2); >= 25 MHz at ss_hot for >= 12 tau |
+| beta (ph2) | 0.0955 | C_A / C_tot, C_tot = C_x + C_in (1 + C_x/C_CDS) |
+| C_tot = C_A / beta | 10.47 pF | output-to-capacitance scale |
+| f_c = beta GBW (eq. 12) | 3.04 MHz | f_c T_s = 6.1: CDS factor at its limit of two |
+| ph1 load per output C_L1 | 8.01 pF | A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF |
+| bw1, ph1 unity loop | 9.94 MHz | g_m / (2 pi C_L1) = 3.3 x f_c; tau 16 ns, 500 ns to settle |
+| OTA supply current | <= 110 uA | g_m 0.5 mS at gm/Id ~ 20 (weak inversion) needs ~25 uA per input device |
+
+Parts at 70 C and 5 pF (budget.resolution.mdc):
+  ph2 aliased       17.6 aF   split <= 32 aF: met
+  held at S_B       39.9 aF   split <= 32 aF: NOT MET
+    OTA, unity loop     28.8 aF
+    S_B kT/C, 2 sides   27.6 aF
+  total             43.6 aF   target <= 45 aF: met; specification <= 60 aF: met
+  largest S_no for <= 45 aF at this f_c and bw1: 11.5 nV/rtHz; for <= 60 aF: 17.3 nV/rtHz
+
+Prediction at tt (27 C, 5 pF), budget_ratio's denominator: 40.8 aF (ph2 16.5, held 37.3: OTA 26.9, S_B 25.8)
+
+The paper's forms at this point (whole technique, both samples through f_c):
+  CDS eq. 7 24.9 aF; chopping eq. 9 4.0 aF; combined, corrected 24.9 aF, as printed 15.8 aF
+
+Why the choice works (total aF at 70 C, 5 pF; one knob moved, the rest as fixed):
+  C_CDS   9 pF: 49.0 (held 45.7)  18 pF: 43.6 (held 39.9)  27 pF: 41.6 (held 37.7)  36 pF: 40.5 (held 36.5)
+  lambda  1.50: 40.8  1.75: 42.2  2.00: 43.6  2.25: 45.0  2.50: 46.3
+  g_m     0.30 mS: 42.8 (GBW 19 MHz)  0.40 mS: 43.2 (GBW 25 MHz)  0.50 mS: 43.6 (GBW 32 MHz)  0.60 mS: 44.0 (GBW 38 MHz)  0.70 mS: 44.4 (GBW 45 MHz)
+  C_p     0 pF: 27.6  1 pF: 31.0  2 pF: 34.3  3 pF: 37.5  4 pF: 40.6  5 pF: 43.6
+  The OTA's sampled noise is S_no x noise bandwidth ~ (4 lambda / 3) kT / C_L in both
+  phases: g_m moves GBW and settling, not the white-noise floor.  The held part is
+  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the
+  held split of 32 aF is not reached by C_CDS, g_m or lambda in range
+  (it needs a ph1-only output load of ~10 pF with C_CDS = 27 pF, see docs/budget.md).
+```
+
+Why this choice: C_CDS = 18 pF is 2 x C_0, the top of the architecture's range; 27 pF would gain
+2 aF for 18 pF more MIM, 9 pF loses 5 aF. lambda <= 2 keeps the total under 45 aF (2.25 reaches
+it). g_m = 0.5 mS gives GBW 32 MHz with the ph2 load, 7 MHz of room over the 25 MHz that
+settling needs at ss_hot; the noise hardly moves with g_m. S_no = 11.0 nV/rtHz at 70 C is well
+inside the OTA's 15 nV/rtHz first cut, but that first cut is not enough on its own: with these
+bandwidths, <= 45 aF needs S_no <= 11.5 nV/rtHz (and <= 60 aF needs <= 17.3 nV/rtHz).
+
+### What does not close: the held split
+
+The held part is 39.9 aF against its 32 aF share (OTA sample 28.8 aF, S_B's kT/C 27.6 aF).
+No C_CDS, g_m or lambda in range brings it to 32 aF: S_B's kT/C alone is 25 aF even at 36 pF,
+and the OTA's sample is (C_tot - C_A)^2 (4 lambda/3) kT/C_L1, set by the ph1 load. What would:
+an output load in ph1 only (about 10 pF more per output, switched out for ph2) with
+C_CDS = 27 pF gives held 31.9 aF, total 36.4 aF (bw1 4.3 MHz, tau 37 ns, 13 tau in 500 ns).
+The ph2 part needs far less than its share (17.6 of 32 aF), because the architecture's split
+counted the whole two-sample CDS form (31.1 aF at 15 nV/rtHz, R4) against ph2 while the held
+part also counts the ph1 sample. With the ph1 sample counted once, the total meets the 45 aF
+target with 1.4 aF to spare and the specification's 60 aF with 16 aF. The test that the held
+split is met stays in as a strict expected failure (tests/test_budget.py).
+
+## Prediction at tt (budget_ratio's denominator)
+
+`budget.design.predict(27)`: 40.8 aF at 27 C and 5 pF (ph2 16.5 aF, held 37.3 aF: OTA
+26.9 aF, S_B 25.8 aF), with S_no = 10.2 nV/rtHz, f_c = 3.04 MHz, bw1 = 9.94 MHz. The post
+computes the prediction at the run's own temperature.
+
+## The resolution bench's post
+
+`benches/resolution_post.py` (system `python3`, numpy only; the budget imports no scipy). It
+reads in `$SIGNOFF_DIR`: `noise_ph2.dat` (`wrdata noise_ph2.dat inoise_spectrum`) and, in
+`run.log`, exactly one line each `fc_hz = <number>` and `bw1_hz = <number>`. S_no is the mean
+PSD over 300 kHz to 1 MHz (>= 5 points: sweep at >= 10 points a decade). bw1 must be the ph1
+unity loop with A floating (C_L1 = 8 pF); with A held the load is ~20 pF and bw1 reads 2.5 x
+low. It prints `mdc_af`, `budget_ratio`, `sno_nv`, `ph2_af`, `held_af`, `fc_mhz`, `bw1_mhz`, and
+exits 1 with a message on a missing file, a missing or repeated line, an unparsable figure, a
+garbled noise file or a missing `$SIGNOFF_DIR`/`$SIGNOFF_TEMP`. vex is the specification's
+0.9 V unless `$SIGNOFF_VEX` is set.
+
+## Plot
+
+![mdc against parasitics](mdc_vs_parasitics.png)
+
+Made by `build/venv/bin/python -m budget.plot docs/mdc_vs_parasitics.png`: 70 C, GBW held at
+the table's value and f_c following eq. 12 (with C_in) as C_p goes from 0 to 5 pF.
+
+## Tests
+
+`build/venv/bin/python -m pytest tests -q`: tests/test_budget.py (known answers: chopping far
+below f_c is white; f_c T_s large drives the CDS factor to two; doubling vex halves every part;
+eqs. 7, 9 and the corrected combined form equal their series within 1 % on the stated grid and
+eq. 11 as printed is 2/pi of its series; R4's 19.8 and 31.1 aF; the held term by hand and its
+C_CDS -> infinity limit), tests/test_budget_noisefile.py (every case in tests/cases/noise/),
+tests/test_budget_post.py (synthetic run folders).
+
+## Estimates still to replace
+
+C_in = 0.3 pF per side, CMFB 0.3 pF and own 0.3 pF per output are first-cut guesses; chop_in's
+R_on is taken at its 500 ohm limit. When the OTA and CMFB are drawn, put their figures in
+`budget/design.py` and rerun the table.
