@@ -39,6 +39,8 @@ R_CHOP_IN = 161.0    # chop_in's R_on per side at 0.65 V, tt (chopper: lvt gates
 C_IN = 0.3e-12       # OTA input capacitance per side (PMOS pair in weak inversion, plus chop_in)
 C_CMFB = 0.3e-12     # SC CMFB per output (its block limit)
 C_OWN = 0.3e-12      # OTA output and chop_out parasitics per output
+C_HOLD1 = 7.3e-12    # ph1 hold load per output (ctn: 4 x 30 x 30 um MIM switched on in ph1 only):
+                     # lowers bw1, and with it the OTA's held noise
 
 # Targets (Maucap architecture, Budgets)
 TARGET_MDC_AF = 45.0
@@ -67,8 +69,8 @@ def c_load_ph2(c_p=C_P, c_cds=C_CDS):
 
 def c_load_ph1(c_p=C_P, c_cds=C_CDS):
     """ph1 load per output with A floating: bench load, CMFB, own parasitics, C_in on B
-    (tied to the output through S_B), and (C_A + C_CDS) in series with C_0."""
-    return C_LOAD + C_CMFB + C_OWN + C_IN + _series(C_A + c_cds, c_0(c_p))
+    (tied to the output through S_B), (C_A + C_CDS) in series with C_0, and the ph1 hold load."""
+    return C_LOAD + C_CMFB + C_OWN + C_IN + C_HOLD1 + _series(C_A + c_cds, c_0(c_p))
 
 
 def gbw(g_m=G_M, c_p=C_P, c_cds=C_CDS):

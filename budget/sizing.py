@@ -59,7 +59,7 @@ def table():
         ("f_c = beta GBW (eq. 12)", f"{d.f_c()/1e6:.2f} MHz",
          f"f_c T_s = {d.f_c()*d.T_S:.1f}: CDS factor at its limit of two"),
         ("ph1 load per output C_L1", f"{d.c_load_ph1()*1e12:.2f} pF",
-         "A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF"),
+         "A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF + the 7.3 pF hold load"),
         ("bw1, ph1 unity loop", f"{d.bw1()/1e6:.2f} MHz",
          f"g_m / (2 pi C_L1) = {d.bw1()/d.f_c():.1f} x f_c; "
          f"tau {1e9/(2*math.pi*d.bw1()):.0f} ns, 500 ns to settle"),
@@ -112,7 +112,7 @@ def table():
     add("  phases: g_m moves GBW and settling, not the white-noise floor.  The held part is")
     add("  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the")
     add(f"  held split of {d.TARGET_HELD_AF:.0f} aF is not reached by C_CDS, g_m or lambda in range")
-    add("  (it needs a ph1-only output load of ~10 pF with C_CDS = 27 pF, see docs/budget.md).")
+    add("  (S_B's kT/C alone is 27.6 aF; see docs/budget.md).")
     return "\n".join(lines)
 
 

@@ -197,3 +197,54 @@ C {devices/lab_pin.sym} 1180 3200 0 0 {name=l106 lab=ph2}
 C {devices/lab_pin.sym} 1220 3230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1220 3200 0 0 {name=l108 lab=vss}
 T {refd to vss in ph2, 2/0.15: Vgs = vdd, tau about 2 ns, ph2 (ahead of ph2b): refd's fall leads mass's rise} 1260 3180 0 0 0.15 0.15 {}
+T {ph1 hold load (attempt 2 on the mdc row): C_H, 4 x 30 x 30 um MIM (7.3 pF) on each output in ph1 only. It lowers the ph1 unity loop's bandwidth bw1 (held OTA noise ~ S_no bw1) from 11.5 to about 6 MHz; in ph2 it is off the output. Precharged to the reset level each ph1, so it also helps the output back from its ph2 level.} 2600 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2100 0 0 {name=MNHp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 2070 0 0 {name=lh1 lab=outp}
+C {devices/lab_pin.sym} 2580 2100 0 0 {name=lh2 lab=ph1}
+C {devices/lab_pin.sym} 2620 2130 0 0 {name=lh3 lab=hp}
+C {devices/lab_pin.sym} 2620 2100 0 0 {name=lh4 lab=vss}
+T {S_H n 4/0.15: with the PMOS, a few hundred ohm; its kT/C stays on C_H, off the signal} 2660 2080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2250 0 0 {name=MPHp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 2220 0 0 {name=lh5 lab=outp}
+C {devices/lab_pin.sym} 2580 2250 0 0 {name=lh6 lab=ph1b}
+C {devices/lab_pin.sym} 2620 2280 0 0 {name=lh7 lab=hp}
+C {devices/lab_pin.sym} 2620 2250 0 0 {name=lh8 lab=vdd}
+T {S_H p 4/0.35 lvt: passes the output's upper swing} 2660 2230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2100 0 0 {name=MNHn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2070 0 0 {name=lh9 lab=outn}
+C {devices/lab_pin.sym} 2980 2100 0 0 {name=lh10 lab=ph1}
+C {devices/lab_pin.sym} 3020 2130 0 0 {name=lh11 lab=hn}
+C {devices/lab_pin.sym} 3020 2100 0 0 {name=lh12 lab=vss}
+T {matches MNHp} 3060 2080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2250 0 0 {name=MPHn L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2220 0 0 {name=lh13 lab=outn}
+C {devices/lab_pin.sym} 2980 2250 0 0 {name=lh14 lab=ph1b}
+C {devices/lab_pin.sym} 3020 2280 0 0 {name=lh15 lab=hn}
+C {devices/lab_pin.sym} 3020 2250 0 0 {name=lh16 lab=vdd}
+T {matches MPHp} 3060 2230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 2450 0 0 {name=CHp1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 2420 0 0 {name=lh17 lab=hp}
+C {devices/lab_pin.sym} 2600 2480 0 0 {name=lh18 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 2450 0 0 {name=CHp2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 2420 0 0 {name=lh19 lab=hp}
+C {devices/lab_pin.sym} 2700 2480 0 0 {name=lh20 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2450 0 0 {name=CHp3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 2420 0 0 {name=lh21 lab=hp}
+C {devices/lab_pin.sym} 2800 2480 0 0 {name=lh22 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 2450 0 0 {name=CHp4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 2420 0 0 {name=lh23 lab=hp}
+C {devices/lab_pin.sym} 2900 2480 0 0 {name=lh24 lab=vss}
+T {C_Hp: 4 x 30/30 MIM, 7.3 pF; top plate on the switched side, bottom on vss} 2600 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2450 0 0 {name=CHn1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 2420 0 0 {name=lh25 lab=hn}
+C {devices/lab_pin.sym} 3000 2480 0 0 {name=lh26 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 2450 0 0 {name=CHn2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 2420 0 0 {name=lh27 lab=hn}
+C {devices/lab_pin.sym} 3100 2480 0 0 {name=lh28 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 2450 0 0 {name=CHn3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 2420 0 0 {name=lh29 lab=hn}
+C {devices/lab_pin.sym} 3200 2480 0 0 {name=lh30 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 2450 0 0 {name=CHn4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 2420 0 0 {name=lh31 lab=hn}
+C {devices/lab_pin.sym} 3300 2480 0 0 {name=lh32 lab=vss}
+T {C_Hn: 4 x 30/30 MIM, 7.3 pF; top plate on the switched side, bottom on vss} 3000 2520 0 0 0.15 0.15 {}

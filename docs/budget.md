@@ -87,69 +87,69 @@ Case: C_p = 5 pF per side, 70 C, vex = 0.9 V, T_s = 2 us, f_chop = 62.5 kHz, BW 
 | Quantity | Value | Reason |
 |---|---|---|
 | C_CDS (fixed) | 18 pF | 2 x C_0: S_B's kT/C at kT C_x (1 + C_x/C_CDS); 27 pF gains 2 aF, 9 pF loses 5 aF |
-| g_m per input device (fixed) | 0.50 mS | sets GBW (settling) and chop_in's share; the OTA's sampled noise ~ lambda kT/C_L does not depend on it |
-| lambda (fixed, limit) | 2.00 | eq. 13 excess factor; <= 2 keeps the total <= 45 aF |
-| chop_in R_on per side | 500 ohm | chopper block limit, 8 kT R_on in S_no |
-| S_no incl. chop_in, 70 C | 10.96 nV/rtHz | <= 15 nV/rtHz (OTA first cut) |
+| g_m per input device (fixed) | 0.55 mS | sets GBW (settling) and chop_in's share; the OTA's sampled noise ~ lambda kT/C_L does not depend on it |
+| lambda (from the ota bench) | 4.50 | eq. 13 excess factor; the kit's NMOS noise: 2.0 was planned, <= 2.5 would keep 45 aF |
+| chop_in R_on per side | 161 ohm | lvt gates at 0.65 V, tt (block limit 500 ohm); 8 kT R_on in S_no |
+| S_no incl. chop_in, 70 C | 14.59 nV/rtHz | <= 15 nV/rtHz (OTA first cut) |
 | C_in per side (estimate) | 0.30 pF | PMOS pair + chop_in; enters beta |
 | ph2 load per output C_L2 | 2.50 pF | 1 pF + CMFB 0.3 + own 0.3 + C_A in series with C_0 |
-| GBW with the ph2 load (fixed) | 31.8 MHz | g_m / (2 pi C_L2); >= 25 MHz at ss_hot for >= 12 tau |
+| GBW with the ph2 load (fixed) | 35.0 MHz | g_m / (2 pi C_L2); >= 25 MHz at ss_hot for >= 12 tau |
 | beta (ph2) | 0.0955 | C_A / C_tot, C_tot = C_x + C_in (1 + C_x/C_CDS) |
 | C_tot = C_A / beta | 10.47 pF | output-to-capacitance scale |
-| f_c = beta GBW (eq. 12) | 3.04 MHz | f_c T_s = 6.1: CDS factor at its limit of two |
-| ph1 load per output C_L1 | 8.01 pF | A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF |
-| bw1, ph1 unity loop | 9.94 MHz | g_m / (2 pi C_L1) = 3.3 x f_c; tau 16 ns, 500 ns to settle |
-| OTA supply current | <= 110 uA | g_m 0.5 mS at gm/Id ~ 20 (weak inversion) needs ~25 uA per input device |
+| f_c = beta GBW (eq. 12) | 3.34 MHz | f_c T_s = 6.7: CDS factor at its limit of two |
+| ph1 load per output C_L1 | 15.31 pF | A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF + the 7.3 pF hold load |
+| bw1, ph1 unity loop | 5.72 MHz | g_m / (2 pi C_L1) = 1.7 x f_c; tau 28 ns, 500 ns to settle |
+| OTA supply current | <= 110 uA | the OTA draws 89 uA (ota bench, tt): 35 uA per input device at gm/Id ~ 16 |
 
 Parts at 70 C and 5 pF (budget.resolution.mdc):
-  ph2 aliased       17.6 aF   split <= 32 aF: met
-  held at S_B       39.9 aF   split <= 32 aF: NOT MET
-    OTA, unity loop     28.8 aF
+  ph2 aliased       24.6 aF   split <= 32 aF: met
+  held at S_B       40.1 aF   split <= 32 aF: NOT MET
+    OTA, unity loop     29.1 aF
     S_B kT/C, 2 sides   27.6 aF
-  total             43.6 aF   target <= 45 aF: met; specification <= 60 aF: met
-  largest S_no for <= 45 aF at this f_c and bw1: 11.5 nV/rtHz; for <= 60 aF: 17.3 nV/rtHz
+  total             47.0 aF   target <= 45 aF: NOT MET; specification <= 60 aF: met
+  largest S_no for <= 45 aF at this f_c and bw1: 13.6 nV/rtHz; for <= 60 aF: 20.4 nV/rtHz
 
-Prediction at tt (27 C, 5 pF), budget_ratio's denominator: 40.8 aF (ph2 16.5, held 37.3: OTA 26.9, S_B 25.8)
+Prediction at tt (27 C, 5 pF), budget_ratio's denominator: 44.0 aF (ph2 23.0, held 37.5: OTA 27.2, S_B 25.8)
 
 The paper's forms at this point (whole technique, both samples through f_c):
-  CDS eq. 7 24.9 aF; chopping eq. 9 4.0 aF; combined, corrected 24.9 aF, as printed 15.8 aF
+  CDS eq. 7 34.8 aF; chopping eq. 9 5.3 aF; combined, corrected 34.8 aF, as printed 22.1 aF
 
 Why the choice works (total aF at 70 C, 5 pF; one knob moved, the rest as fixed):
-  C_CDS   9 pF: 49.0 (held 45.7)  18 pF: 43.6 (held 39.9)  27 pF: 41.6 (held 37.7)  36 pF: 40.5 (held 36.5)
-  lambda  1.50: 40.8  1.75: 42.2  2.00: 43.6  2.25: 45.0  2.50: 46.3
-  g_m     0.30 mS: 42.8 (GBW 19 MHz)  0.40 mS: 43.2 (GBW 25 MHz)  0.50 mS: 43.6 (GBW 32 MHz)  0.60 mS: 44.0 (GBW 38 MHz)  0.70 mS: 44.4 (GBW 45 MHz)
-  C_p     0 pF: 27.6  1 pF: 31.0  2 pF: 34.3  3 pF: 37.5  4 pF: 40.6  5 pF: 43.6
+  C_CDS   9 pF: 51.3 (held 44.9)  18 pF: 47.0 (held 40.1)  27 pF: 45.5 (held 38.3)  36 pF: 44.7 (held 37.3)
+  lambda  1.50: 35.7  1.75: 36.8  2.00: 37.8  2.25: 38.8  2.50: 39.8
+  g_m     0.30 mS: 46.8 (GBW 19 MHz)  0.40 mS: 46.9 (GBW 25 MHz)  0.50 mS: 47.0 (GBW 32 MHz)  0.60 mS: 47.1 (GBW 38 MHz)  0.70 mS: 47.2 (GBW 45 MHz)
+  C_p     0 pF: 29.4  1 pF: 33.1  2 pF: 36.7  3 pF: 40.2  4 pF: 43.7  5 pF: 47.0
   The OTA's sampled noise is S_no x noise bandwidth ~ (4 lambda / 3) kT / C_L in both
   phases: g_m moves GBW and settling, not the white-noise floor.  The held part is
   (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the
   held split of 32 aF is not reached by C_CDS, g_m or lambda in range
-  (it needs a ph1-only output load of ~10 pF with C_CDS = 27 pF, see docs/budget.md).
+  (S_B's kT/C alone is 27.6 aF; see docs/budget.md).
 ```
 
 Why this choice: C_CDS = 18 pF is 2 x C_0, the top of the architecture's range; 27 pF would gain
-2 aF for 18 pF more MIM, 9 pF loses 5 aF. lambda <= 2 keeps the total under 45 aF (2.25 reaches
-it). g_m = 0.5 mS gives GBW 32 MHz with the ph2 load, 7 MHz of room over the 25 MHz that
-settling needs at ss_hot; the noise hardly moves with g_m. S_no = 11.0 nV/rtHz at 70 C is well
-inside the OTA's 15 nV/rtHz first cut, but that first cut is not enough on its own: with these
-bandwidths, <= 45 aF needs S_no <= 11.5 nV/rtHz (and <= 60 aF needs <= 17.3 nV/rtHz).
+1.5 aF for 18 pF more MIM, 9 pF loses 4 aF. g_m = 0.55 mS and lambda = 4.5 are the OTA's, from
+its block bench at tt (the first budget had lambda = 2: the kit's NMOS noise factor of about 2.1
+made that out of reach); g_m sets GBW (35 MHz with the ph2 load, 25 MHz needed at ss_hot) and
+hardly moves the noise. With lambda = 4.5 the OTA's sample held at S_B's opening dominated
+(40 aF at 70 C with bw1 = 10.9 MHz), so the ctn puts a hold load of 7.3 pF on each output in ph1
+only (C_H, switched out for ph2): bw1 falls to 5.7 MHz (tau 28 ns, 18 tau in the 500 ns after
+the chop edge) and the held OTA part to 29 aF. The total is then 47.0 aF at 70 C: over the
+architecture's 45 aF target, under the specification's 60 aF.
 
-### What does not close: the held split
+### What does not close
 
-The held part is 39.9 aF against its 32 aF share (OTA sample 28.8 aF, S_B's kT/C 27.6 aF).
-No C_CDS, g_m or lambda in range brings it to 32 aF: S_B's kT/C alone is 25 aF even at 36 pF,
-and the OTA's sample is (C_tot - C_A)^2 (4 lambda/3) kT/C_L1, set by the ph1 load. What would:
-an output load in ph1 only (about 10 pF more per output, switched out for ph2) with
-C_CDS = 27 pF gives held 31.9 aF, total 36.4 aF (bw1 4.3 MHz, tau 37 ns, 13 tau in 500 ns).
-The ph2 part needs far less than its share (17.6 of 32 aF), because the architecture's split
-counted the whole two-sample CDS form (31.1 aF at 15 nV/rtHz, R4) against ph2 while the held
-part also counts the ph1 sample. With the ph1 sample counted once, the total meets the 45 aF
-target with 1.4 aF to spare and the specification's 60 aF with 16 aF. The test that the held
-split is met stays in as a strict expected failure (tests/test_budget.py).
+- The total target, 45 aF (47.0 aF at 70 C): S_no would have to be 13.6 nV/rtHz or less at
+  these bandwidths (14.6 nV/rtHz now, from lambda = 4.5).
+- The held split, 32 aF (40.1 aF: the OTA's sample 29.1 aF, S_B's kT/C 27.6 aF). S_B's kT/C
+  alone is 25 aF even with C_CDS = 36 pF.
+The ph2 part needs less than its share (24.6 of 32 aF), because the architecture's split counted
+the whole two-sample CDS form against ph2 while the held part also counts the ph1 sample. Both
+misses stay in the budget's tests as strict expected failures (tests/test_budget.py).
 
 ## Prediction at tt (budget_ratio's denominator)
 
-`budget.design.predict(27)`: 40.8 aF at 27 C and 5 pF (ph2 16.5 aF, held 37.3 aF: OTA
-26.9 aF, S_B 25.8 aF), with S_no = 10.2 nV/rtHz, f_c = 3.04 MHz, bw1 = 9.94 MHz. The post
+`budget.design.predict(27)`: 44.0 aF at 27 C and 5 pF (ph2 23.0 aF, held 37.5 aF: OTA
+27.2 aF, S_B 25.8 aF), with S_no = 13.6 nV/rtHz, f_c = 3.34 MHz, bw1 = 5.7 MHz. The post
 computes the prediction at the run's own temperature.
 
 ## The resolution bench's post
@@ -157,9 +157,10 @@ computes the prediction at the run's own temperature.
 `benches/resolution_post.py` (system `python3`, numpy only; the budget imports no scipy). It
 reads in `$SIGNOFF_DIR`: `noise_ph2.dat` (`wrdata noise_ph2.dat inoise_spectrum`) and, in
 `run.log`, exactly one line each `fc_hz = <number>` and `bw1_hz = <number>`. S_no is the mean
-PSD over 300 kHz to 1 MHz (>= 5 points: sweep at >= 10 points a decade). bw1 must be the ph1
-unity loop with A floating (C_L1 = 8 pF); with A held the load is ~20 pF and bw1 reads 2.5 x
-low. It prints `mdc_af`, `budget_ratio`, `sno_nv`, `ph2_af`, `held_af`, `fc_mhz`, `bw1_mhz`, and
+PSD over 1 MHz to 10 MHz (>= 5 points: sweep at >= 10 points a decade), where the ph2 loop's
+input-referred density is flat, above the NMOS sinks' 1/f. bw1 must be the ph1
+unity loop with A floating and the ph1 hold load switched on (C_L1 = 15.3 pF); with A held
+the load is different and bw1 reads wrong. It prints `mdc_af`, `budget_ratio`, `sno_nv`, `ph2_af`, `held_af`, `fc_mhz`, `bw1_mhz`, and
 exits 1 with a message on a missing file, a missing or repeated line, an unparsable figure, a
 garbled noise file or a missing `$SIGNOFF_DIR`/`$SIGNOFF_TEMP`. vex is the specification's
 0.9 V unless `$SIGNOFF_VEX` is set.
@@ -182,6 +183,7 @@ tests/test_budget_post.py (synthetic run folders).
 
 ## Estimates still to replace
 
-C_in = 0.3 pF per side, CMFB 0.3 pF and own 0.3 pF per output are first-cut guesses; chop_in's
-R_on is taken at its 500 ohm limit. When the OTA and CMFB are drawn, put their figures in
-`budget/design.py` and rerun the table.
+C_in = 0.3 pF per side (the capacitance the ph2 loop shows at B: the resolution bench's 1/beta
+at B is 10.0), CMFB 0.3 pF and own 0.3 pF per output are first-cut estimates; g_m, lambda and
+chop_in's R_on come from the OTA's and the chopper's block benches at tt. When the OTA and CMFB
+are drawn, put their figures in `budget/design.py` and rerun the table.

@@ -77,6 +77,17 @@ and corner that printed them.
   on as CM error. Fix: 4/4.5 um replicas: vbp 0.527 V (0.523 V wanted), output CM 0.635 V
   (`resolution`, tt).
 
+## Resolution (the mdc row)
+
+- **Attempt 1 (sign-off run of 2026-12-22 21:47 UTC): 64.4 aF at ss_hot, 64.2 aF at ff_hot**
+  (59.0 at tt, 55.8 at ss_cold, 54.0 at ff_cold; limit 60 aF). Cause: the OTA's noise held when
+  S_B opens, S_no times the ph1 unity loop's bandwidth (bw1 = 11.5 MHz at tt with A floating),
+  with lambda = 4.5 from the kit's NMOS noise: held 52 aF of the 59 at tt. Fix (attempt 2): a
+  hold load C_H of 7.3 pF (4 x 30 x 30 um MIM) switched onto each output in ph1 only, in ctn:
+  bw1 = 5.4 MHz and mdc = 48.7 aF at tt, 51.7 at ss_hot, 53.2 at ff_hot (resolution bench, each
+  corner run alone); the gain at ss_cold, 1.62 V, -20 C moved by less than 0.1 % and the INL at
+  ss_hot is 0.005 %.
+
 ## Benches
 
 - **The resolution bench's 1 Tohm DC paths let B drift 0.2 V from the output** (ota input CM
