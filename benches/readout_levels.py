@@ -57,8 +57,10 @@ def run_level(work, name, header, netlist, dc):
     for rel in ("spice/core.spice", "spice/readout.spice"):
         parts.append(f".include {os.path.join(ROOT, rel)}")
     parts.append(f".param dc={dc!r} cp={C_P!r}")
-    with open(os.path.join(ROOT, "benches/lib/readout_tb.spice")) as f:
-        parts.append(f.read().replace("$ROOT", ROOT))
+    for rel in ("benches/lib/readout_supplies.spice", "benches/lib/readout_tb.spice"):
+        with open(os.path.join(ROOT, rel)) as f:
+            parts.append(f.read().replace("$ROOT", ROOT))
+    parts.append("xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout")
     with open(os.path.join(ROOT, "benches/lib/readout_level.spice")) as f:
         parts.append(f.read())
     parts.append(".end")

@@ -1,0 +1,65 @@
+* Maucap readout start-up bench (design review R6, R7): the whole readout with the sequencer,
+* vex up first (0.9 V at 0.1 us), then vdd ramped from 0 in tramp (the row's sweep: 1 us and
+* 1 ms), rst_n released 20 us after the ramp ends, once the bias has started (the release rule of
+* the Maucap architecture, Phases), then 40 samples. The clock runs from the start, so the
+* sequencer holds the reset configuration (ph1, ph1e, init) through the ramp.
+* Prints the output common-mode error (against vcm) at the fall of ph2e of samples 0, 8, 31 and
+* 39 after release, and cm_settled_samples: the first sample from which the common mode stays
+* within 1 mV of its value at sample 39 (settled; its static error is the CMFB's own).
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/readout.spice
+.param dc=0 cp=5p tramp=1u tick=125n
+.param trel={1.1u + tramp + 20u}
+vex vex 0 pwl(0 0 0.1u {vex})
+vdd vdd 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})
+vss vss 0 0
+vclk clk_a 0 pulse(0 {vdd} {tick/2} 1n 1n {tick/2 - 1n} {tick})
+vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+* the sweep's values, read by the control block
+vparam_tramp par_tramp 0 {tramp}
+vparam_vdd par_vdd 0 {vdd}
+.include $ROOT/benches/lib/readout_tb.spice
+xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+.control
+set num_threads=1
+let vh = @vparam_vdd[dc] / 2
+let tr = @vparam_tramp[dc]
+let tend = 1.1e-6 + tr + 20e-6 + 41 * 2e-6
+tran 5n $&tend 0 10n
+let tvcm = tend - 20n
+meas tran vcm_end find v(xdut.vcm) at=$&tvcm > /dev/null
+let err = vector(40)
+let k = 1
+while k <= 40
+  meas tran op find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
+  meas tran on find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
+  * a failed meas leaves its name undefined here, which stops the deck with an error
+  let err[k - 1] = 1e3 * ((op + on) / 2 - vcm_end)
+  unlet op
+  unlet on
+  let k = k + 1
+end
+let settled = 40
+let k = 39
+while k >= 0
+  if abs(err[k] - err[39]) < 1
+    let settled = k
+  else
+    let k = -1
+  end
+  let k = k - 1
+end
+let e0 = err[0]
+let e8 = err[8]
+let e31 = err[31]
+let e39 = err[39]
+echo "cm_err_s0_mv = $&e0"
+echo "cm_err_s8_mv = $&e8"
+echo "cm_err_s31_mv = $&e31"
+echo "cm_err_s39_mv = $&e39"
+echo "cm_settled_samples = $&settled"
+echo "vcm_v = $&vcm_end"
+.endc
+.end

@@ -94,6 +94,17 @@ and corner that printed them.
   0.86 V, output CM 0.53 V at tt). Cause: the switches' junction leakage through 1 Tohm. Fix:
   ideal 1e9 H inductors as the DC paths (a short at DC, over 6 Tohm from 1 kHz, noiseless; the
   architecture allows an ideal source behind a large inductor).
+- **The first gain run read 0.45 mV/fF, half the gain.** Cause: ngspice's d_cosim runs its
+  Icarus simulation once per process ("This VVP simulation has already run and can not be
+  reused"): the deck's second transient (the +0.5 pF level) ran with a dead sequencer. Fix: one
+  transient per ngspice process; gain and inl are command benches that run one process per level
+  (0.899 mV/fF at tt, 1.62 V, 70 C afterwards).
+- **The transient-noise run stopped with "timestep too small".** Cause: the noise sources'
+  breakpoints (every 5 ns, then 4.7 ns) fell exactly on the master clock's edges (125 ns period,
+  1 ns edges). Fix: a noise period of 4.7131 ns, which no clock edge shares, and 100 ohm in series
+  with each source.
+- **The readout start-up bench's last measure found nothing** at exactly the stop time. Fix: the
+  measure 20 ns before it.
 - **d_cosim gave constant outputs.** Cause: it gives the first node of a vector to the most
   significant bit, so clk and rst_n were swapped. Fix: the wrapper's vectors are ordered for it
   and say so.
