@@ -12,7 +12,7 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout clean
+.PHONY: all netlist rtl plot test readout results clean
 all: netlist rtl plot
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
@@ -20,10 +20,11 @@ plot: docs/mdc_vs_parasitics.png
 docs/mdc_vs_parasitics.png: $(wildcard budget/*.py)
 	$(PYTHON) -m budget.plot $@
 
-# The main job: the readout at tt over C1 - C2 (gain), at C1 = C2 (offset), and its resolution.
+# The main job: the readout at tt, 1.8 V, 27 C over C1 - C2 (gain), at C1 = C2 without mismatch
+# (offset), and its resolution (a few minutes on one core).
 readout: netlist rtl
-	signoff sim signoff/maucap.toml gain --corner tt
-	signoff sim signoff/maucap.toml offset --corner tt
+	signoff sim signoff/maucap.toml gain --corner tt --at vdd=1.8 --at temp=27
+	signoff sim signoff/maucap.toml offset --corner tt --samples 0
 	signoff sim signoff/maucap.toml resolution --corner tt
 
 # The tests: the budget's known-answer tests, then the whole sign-off. Its last line is the verdict;
@@ -51,6 +52,10 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
 build/rtl/sequencer_synth.log: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	yosys -q -l $@ -p 'read_slang $<; synth -top sequencer; check -assert; stat' > /dev/null
+
+# The README's results section, regenerated from the last sign-off run's report.
+results:
+	$(PYTHON) docs/results_table.py
 
 clean:
 	rm -rf build/xschem build/rtl

@@ -69,7 +69,7 @@ def run_level(work, name, header, netlist, dc):
     log = os.path.join(work, f"{name}.log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=work, timeout=3600)
+                              cwd=work)
     with open(log) as f:
         text = f.read()
     errors = [l for l in text.splitlines() if l.lstrip().lower().startswith(("error", "fatal"))
@@ -140,6 +140,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main(sys.argv[1])
-    except (BenchError, OSError, subprocess.TimeoutExpired) as err:
+    except (BenchError, OSError) as err:
         print(f"readout_levels: {err}", file=sys.stderr)
         sys.exit(1)

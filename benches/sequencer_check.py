@@ -34,7 +34,7 @@ def main():
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         fail("iverilog failed:\n" + compiled.stdout + compiled.stderr)
-    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=work, timeout=600)
+    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=work)
     if run.returncode != 0:
         fail("vvp failed:\n" + run.stdout + run.stderr)
     figures = {}

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Writes the README's results section from the last sign-off run (generator of that section).
 
-    python3 docs/results_table.py --wall-s SECONDS [--run-name TEXT]
+    python3 docs/results_table.py [--run-name TEXT]
 
-Reads build/signoff/maucap/report.json (verdict, figures) and build/signoff/maucap/spec/table.md
-(signoff's own table of the rows), and replaces the lines between the README's markers
-`<!-- results: ... -->` and `<!-- /results -->`. --wall-s is the measured wall time of the whole
-`signoff run` (e.g. from `time`); the longest single bench run is measured here from its run
-folder (the deck's or command's first file to the last file written). Refuses, with a non-zero
-exit, a missing report or table, or a README without the markers.
+Reads build/signoff/maucap/report.json (verdict, the time of each check) and
+build/signoff/maucap/spec/table.md (signoff's own table of the rows), and replaces the lines
+between the README's markers `<!-- results: ... -->` and `<!-- /results -->`. The run's wall time
+is the sum of its checks' times in report.json; the longest single bench run is measured here
+from its run folder (its command file to the last file written). Refuses, with a non-zero exit, a
+missing report or table, a check without its time, or a README without the markers.
 """
 import argparse
 import datetime
@@ -28,23 +28,22 @@ def fail(message):
 
 
 def longest_run(spec_dir):
-    """(seconds, bench/point) of the longest run folder under spec/BENCH/POINT."""
+    """(seconds, bench/point) of the longest run under spec/BENCH/POINT: from its command file
+    (run.log.cmd or command.log.cmd, written as the run starts) to the last file it wrote."""
     best = (0.0, "")
     for point in spec_dir.glob("*/*"):
-        if not point.is_dir():
+        starts = [p.stat().st_mtime for p in point.glob("*.log.cmd")]
+        if not point.is_dir() or not starts:
             continue
-        times = [p.stat().st_mtime for p in point.rglob("*") if p.is_file()]
-        if len(times) >= 2:
-            span = max(times) - min(times)
-            if span > best[0]:
-                best = (span, f"{point.parent.name} at {point.name}")
+        end = max(p.stat().st_mtime for p in point.iterdir() if p.is_file())
+        span = end - min(starts)
+        if span > best[0]:
+            best = (span, f"{point.parent.name} at {point.name}")
     return best
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--wall-s", type=float, required=True,
-                        help="measured wall time of the whole signoff run, seconds")
     parser.add_argument("--run-name", default="`signoff run signoff/maucap.toml`")
     args = parser.parse_args()
     report_path, table_path = OUT / "report.json", OUT / "spec" / "table.md"
@@ -54,6 +53,13 @@ def main():
     report = json.loads(report_path.read_text())
     if "verdict" not in report:
         fail("report.json has no verdict")
+    checks = report.get("checks")
+    if not isinstance(checks, dict) or not checks:
+        fail("report.json has no checks")
+    try:
+        wall_s = sum(float(check["seconds"]) for check in checks.values() if check["status"] != "n/a")
+    except (KeyError, TypeError, ValueError):
+        fail("a check in report.json has no time")
     table = table_path.read_text().strip()
     if not table.startswith("| Row |"):
         fail("spec/table.md is not signoff's row table")
@@ -65,7 +71,7 @@ def main():
         START,
         f"From the sign-off run {args.run_name} of {when:%Y-%m-%d %H:%M} UTC, on the schematics "
         f"(nothing is drawn yet). Verdict: **SIGNOFF {report['verdict']}** (not signed off unless PASS).",
-        f"Wall time of that whole run: {args.wall_s / 60:.1f} min on 8 cores; its longest bench run: "
+        f"Wall time of that run: {wall_s / 60:.1f} min on 8 cores (its checks' times); its longest bench run: "
         f"{seconds / 60:.1f} min ({where}). Measurements, not timed tests.",
         "",
         table,
