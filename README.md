@@ -21,7 +21,7 @@ mismatch, layout, the model and the flow follow (see `signoff/pending`).
     |   5 pF parasitic      |                           |  |                     |
     +---- S_A to vcm -------+---------------------------+--+-- C_CDS 18 pF -- B_p -+- chop_in -+
                                                                                                |
-   (side n mirrors side p; its C_A and S_B go to outp)                         +----------+    |
+   (side n mirrors side p; its C_A and S_B go to outp; in ph1 a 7.3 pF hold load joins each output)                         +----------+    |
                                                                       inp <----+   ota    |<---+
                                                                                | folded   |
    bias (constant-gm + start-up) --> vbp vcp vcn vbn vbcm vcm                   | cascode  |--> chop_out --> outp, outn
@@ -34,7 +34,7 @@ mismatch, layout, the model and the flow follow (see `signoff/pending`).
 | ota | `xschem/ota.sch` | folded cascode, lvt PMOS pair in its own well on the tail, 89 uA |
 | cmfb | `xschem/cmfb.sch` | switched-capacitor CMFB, precharged by `init`, no static current |
 | chopper | `xschem/chopper.sch` | four lvt transmission gates, used at the OTA's input and output |
-| ctn | `xschem/ctn.sch` | C_A, C_R, C_CDS (MIM), S_A, S_B, and the mass and refd drives (lvt PMOS, well on vex) |
+| ctn | `xschem/ctn.sch` | C_A, C_R, C_CDS (MIM), S_A, S_B, a 7.3 pF hold load on each output in ph1 only (lowers the ph1 loop's noise bandwidth), and the mass and refd drives (lvt PMOS, well on vex) |
 | bias | `xschem/bias.sch` | constant-gm reference with start-up, replicas for every OTA bias, vcm = 0.65 V |
 | phases | `xschem/phases.sch` | true and complement drivers of ph1, ph1e, ph2, ph2e, chop, init |
 | core | `spice/core.spice` | chop_in + ota + chop_out + cmfb |
