@@ -16,8 +16,8 @@ XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 all: netlist rtl plot
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
-plot: docs/mdc_vs_parasitics.png
-docs/mdc_vs_parasitics.png: $(wildcard budget/*.py)
+plot: doc/mdc_vs_parasitics.png
+doc/mdc_vs_parasitics.png: $(wildcard budget/*.py)
 	$(PYTHON) -m budget.plot $@
 
 # The main job: the readout at tt, 1.8 V, 27 C over C1 - C2 (gain), at C1 = C2 without mismatch
@@ -55,7 +55,7 @@ build/rtl/sequencer_synth.log: rtl/sequencer.sv
 
 # The README's results section, regenerated from the last sign-off run's report.
 results:
-	$(PYTHON) docs/results_table.py
+	$(PYTHON) doc/results_table.py
 
 clean:
 	rm -rf build/xschem build/rtl

@@ -23,7 +23,7 @@ vph1a ph1 ph1r pulse(0 {vdd} 4u 1n 1n 623n 2u)
 vph1b ph1r 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)
 vph2 ph2 0 pulse(0 {vdd} 4.75u 1n 1n 1.123u 2u)
 vinit init 0 pwl(0 {vdd} 3.9u {vdd} 3.901u 0)
-xc bp bn op on vcm vbp vcp vcn vbn vbcm ph1 ph2 init ch chb vdd 0 core
+xc bp bn op on cmc vcm vbp vcp vcn vbn vbcm ph1 ph2 init ch chb vdd 0 core
 rsbp bp on 1
 rsbn bn op 1
 ccdp bp vcm 18p

@@ -4,7 +4,7 @@
 * fixed-seed mismatch samples at typical (each must hold).
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param dc=0 cp=5p
+.param delta_c=0 cp=5p
 .include $ROOT/benches/lib/readout_supplies.spice
 .include $ROOT/benches/lib/readout_tb.spice
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout

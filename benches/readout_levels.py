@@ -49,14 +49,14 @@ def header_at(header, vdd, temp):
     return text
 
 
-def run_level(work, name, header, netlist, dc):
-    """One ngspice run at C1 - C2 = dc (F); returns its figures."""
+def run_level(work, name, header, netlist, delta_c):
+    """One ngspice run at C1 - C2 = delta_c (F); returns its figures."""
     deck = os.path.join(work, f"{name}.sp")
-    parts = [f"* Maucap readout, one static level: {name}, dC = {dc:g} F", header,
+    parts = [f"* Maucap readout, one static level: {name}, dC = {delta_c:g} F", header,
              f".include {netlist}"]
     for rel in ("spice/core.spice", "spice/readout.spice"):
         parts.append(f".include {os.path.join(ROOT, rel)}")
-    parts.append(f".param dc={dc!r} cp={C_P!r}")
+    parts.append(f".param delta_c={delta_c!r} cp={C_P!r}")
     for rel in ("benches/lib/readout_supplies.spice", "benches/lib/readout_tb.spice"):
         with open(os.path.join(ROOT, rel)) as f:
             parts.append(f.read().replace("$ROOT", ROOT))
@@ -80,15 +80,20 @@ def run_level(work, name, header, netlist, dc):
     figures = {}
     for line in text.splitlines():
         m = LINE.match(line.strip())
-        if m and m.group(1) in ("level_v", "mass_err_pct", "refd_err_pct"):
+        if m and m.group(1) in ("level_v", "cm_err_mv", "mass_err_pct", "refd_err_pct"):
             try:
                 figures[m.group(1)] = float(m.group(2))
             except ValueError:
                 raise BenchError(f"run {name}: '{line.strip()}' is not a number") from None
-    for key in ("level_v", "mass_err_pct", "refd_err_pct"):
+    for key in ("level_v", "cm_err_mv", "mass_err_pct", "refd_err_pct"):
         if key not in figures:
             raise BenchError(f"run {name} printed no {key}; see {log}")
     return figures
+
+
+def worst_cm(runs):
+    """The output common-mode error (mV against vcm) of largest size over the runs."""
+    return max((r["cm_err_mv"] for r in runs), key=abs)
 
 
 def main(mode):
@@ -99,15 +104,15 @@ def main(mode):
     vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
 
     if mode == "gain":
-        here = [run_level(work, f"here_{s}", header, netlist, dc)
-                for s, dc in (("m05", -0.5e-12), ("p05", 0.5e-12))]
+        here = [run_level(work, f"here_{s}", header, netlist, delta_c)
+                for s, delta_c in (("m05", -0.5e-12), ("p05", 0.5e-12))]
         gain = (here[1]["level_v"] - here[0]["level_v"]) / 1000.0 * 1e3  # V per 1000 fF -> mV/fF
         if abs(vdd - REF_VDD) < 1e-9 and abs(temp - REF_TEMP) < 1e-9:
             gain_ref = gain
         else:
             ref_header = header_at(header, REF_VDD, REF_TEMP)
-            ref = [run_level(work, f"ref_{s}", ref_header, netlist, dc)
-                   for s, dc in (("m05", -0.5e-12), ("p05", 0.5e-12))]
+            ref = [run_level(work, f"ref_{s}", ref_header, netlist, delta_c)
+                   for s, delta_c in (("m05", -0.5e-12), ("p05", 0.5e-12))]
             gain_ref = (ref[1]["level_v"] - ref[0]["level_v"]) / 1000.0 * 1e3
         print(f"gain_mv_per_ff = {gain:.6g}")
         print(f"drift_pct = {100.0 * (gain / gain_ref - 1.0):.6g}")
@@ -116,10 +121,12 @@ def main(mode):
         print(f"level_p05_v = {here[1]['level_v']:.6g}")
         print(f"mass_err_pct = {max(r['mass_err_pct'] for r in here):.6g}")
         print(f"refd_err_pct = {max(r['refd_err_pct'] for r in here):.6g}")
+        print(f"cm_error_mv = {worst_cm(here):.6g}")
     elif mode == "inl":
         xs = [(i - 4) * 0.125 for i in range(9)]  # pF
-        ys = [run_level(work, f"level{i}", header, netlist, x * 1e-12)["level_v"]
-              for i, x in enumerate(xs)]
+        runs = [run_level(work, f"level{i}", header, netlist, x * 1e-12)
+                for i, x in enumerate(xs)]
+        ys = [r["level_v"] for r in runs]
         n = len(xs)
         xm, ym = sum(xs) / n, sum(ys) / n
         slope = (sum((x - xm) * (y - ym) for x, y in zip(xs, ys))
@@ -130,6 +137,7 @@ def main(mode):
         print(f"gain_mv_per_ff = {slope:.6g}")                # V/pF equals mV/fF
         for i, y in enumerate(ys):
             print(f"level{i}_v = {y:.6g}")
+        print(f"cm_error_mv = {worst_cm(runs):.6g}")
     else:
         raise BenchError(f"unknown mode '{mode}' (gain or inl)")
 

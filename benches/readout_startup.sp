@@ -8,7 +8,7 @@
 * within 1 mV of its value at sample 39 (settled; its static error is the CMFB's own).
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param dc=0 cp=5p tramp=1u tick=125n
+.param delta_c=0 cp=5p tramp=1u tick=125n
 .param trel={1.1u + tramp + 20u}
 vex vex 0 pwl(0 0 0.1u {vex})
 vdd vdd 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})

@@ -9,7 +9,7 @@
 * switches' kT/C is not in a transient and is left out of both.
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param dc=0 cp=5p
+.param delta_c=0 cp=5p
 * per side one-sided density S_no/2 = 2 sig^2 ts
 .param sno=2.6244e-16 ts=4.7131n sig={sqrt(sno / (4 * ts))}
 .include $ROOT/benches/lib/readout_supplies.spice
@@ -27,7 +27,7 @@ vnn bn bnz trrandom(2 {ts} 2u {sig} 0)
 * in 0.2 ns instead of at once, which the integrator can't step over
 rnp bpz bpr 100
 rnn bnz bnr 100
-xcore bpr bnr outp outn vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
+xcore bpr bnr outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 .ends readout_noisy
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout_noisy
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7

@@ -1,5 +1,5 @@
 """Minimum detectable capacitance against parasitic capacitance, 0 to 5 pF at 70 C:
-`python -m budget.plot docs/mdc_vs_parasitics.png` (from the repository root).
+`python -m budget.plot doc/mdc_vs_parasitics.png` (from the repository root).
 
 The paper's three techniques (eqs. 7, 9 and the combined form corrected to its series; the
 printed eq. 11 dashed) with this design's S_no, and f_c following eq. 12 as C_p changes (GBW
@@ -20,7 +20,7 @@ from . import design as d  # noqa: E402
 from .forms import cds_var, chs_var, combined_printed_var, combined_var  # noqa: E402
 from .resolution import mdc  # noqa: E402
 
-COMMAND = "python -m budget.plot docs/mdc_vs_parasitics.png"
+COMMAND = "python -m budget.plot doc/mdc_vs_parasitics.png"
 
 
 def curves(temp_c=d.TEMP_WORST_C, points=51):

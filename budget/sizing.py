@@ -112,7 +112,7 @@ def table():
     add("  phases: g_m moves GBW and settling, not the white-noise floor.  The held part is")
     add("  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the")
     add(f"  held split of {d.TARGET_HELD_AF:.0f} aF is not reached by C_CDS, g_m or lambda in range")
-    add("  (S_B's kT/C alone is 27.6 aF; see docs/budget.md).")
+    add("  (S_B's kT/C alone is 27.6 aF; see doc/budget.md).")
     return "\n".join(lines)
 
 

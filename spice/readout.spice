@@ -11,5 +11,5 @@ xphases ph1 ph1e ph2 ph2e chop init
 * ctn: senp/senn are the summing nodes A; bp/bn the OTA side of C_CDS; S_B closes each B to the
 * opposite output in ph1 (R3); S_A holds A at vcm in ph1e, opening first (R1)
 xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
-xcore bp bn outp outn vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
+xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 .ends readout

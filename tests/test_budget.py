@@ -207,7 +207,7 @@ def test_design_meets_total_target_at_70c():
 
 
 @pytest.mark.xfail(strict=True, reason="a listed miss: held part 40.1 aF over the architecture's 32 aF split "
-                   "at the sized C_CDS, g_m, lambda (reported in docs/budget.md); strict: "
+                   "at the sized C_CDS, g_m, lambda (reported in doc/budget.md); strict: "
                    "remove this mark when the design meets it")
 def test_design_meets_held_split_at_70c():
     r = design.predict(design.TEMP_WORST_C)

@@ -10,22 +10,27 @@ let vh = @vdd[dc] / 2
 let vex_v = @vex[dc]
 tran 5n 82u 0 10n
 let acc = 0
+let acm = 0
 let k = 33
 while k <= 40
   meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
   meas tran vsn find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
   * a failed meas leaves its name undefined here, which stops the deck with an error
   let acc = acc + vsp - vsn
+  let acm = acm + (vsp + vsn) / 2
   unlet vsp
   unlet vsn
   let k = k + 1
 end
 let level = acc / 8
+meas tran vcm_s find v(xdut.vcm) when v(ph2e)=$&vh fall=40 > /dev/null
+let cm_err = 1e3 * (acm / 8 - vcm_s)
 meas tran vmass find v(mass) when v(ph2)=$&vh fall=40 > /dev/null
 meas tran vrefd find v(xdut.xctn.refd) when v(ph2)=$&vh fall=40 > /dev/null
 let mass_err = 100 * (vex_v - vmass) / vex_v
 let refd_err = 100 * vrefd / vex_v
 echo "level_v = $&level"
+echo "cm_err_mv = $&cm_err"
 echo "mass_err_pct = $&mass_err"
 echo "refd_err_pct = $&refd_err"
 .endc

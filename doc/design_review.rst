@@ -16,4 +16,4 @@ table, from the run it names.
 | R7 CMFB frozen in reset and at power-up | `xschem/cmfb.sch` precharges on `init`; the sequencer bench checks init and the reset configuration after every reset; the readout benches measure after the 32-sample warm-up from a chop-period boundary; `startup` prints the time to bias for 1 us and 1 ms ramps at every corner (rows bias_current, bias_starts); `readout_startup` ramps vdd in 1 us and 1 ms with vex first, releases rst_n 20 us after the ramp and prints the samples until the output common mode has settled (row readout_cm_settles, tt); `cmloop` prints the CM error (row cm_error). | Covered at tt. **Not yet:** the readout's start-up at the other corners, and the datasheet figure for rst_n release (no datasheet yet). The first sample after release has a CM error of about -0.5 V, settled by sample 14. |
 | R8 entering reset mid-sample | The sequencer bench asserts rst_n in each of the 16 ticks at three places in the tick and prints `overlap_ticks`, `chop_outside_ph1e`, `min_gap_ticks` (rows phase_overlap, chop_inside_ph1e, phase_gap); the fault `tests/faults/reset_overlap.patch` must fail phase_overlap. | Covered. |
 | R9 input common-mode headroom | `xschem/ota.sch`: the input pair's well on its common source, one tail device; `bias` makes vcm = 0.65 V from an NMOS diode, not a fraction of vdd; the `headroom` bench (rows headroom_in, headroom_out at tt and ss_cold). | Covered at rest. The margin at +-0.3 V per output is printed (`headroom_out_mv`) and is under 50 mV at tt (see the README). |
-| R10 C_CDS and the held share | `python -m budget.sizing` (sizing table, in `docs/budget.md`); the `resolution` bench's `held_af`. | Covered; the held share misses its 32 aF target (budget and bench), listed in the README and as an expected failure of the budget's tests. |
+| R10 C_CDS and the held share | `python -m budget.sizing` (sizing table, in `doc/budget.md`); the `resolution` bench's `held_af`. | Covered; the held share misses its 32 aF target (budget and bench), listed in the README and as an expected failure of the budget's tests. |

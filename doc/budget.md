@@ -123,7 +123,7 @@ Why the choice works (total aF at 70 C, 5 pF; one knob moved, the rest as fixed)
   phases: g_m moves GBW and settling, not the white-noise floor.  The held part is
   (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the
   held split of 32 aF is not reached by C_CDS, g_m or lambda in range
-  (S_B's kT/C alone is 27.6 aF; see docs/budget.md).
+  (S_B's kT/C alone is 27.6 aF; see doc/budget.md).
 ```
 
 Why this choice: C_CDS = 18 pF is 2 x C_0, the top of the architecture's range; 27 pF would gain
@@ -169,7 +169,7 @@ garbled noise file or a missing `$SIGNOFF_DIR`/`$SIGNOFF_TEMP`. vex is the speci
 
 ![mdc against parasitics](mdc_vs_parasitics.png)
 
-Made by `build/venv/bin/python -m budget.plot docs/mdc_vs_parasitics.png`: 70 C, GBW held at
+Made by `build/venv/bin/python -m budget.plot doc/mdc_vs_parasitics.png`: 70 C, GBW held at
 the table's value and f_c following eq. 12 (with C_in) as C_p goes from 0 to 5 pF.
 
 ## Tests
