@@ -3,6 +3,11 @@
 #   make readout    the main job: simulate the readout at tt over C1-C2, print gain, offset, resolution
 #   make test       pytest, then the whole sign-off (SIGNOFF PASS is the only sign-off)
 SHELL := /bin/bash
+# the venv that .ci/run makes (numpy, scipy, matplotlib, pytest), first on PATH when it exists
+VENV := $(CURDIR)/build/venv/bin
+ifneq ($(wildcard $(VENV)/python3),)
+export PATH := $(VENV):$(PATH)
+endif
 PYTHON ?= python3
 BLOCKS := ota cmfb chopper ctn bias phases
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)

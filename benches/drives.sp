@@ -1,68 +1,49 @@
-* Maucap drives bench: ctn + phases on the phase table, bench sensor, ideal amplifier stand-in.
-* Prints drive settling (tau, error at 5 ticks), refd's lead over mass at the start of ph2,
-* the true/complement skew of the six driver pairs, the drivers' average supply current and
-* S_A's lead over S_B at the end of reset (Maucap architecture, Phases; review R1, R6).
-* signoff prepends the models, .temp and .param vdd / vex, and the ctn and phases netlists.
-*
-* Amplifier stand-in (not the OTA): one pole, 100 dB, 30 MHz GBW, fully differential with its
-* output common mode held at vcm = 0.65 V; + input bp, outputs outp/outn (chop state 0).
-* Timeline: reset (ph1, ph1e, init high) for 1 us, then samples 0..4 of 2 us from t = 1 us.
-* Sample 0 ends the reset; figures come from sample 2 (drives), samples 1..4 (current, with
-* one chop edge per 4 samples as in operation) and the end of reset (S_A before S_B).
-
+* Maucap drives bench
+.include $ROOT/spice/core.spice
 .param tick = 125n  tsam = 2u  trst = 1u  tedge = 2n
-.param gm = 1m  a0 = 1e5  gbw = 30e6
 
-Vddp vddp 0 {vdd}
-Vdd vdd 0 {vdd}
-Vex vex 0 {vex}
-Vcm vcm 0 0.65
+* supplies through a stated source resistance; the phase drivers on their own source
+Vdd vdd_s 0 {vdd}
+Rdd vdd_s vdd 10
+Vddp vddp_s 0 {vdd}
+Rddp vddp_s vddp 10
+Vex vex_s 0 {vex}
+Rex vex_s vex 50
 Vss vss 0 0
-* reference levels for the measures
 Vh50 h50 0 {vex*0.5}
 Vh95 h95 0 {vex*0.95}
 Vh05 h05 0 {vex*0.05}
 Vhd hd 0 {vdd*0.5}
 
-* sequencer outputs (0/vdd, 2 ns edges) on the phase table; the reset holds ph1, ph1e, init
-Vph1 ph1_d 0 PULSE({vdd} 0 {trst+5*tick} {tedge} {tedge} {11*tick-tedge} {tsam})
-Vph1e ph1e_d 0 PULSE({vdd} 0 {trst+4*tick} {tedge} {tedge} {12*tick-tedge} {tsam})
-Vph2 ph2_d 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {9*tick-tedge} {tsam})
-Vph2e ph2e_d 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {8*tick-tedge} {tsam})
-Vchop chop_d 0 PULSE(0 {vdd} {trst+4*tsam+tick} {tedge} {tedge} {4*tsam-tedge} {8*tsam})
-Vinit init_d 0 PULSE({vdd} 0 {trst} {tedge} {tedge} 1 2)
+* sequencer outputs on the phase table, 2 ns edges, 2 kohm cells; reset holds ph1, ph1e, init
+Vph1 ph1_s 0 PULSE({vdd} 0 {trst+5*tick} {tedge} {tedge} {11*tick-tedge} {tsam})
+Vph1e ph1e_s 0 PULSE({vdd} 0 {trst+4*tick} {tedge} {tedge} {12*tick-tedge} {tsam})
+Vph2 ph2_s 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {9*tick-tedge} {tsam})
+Vph2e ph2e_s 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {8*tick-tedge} {tsam})
+Vchop chop_s 0 PULSE(0 {vdd} {trst+4*tsam+tick} {tedge} {tedge} {4*tsam-tedge} {8*tsam})
+Vinit init_s 0 PULSE({vdd} 0 {trst} {tedge} {tedge} 1 2)
+Rph1 ph1_s ph1_d 2k
+Rph1e ph1e_s ph1e_d 2k
+Rph2 ph2_s ph2_d 2k
+Rph2e ph2e_s ph2e_d 2k
+Rchop chop_s chop_d 2k
+Rinit init_s init_d 2k
 
+* the readout's blocks, wired as in spice/readout.spice, the drivers on vddp
+Xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
 Xph ph1_d ph1e_d ph2_d ph2e_d chop_d init_d ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ch chb
 + init initb vddp vss phases
 Xctn senp senn mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb ph2 ph2b vdd vss ctn
-
-* estimated loads of the blocks not in this bench: CMFB (ph1, ph2, init), next stage (ph2e),
-* two choppers (ch, chb), 20 fF of wire on every line
-Clph1 ph1 0 40f
-Clph1b ph1b 0 20f
-Clph1e ph1e 0 20f
-Clph1eb ph1eb 0 20f
-Clph2 ph2 0 40f
-Clph2b ph2b 0 20f
+Xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm ph1 ph2 init ch chb vdd vss core
+* the next stage's sampling switches on ph2e
 Clph2e ph2e 0 70f
 Clph2eb ph2eb 0 70f
-Clch ch 0 220f
-Clchb chb 0 220f
-Clinit init 0 50f
-Clinitb initb 0 50f
 
-* bench sensor: C1 = C2 = 2 pF from mass, 5 pF parasitics per side
+* bench sensor and 1 pF load per output
 Cs1 mass senp 2p
 Cs2 mass senn 2p
 Cpp senp 0 5p
 Cpn senn 0 5p
-
-* amplifier stand-in and the 1 pF load per output
-Gamp 0 xd bp bn {gm}
-Ramp xd 0 {a0/gm}
-Camp xd 0 {gm/(6.2832*gbw)}
-Eop outp vcm xd 0 0.5
-Eon outn vcm xd 0 -0.5
 Clp outp 0 1p
 Cln outn 0 1p
 
@@ -71,7 +52,7 @@ Cln outn 0 1p
 
 .control
 set num_threads=1
-save v(mass) v(xctn.refd) v(vex) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
+save v(mass) v(xctn.refd) v(vcm) v(vex) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
 + v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ch) v(chb) v(init) v(initb)
 run
 let tk = 125e-9
@@ -101,6 +82,14 @@ let tau_mf = (mf05 - mf50)/ln10
 let tau_mr = (mr95 - mr50)/ln10
 let tau_rf = (rf05 - rf50)/ln10
 let tau_rr = (rr95 - rr50)/ln10
+let tau_mf_ns = 1e9*tau_mf
+let tau_mr_ns = 1e9*tau_mr
+let tau_rf_ns = 1e9*tau_rf
+let tau_rr_ns = 1e9*tau_rr
+echo "tau_mass_fall_ns = $&tau_mf_ns"
+echo "tau_mass_rise_ns = $&tau_mr_ns"
+echo "tau_refd_fall_ns = $&tau_rf_ns"
+echo "tau_refd_rise_ns = $&tau_rr_ns"
 let tau_mass_ns = 1e9*max(tau_mf, tau_mr)
 let tau_refd_ns = 1e9*max(tau_rf, tau_rr)
 let sm1 = 100*abs(em1)/vx1
@@ -110,6 +99,23 @@ let sr2 = 100*abs(er2)/vx2
 let settle_mass_pct = max(sm1, sm2)
 let settle_refd_pct = max(sr1, sr2)
 let refd_lead_ns = 1e9*(mr50 - rf50)
+let refd_lead_ph1_ns = 1e9*(mf50 - rr50)
+echo "refd_lead_ph1_ns = $&refd_lead_ph1_ns"
+* vcm at the start of ph1 while S_A ties both A to it
+let ts4 = 1e-6 + 4*2e-6
+let tv0 = ts4 - 1e-9
+let tv1 = ts4 + tk
+let tvr = ts4 - 10e-9
+meas tran vcm_ref find v(vcm) at=$&tvr > /dev/null
+meas tran vcm_lo min v(vcm) from=$&tv0 to=$&tv1 > /dev/null
+meas tran vcm_hi max v(vcm) from=$&tv0 to=$&tv1 > /dev/null
+let dlo = 1e3*(vcm_lo - vcm_ref)
+let dhi = 1e3*(vcm_hi - vcm_ref)
+let vcm_dip_mv = dlo
+if abs(dhi) > abs(dlo)
+  let vcm_dip_mv = dhi
+end
+echo "vcm_dip_mv = $&vcm_dip_mv"
 echo "tau_mass_ns = $&tau_mass_ns"
 echo "tau_refd_ns = $&tau_refd_ns"
 echo "settle_mass_pct = $&settle_mass_pct"

@@ -21,23 +21,13 @@ Exits non-zero when a run fails, prints an ngspice error, or leaves a figure out
 """
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LINE = re.compile(r"^(\w+) = (\S+)$")
+from spicerun import ROOT, BenchError, env, run, source
+
 REF_VDD, REF_TEMP = 1.8, 27.0
 C_P = 5e-12
-
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    if name not in os.environ or not os.environ[name]:
-        raise BenchError(f"${name} is not set (run this bench through signoff)")
-    return os.environ[name]
+FIGURES = ("level_v", "cm_err_mv", "vcm_dip_mv", "mass_err_pct", "refd_err_pct")
 
 
 def header_at(header, vdd, temp):
@@ -51,49 +41,18 @@ def header_at(header, vdd, temp):
 
 def run_level(work, name, header, netlist, delta_c):
     """One ngspice run at C1 - C2 = delta_c (F); returns its figures."""
-    deck = os.path.join(work, f"{name}.sp")
-    parts = [f"* Maucap readout, one static level: {name}, dC = {delta_c:g} F", header,
-             f".include {netlist}"]
-    for rel in ("spice/core.spice", "spice/readout.spice"):
-        parts.append(f".include {os.path.join(ROOT, rel)}")
-    parts.append(f".param delta_c={delta_c!r} cp={C_P!r}")
-    for rel in ("benches/lib/readout_supplies.spice", "benches/lib/readout_tb.spice"):
-        with open(os.path.join(ROOT, rel)) as f:
-            parts.append(f.read().replace("$ROOT", ROOT))
-    parts.append("xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout")
-    with open(os.path.join(ROOT, "benches/lib/readout_level.spice")) as f:
-        parts.append(f.read())
-    parts.append(".end")
-    with open(deck, "w") as f:
-        f.write("\n".join(parts) + "\n")
-    log = os.path.join(work, f"{name}.log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=work)
-    with open(log) as f:
-        text = f.read()
-    errors = [l for l in text.splitlines() if l.lstrip().lower().startswith(("error", "fatal"))
-              or "can not be reused" in l]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice run {name} failed (exit {done.returncode}); see {log}: "
-                         + "; ".join(errors[:3]))
-    figures = {}
-    for line in text.splitlines():
-        m = LINE.match(line.strip())
-        if m and m.group(1) in ("level_v", "cm_err_mv", "mass_err_pct", "refd_err_pct"):
-            try:
-                figures[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise BenchError(f"run {name}: '{line.strip()}' is not a number") from None
-    for key in ("level_v", "cm_err_mv", "mass_err_pct", "refd_err_pct"):
-        if key not in figures:
-            raise BenchError(f"run {name} printed no {key}; see {log}")
-    return figures
+    body = [source("spice/core.spice"), source("spice/readout.spice"),
+            f".param delta_c={delta_c!r} cp={C_P!r}",
+            source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
+            "xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout",
+            source("benches/lib/readout_level.spice")]
+    return run(work, name, f"Maucap readout, one static level: {name}, dC = {delta_c:g} F",
+               header, netlist, body, FIGURES)
 
 
-def worst_cm(runs):
-    """The output common-mode error (mV against vcm) of largest size over the runs."""
-    return max((r["cm_err_mv"] for r in runs), key=abs)
+def worst(runs, key):
+    """The figure of largest size over the runs."""
+    return max((r[key] for r in runs), key=abs)
 
 
 def main(mode):
@@ -121,7 +80,8 @@ def main(mode):
         print(f"level_p05_v = {here[1]['level_v']:.6g}")
         print(f"mass_err_pct = {max(r['mass_err_pct'] for r in here):.6g}")
         print(f"refd_err_pct = {max(r['refd_err_pct'] for r in here):.6g}")
-        print(f"cm_error_mv = {worst_cm(here):.6g}")
+        print(f"cm_error_mv = {worst(here, 'cm_err_mv'):.6g}")
+        print(f"vcm_dip_mv = {worst(here, 'vcm_dip_mv'):.6g}")
     elif mode == "inl":
         xs = [(i - 4) * 0.125 for i in range(9)]  # pF
         runs = [run_level(work, f"level{i}", header, netlist, x * 1e-12)
@@ -137,7 +97,8 @@ def main(mode):
         print(f"gain_mv_per_ff = {slope:.6g}")                # V/pF equals mV/fF
         for i, y in enumerate(ys):
             print(f"level{i}_v = {y:.6g}")
-        print(f"cm_error_mv = {worst_cm(runs):.6g}")
+        print(f"cm_error_mv = {worst(runs, 'cm_err_mv'):.6g}")
+        print(f"vcm_dip_mv = {worst(runs, 'vcm_dip_mv'):.6g}")
     else:
         raise BenchError(f"unknown mode '{mode}' (gain or inl)")
 

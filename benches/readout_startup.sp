@@ -1,17 +1,14 @@
-* Maucap readout start-up bench (design review R6, R7): the whole readout with the sequencer,
-* vex up first (0.9 V at 0.1 us), then vdd ramped from 0 in tramp (the row's sweep: 1 us and
-* 1 ms), rst_n released 20 us after the ramp ends, once the bias has started (the release rule of
-* the Maucap architecture, Phases), then 40 samples. The clock runs from the start, so the
-* sequencer holds the reset configuration (ph1, ph1e, init) through the ramp.
-* Prints the output common-mode error (against vcm) at the fall of ph2e of samples 0, 8, 31 and
-* 39 after release, and cm_settled_samples: the first sample from which the common mode stays
-* within 1 mV of its value at sample 39 (settled; its static error is the CMFB's own).
+* Maucap readout start-up bench: vex first, vdd ramped in tramp, rst_n released 20 us after the ramp
+* prints the output CM error against vcm at the fall of ph2e of samples 0, 8, 31 and 39 after
+* release, and the first sample from which it stays within 1 mV of its value at sample 39
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
 .param delta_c=0 cp=5p tramp=1u tick=125n
 .param trel={1.1u + tramp + 20u}
-vex vex 0 pwl(0 0 0.1u {vex})
-vdd vdd 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})
+vex vex_s 0 pwl(0 0 0.1u {vex})
+rvex vex_s vex 50
+vdd vdd_s 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})
+rvdd vdd_s vdd 10
 vss vss 0 0
 vclk clk_a 0 pulse(0 {vdd} {tick/2} 1n 1n {tick/2 - 1n} {tick})
 vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})

@@ -3,9 +3,11 @@
 Runs from the repository root after benches/resolution.sp, with SIGNOFF_DIR (the run folder)
 and SIGNOFF_TEMP (C) set.  Reads in SIGNOFF_DIR:
   noise_ph2.dat  the OTA's differential input-referred noise incl. chop_in (wrdata, V/rtHz)
-  run.log        exactly one line each `fc_hz = <number>` (ph2 closed-loop -3 dB) and
-                 `bw1_hz = <number>` (ph1 unity loop, A floating, -3 dB)
-Prints `name = number`: mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz.
+  run.log        exactly one line each `fc_hz = <number>` (ph2 closed-loop -3 dB),
+                 `bw1_hz = <number>` (ph1 unity loop, A floating, -3 dB) and
+                 `inv_beta_ph2 = <number>` (the ph2 loop's gain from the noise source's place
+                 to the output: the noise gain, which gives the C_in that the estimate uses)
+Prints `name = number`: mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_pf.
 budget_ratio = mdc_af / the budget's prediction at the same temperature and 5 pF (the sizing
 table's g_m, lambda, GBW), both through budget.resolution.mdc.
 Any missing file, missing or repeated line or unparsable figure exits non-zero.
@@ -74,6 +76,11 @@ def figures(run_dir, temp_c, vex=design.VEX):
         raise PostError(f"{log_path}: no such file") from None
     fc_hz = _figure(log_text, "fc_hz")
     bw1_hz = _figure(log_text, "bw1_hz")
+    inv_beta = _figure(log_text, "inv_beta_ph2")
+    try:
+        c_in = design.c_in_from_noise_gain(inv_beta)
+    except ValueError as err:
+        raise PostError(f"{LOG_FILE}: {err}") from None
     try:
         freq, noise = read(os.path.join(run_dir, NOISE_FILE))
         s_no = white_level(freq, noise, *WHITE_BAND_HZ)
@@ -81,7 +88,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
         raise PostError(str(err)) from None
     if s_no <= 0.0:
         raise PostError(f"{NOISE_FILE}: white level is zero in {WHITE_BAND_HZ} Hz")
-    got = design.measured(s_no, fc_hz, bw1_hz, temp_c, vex=vex)
+    got = design.measured(s_no, fc_hz, bw1_hz, temp_c, vex=vex, c_in=c_in)
     want = design.predict(temp_c)
     return {
         "mdc_af": got["mdc_af"],
@@ -91,6 +98,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
         "held_af": got["held_af"],
         "fc_mhz": fc_hz / 1e6,
         "bw1_mhz": bw1_hz / 1e6,
+        "c_in_pf": c_in * 1e12,
     }
 
 

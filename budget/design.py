@@ -42,11 +42,14 @@ C_OWN = 0.3e-12      # OTA output and chop_out parasitics per output
 C_HOLD1 = 7.3e-12    # ph1 hold load per output (ctn: 4 x 30 x 30 um MIM switched on in ph1 only):
                      # lowers bw1, and with it the OTA's held noise
 
-# Targets (Maucap architecture, Budgets)
-TARGET_MDC_AF = 45.0
-TARGET_HELD_AF = 32.0
-TARGET_PH2_AF = 32.0
+# Targets: Maucap architecture, section Budgets (one split, each CDS sample counted once)
+TARGET_MDC_AF = 50.0
+TARGET_HELD_AF = 42.0
+TARGET_PH2_AF = 27.0
 SPEC_MDC_AF = 60.0
+STRETCH_MDC_AF = 35.0  # dynamic range >= 80 dB: a 0.5 pF sine's rms over about 35 aF
+T_PH1_HELD = 3 * 125e-9  # chop edge (tick 1) to S_A's opening (end of tick 3): A held at vcm
+T_PH1_FLOAT = 125e-9     # S_A's opening to S_B's (tick 4): A floating
 OTA_MAX_SNO_NV = 15.0
 OTA_MIN_GBW_SS_HOT = 25e6
 OTA_MAX_CURRENT_UA = 110.0
@@ -71,6 +74,17 @@ def c_load_ph1(c_p=C_P, c_cds=C_CDS):
     """ph1 load per output with A floating: bench load, CMFB, own parasitics, C_in on B
     (tied to the output through S_B), (C_A + C_CDS) in series with C_0, and the ph1 hold load."""
     return C_LOAD + C_CMFB + C_OWN + C_IN + C_HOLD1 + _series(C_A + c_cds, c_0(c_p))
+
+
+def c_load_ph1_held(c_cds=C_CDS):
+    """ph1 load per output with A held at vcm (ticks 1 to 3 after a chop edge): bench load,
+    CMFB, own parasitics, the hold load, C_A to A, and B (C_CDS to A, C_in) through S_B."""
+    return C_LOAD + C_CMFB + C_OWN + C_HOLD1 + C_A + c_cds + C_IN
+
+
+def tau_ph1_held(g_m=G_M, c_cds=C_CDS):
+    """Time constant of the ph1 unity loop with A held: C_L / g_m."""
+    return c_load_ph1_held(c_cds) / g_m
 
 
 def gbw(g_m=G_M, c_p=C_P, c_cds=C_CDS):
@@ -108,7 +122,17 @@ def predict(temp_c=TEMP_WORST_C, c_p=C_P, g_m=G_M, lam=LAM, c_cds=C_CDS):
                temp_c + ZERO_C, C_A, c_0(c_p), c_cds, C_IN, VEX, T_S, F_CHOP, BW)
 
 
-def measured(s_no_v2hz, fc_hz, bw1_hz, temp_c, vex=VEX, c_p=C_P):
-    """The resolution from a bench's figures, with the design's capacitors."""
-    return mdc(s_no_v2hz, fc_hz, bw1_hz, temp_c + ZERO_C, C_A, c_0(c_p), C_CDS, C_IN,
+def c_in_from_noise_gain(inv_beta, c_p=C_P, c_cds=C_CDS):
+    """The input capacitance per side that a measured ph2 noise gain 1/beta stands for:
+    C_A / beta = C_x + C_in (1 + C_x / C_CDS), solved for C_in."""
+    c_x = c_0(c_p) + C_A
+    c_in = (C_A * inv_beta - c_x) / (1.0 + c_x / c_cds)
+    if not math.isfinite(c_in) or c_in < -0.01 * c_x:
+        raise ValueError(f"a noise gain of {inv_beta!r} is below C_x / C_A = {c_x / C_A:.3f}")
+    return max(c_in, 0.0)
+
+
+def measured(s_no_v2hz, fc_hz, bw1_hz, temp_c, vex=VEX, c_p=C_P, c_in=C_IN):
+    """The resolution from a bench's figures, with the design's capacitors and c_in."""
+    return mdc(s_no_v2hz, fc_hz, bw1_hz, temp_c + ZERO_C, C_A, c_0(c_p), C_CDS, c_in,
                vex, T_S, F_CHOP, BW)

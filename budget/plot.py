@@ -62,7 +62,7 @@ def draw(path):
     ax.axhline(d.SPEC_MDC_AF, color="red", lw=0.8)
     ax.text(0.05, d.SPEC_MDC_AF + 1, "specification 60 aF", color="red", fontsize=7)
     ax.axhline(d.TARGET_MDC_AF, color="red", lw=0.8, ls="--")
-    ax.text(0.05, d.TARGET_MDC_AF + 1, "target 45 aF", color="red", fontsize=7)
+    ax.text(0.05, d.TARGET_MDC_AF + 1, f"target {d.TARGET_MDC_AF:.0f} aF", color="red", fontsize=7)
     ax.set_xlabel("parasitic capacitance per side C_p (pF)")
     ax.set_ylabel("minimum detectable capacitance (aF rms, 1 kHz)")
     ax.set_xlim(0, 5)

@@ -45,7 +45,7 @@ def table():
         ("g_m per input device (fixed)", f"{d.G_M*1e3:.2f} mS",
          "sets GBW (settling) and chop_in's share; the OTA's sampled noise ~ lambda kT/C_L "
          "does not depend on it"),
-        ("lambda (from the ota bench)", f"{d.LAM:.2f}", "eq. 13 excess factor; the kit's NMOS noise: 2.0 was planned, <= 2.5 would keep 45 aF"),
+        ("lambda (from the ota bench)", f"{d.LAM:.2f}", "eq. 13 excess factor; the kit's NMOS noise: 2.0 was planned, the total target holds up to S_no = 16 nV/rtHz"),
         ("chop_in R_on per side", f"{d.R_CHOP_IN:.0f} ohm", "lvt gates at 0.65 V, tt (block limit 500 ohm); 8 kT R_on in S_no"),
         ("S_no incl. chop_in, 70 C", f"{math.sqrt(sno)*1e9:.2f} nV/rtHz",
          f"<= {d.OTA_MAX_SNO_NV:.0f} nV/rtHz (OTA first cut)"),
@@ -62,7 +62,12 @@ def table():
          "A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF + the 7.3 pF hold load"),
         ("bw1, ph1 unity loop", f"{d.bw1()/1e6:.2f} MHz",
          f"g_m / (2 pi C_L1) = {d.bw1()/d.f_c():.1f} x f_c; "
-         f"tau {1e9/(2*math.pi*d.bw1()):.0f} ns, 500 ns to settle"),
+         f"tau {1e9/(2*math.pi*d.bw1()):.0f} ns with A floating (tick 4 only)"),
+        ("ph1 load with A held, C_L1h", f"{d.c_load_ph1_held()*1e12:.1f} pF",
+         "ticks 1-3 after a chop edge: hold load, C_A and C_CDS to A (held at vcm), + 1.6 pF"),
+        ("tau, A held", f"{d.tau_ph1_held()*1e9:.0f} ns",
+         f"C_L1h / g_m: {d.T_PH1_HELD/d.tau_ph1_held():.1f} tau from the chop edge to S_A's "
+         "opening at this g_m; the ph1loop bench prints the measured tau (tau_held_ns)"),
         ("OTA supply current", f"<= {d.OTA_MAX_CURRENT_UA:.0f} uA",
          "the OTA draws 89 uA (ota bench, tt): 35 uA per input device at gm/Id ~ 16"),
     ]
@@ -79,6 +84,11 @@ def table():
     add(f"  total           {r['mdc_af']:6.1f} aF   target <= {d.TARGET_MDC_AF:.0f} aF: "
         f"{_mark(r['mdc_af'] <= d.TARGET_MDC_AF)}; specification <= {d.SPEC_MDC_AF:.0f} aF: "
         f"{_mark(r['mdc_af'] <= d.SPEC_MDC_AF)}")
+    floor = d.predict(t, c_cds=1.0)["held_switch_af"]
+    add(f"  stretch (dynamic range >= 80 dB): <= {d.STRETCH_MDC_AF:.0f} aF, gap "
+        f"{r['mdc_af'] - d.STRETCH_MDC_AF:+.1f} aF; S_B's kT/C alone is {floor:.1f} aF with "
+        "C_CDS unbounded, and C_CDS and the hold load are capped by ph1 settling with A held: "
+        "out of reach at this timing")
     smax = _max_sno_for(d.TARGET_MDC_AF, t)
     add(f"  largest S_no for <= {d.TARGET_MDC_AF:.0f} aF at this f_c and bw1: "
         f"{math.sqrt(smax)*1e9:.1f} nV/rtHz; for <= {d.SPEC_MDC_AF:.0f} aF: "
@@ -110,9 +120,8 @@ def table():
                                   for c in (0, 1, 2, 3, 4, 5)))
     add("  The OTA's sampled noise is S_no x noise bandwidth ~ (4 lambda / 3) kT / C_L in both")
     add("  phases: g_m moves GBW and settling, not the white-noise floor.  The held part is")
-    add("  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the")
-    add(f"  held split of {d.TARGET_HELD_AF:.0f} aF is not reached by C_CDS, g_m or lambda in range")
-    add("  (S_B's kT/C alone is 27.6 aF; see doc/budget.md).")
+    add("  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one;")
+    add("  S_B's kT/C sets a floor that only C_CDS and C_x move (see doc/budget.md).")
     return "\n".join(lines)
 
 

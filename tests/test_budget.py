@@ -198,17 +198,11 @@ def test_design_meets_specification_at_70c():
     assert r["mdc_af"] <= design.SPEC_MDC_AF
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss: 47.0 aF against the architecture's 45 aF "
-                   "target at 70 C (the kit's NMOS noise makes lambda 4.5, not 2; the "
-                   "specification's 60 aF holds); strict: remove this mark when the design meets it")
 def test_design_meets_total_target_at_70c():
     r = design.predict(design.TEMP_WORST_C)
     assert r["mdc_af"] <= design.TARGET_MDC_AF
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss: held part 40.1 aF over the architecture's 32 aF split "
-                   "at the sized C_CDS, g_m, lambda (reported in doc/budget.md); strict: "
-                   "remove this mark when the design meets it")
 def test_design_meets_held_split_at_70c():
     r = design.predict(design.TEMP_WORST_C)
     assert r["held_af"] <= design.TARGET_HELD_AF

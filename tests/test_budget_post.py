@@ -23,6 +23,7 @@ SNO_NV = 11.0
 FC_HZ = 3.0e6
 BW1_HZ = 1.0e7
 TEMP_C = 27.0
+INV_BETA = 10.6
 
 
 def _noise_file(path, level_nv=SNO_NV):
@@ -39,7 +40,7 @@ def _run_dir(tmp_path, log=None):
     _noise_file(run / "noise_ph2.dat")
     if log is None:
         log = ("ngspice run\nvcm_in = 0.65\n"
-               f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\n")
+               f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = {INV_BETA}\n")
     (run / "run.log").write_text(log)
     return run
 
@@ -68,19 +69,21 @@ def test_good_run_gives_expected_figures(tmp_path):
     res = _post(_env(run))
     assert res.returncode == 0, res.stderr
     got = _figures(res.stdout)
-    # expected, assembled by hand from the design's capacitors (C_in = 0.3 pF):
+    # expected, assembled by hand from the design's capacitors and the noise gain:
     t_k = TEMP_C + 273.15
     s_no = (SNO_NV * 1e-9) ** 2
     c_x = design.C_A + design.c_0()                        # 10 pF
-    c_tot = c_x + design.C_IN * (1 + c_x / design.C_CDS)   # 10.4667 pF
+    c_tot = INV_BETA * design.C_A                          # 10.6 pF
+    c_in = (c_tot - c_x) / (1 + c_x / design.C_CDS)        # 0.3857 pF
     ph2 = c_tot / design.VEX * math.sqrt(
         combined_var(s_no, FC_HZ, design.T_S, design.F_CHOP, design.BW) / 2)
     q_ota = (c_tot - design.C_A) ** 2 * s_no * math.pi / 2 * BW1_HZ
     q_sw = 2 * K_B * t_k * (c_x * (1 + c_x / design.C_CDS)
-                            + design.C_IN * (1 + c_x / design.C_CDS) ** 2)
+                            + c_in * (1 + c_x / design.C_CDS) ** 2)
     held = math.sqrt((q_ota + q_sw) * 2 * design.BW * design.T_S) / design.VEX
     total = math.hypot(ph2, held)
     assert got["sno_nv"] == pytest.approx(SNO_NV, rel=1e-6)
+    assert got["c_in_pf"] == pytest.approx(c_in * 1e12, rel=1e-5)
     assert got["fc_mhz"] == pytest.approx(3.0, rel=1e-6)
     assert got["bw1_mhz"] == pytest.approx(10.0, rel=1e-6)
     assert got["ph2_af"] == pytest.approx(ph2 * 1e18, rel=1e-5)
@@ -99,7 +102,7 @@ def test_good_run_in_process(tmp_path):
     out, err = io.StringIO(), io.StringIO()
     assert mod.main(_env(_run_dir(tmp_path)), out, err) == 0
     assert set(_figures(out.getvalue())) == {"mdc_af", "budget_ratio", "sno_nv", "ph2_af",
-                                             "held_af", "fc_mhz", "bw1_mhz"}
+                                             "held_af", "fc_mhz", "bw1_mhz", "c_in_pf"}
 
 
 def test_missing_bw1_line_fails(tmp_path):
@@ -168,3 +171,15 @@ def test_post_runs_under_system_python3(tmp_path):
     res = subprocess.run([python3, str(POST)], cwd=ROOT, env=_env(run),
                          capture_output=True, text=True)
     assert res.returncode == 0, res.stderr
+
+
+def test_noise_gain_below_the_capacitor_ratio_fails(tmp_path):
+    run = _run_dir(tmp_path, log=f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = 7.5\n")
+    res = _post(_env(run))
+    assert res.returncode != 0 and "noise gain" in res.stderr and res.stdout == ""
+
+
+def test_missing_noise_gain_fails(tmp_path):
+    run = _run_dir(tmp_path, log=f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\n")
+    res = _post(_env(run))
+    assert res.returncode != 0 and "inv_beta_ph2" in res.stderr

@@ -173,12 +173,12 @@ C {devices/lab_pin.sym} 1620 2500 0 0 {name=l92 lab=vdd}
 T {S_B p 6/0.35 (lvt, minimum L): opposite charge to the NMOS, conducts at tt/ff; well on vdd} 1660 2480 0 0 0.15 0.15 {}
 T {Drives (R6): vex side pfet_01v8_lvt with its n-well on vex (cannot forward-bias if vex comes first), vss side NMOS.} 0 2850 0 0 0.25 0.25 {}
 T {Loads: mass drives C1 + C2 = 4 pF, refd drives the two C_R = 4 pF. Limit tau <= 95 ns at ss_cold.} 0 2890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNM L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNM L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 0 {name=l93 lab=mass}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l94 lab=ph1}
 C {devices/lab_pin.sym} 20 3030 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 20 3000 0 0 {name=l96 lab=vss}
-T {mass to vss in ph1, 2/0.15: Vgs = vdd, tau about 2 ns into 4 pF} 60 2980 0 0 0.15 0.15 {}
+T {mass to vss in ph1, 0.42/0.2: tau about 13 ns, slower than MPR so refd rises first and vcm is barely kicked} 60 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MPM L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3230 0 0 {name=l97 lab=mass}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l98 lab=ph2b}

@@ -27,10 +27,21 @@ meas tran vcm_s find v(xdut.vcm) when v(ph2e)=$&vh fall=40 > /dev/null
 let cm_err = 1e3 * (acm / 8 - vcm_s)
 meas tran vmass find v(mass) when v(ph2)=$&vh fall=40 > /dev/null
 meas tran vrefd find v(xdut.xctn.refd) when v(ph2)=$&vh fall=40 > /dev/null
+let t_ph1 = 1u + 1.5 * 125n + 40 * 2u
+let t_ph1_end = t_ph1 + 125n
+meas tran vcm_lo min v(xdut.vcm) from=$&t_ph1 to=$&t_ph1_end > /dev/null
+meas tran vcm_hi max v(xdut.vcm) from=$&t_ph1 to=$&t_ph1_end > /dev/null
+let dip_lo = 1e3 * (vcm_lo - vcm_s)
+let dip_hi = 1e3 * (vcm_hi - vcm_s)
+let vcm_dip = dip_lo
+if abs(dip_hi) > abs(dip_lo)
+  let vcm_dip = dip_hi
+end
 let mass_err = 100 * (vex_v - vmass) / vex_v
 let refd_err = 100 * vrefd / vex_v
 echo "level_v = $&level"
 echo "cm_err_mv = $&cm_err"
+echo "vcm_dip_mv = $&vcm_dip"
 echo "mass_err_pct = $&mass_err"
 echo "refd_err_pct = $&refd_err"
 .endc

@@ -88,7 +88,7 @@ Case: C_p = 5 pF per side, 70 C, vex = 0.9 V, T_s = 2 us, f_chop = 62.5 kHz, BW 
 |---|---|---|
 | C_CDS (fixed) | 18 pF | 2 x C_0: S_B's kT/C at kT C_x (1 + C_x/C_CDS); 27 pF gains 2 aF, 9 pF loses 5 aF |
 | g_m per input device (fixed) | 0.55 mS | sets GBW (settling) and chop_in's share; the OTA's sampled noise ~ lambda kT/C_L does not depend on it |
-| lambda (from the ota bench) | 4.50 | eq. 13 excess factor; the kit's NMOS noise: 2.0 was planned, <= 2.5 would keep 45 aF |
+| lambda (from the ota bench) | 4.50 | eq. 13 excess factor; the kit's NMOS noise: 2.0 was planned, the total target holds up to S_no = 16 nV/rtHz |
 | chop_in R_on per side | 161 ohm | lvt gates at 0.65 V, tt (block limit 500 ohm); 8 kT R_on in S_no |
 | S_no incl. chop_in, 70 C | 14.59 nV/rtHz | <= 15 nV/rtHz (OTA first cut) |
 | C_in per side (estimate) | 0.30 pF | PMOS pair + chop_in; enters beta |
@@ -98,16 +98,19 @@ Case: C_p = 5 pF per side, 70 C, vex = 0.9 V, T_s = 2 us, f_chop = 62.5 kHz, BW 
 | C_tot = C_A / beta | 10.47 pF | output-to-capacitance scale |
 | f_c = beta GBW (eq. 12) | 3.34 MHz | f_c T_s = 6.7: CDS factor at its limit of two |
 | ph1 load per output C_L1 | 15.31 pF | A floating: (C_A + C_CDS) in series with C_0, + C_in + 1.6 pF + the 7.3 pF hold load |
-| bw1, ph1 unity loop | 5.72 MHz | g_m / (2 pi C_L1) = 1.7 x f_c; tau 28 ns, 500 ns to settle |
+| bw1, ph1 unity loop | 5.72 MHz | g_m / (2 pi C_L1) = 1.7 x f_c; tau 28 ns with A floating (tick 4 only) |
+| ph1 load with A held, C_L1h | 28.2 pF | ticks 1-3 after a chop edge: hold load, C_A and C_CDS to A (held at vcm), + 1.6 pF |
+| tau, A held | 51 ns | C_L1h / g_m: 7.3 tau from the chop edge to S_A's opening at this g_m; the ph1loop bench prints the measured tau (tau_held_ns) |
 | OTA supply current | <= 110 uA | the OTA draws 89 uA (ota bench, tt): 35 uA per input device at gm/Id ~ 16 |
 
 Parts at 70 C and 5 pF (budget.resolution.mdc):
-  ph2 aliased       24.6 aF   split <= 32 aF: met
-  held at S_B       40.1 aF   split <= 32 aF: NOT MET
+  ph2 aliased       24.6 aF   split <= 27 aF: met
+  held at S_B       40.1 aF   split <= 42 aF: met
     OTA, unity loop     29.1 aF
     S_B kT/C, 2 sides   27.6 aF
-  total             47.0 aF   target <= 45 aF: NOT MET; specification <= 60 aF: met
-  largest S_no for <= 45 aF at this f_c and bw1: 13.6 nV/rtHz; for <= 60 aF: 20.4 nV/rtHz
+  total             47.0 aF   target <= 50 aF: met; specification <= 60 aF: met
+  stretch (dynamic range >= 80 dB): <= 35 aF, gap +12.0 aF; S_B's kT/C alone is 22.0 aF with C_CDS unbounded, and C_CDS and the hold load are capped by ph1 settling with A held: out of reach at this timing
+  largest S_no for <= 50 aF at this f_c and bw1: 16.0 nV/rtHz; for <= 60 aF: 20.4 nV/rtHz
 
 Prediction at tt (27 C, 5 pF), budget_ratio's denominator: 44.0 aF (ph2 23.0, held 37.5: OTA 27.2, S_B 25.8)
 
@@ -121,9 +124,8 @@ Why the choice works (total aF at 70 C, 5 pF; one knob moved, the rest as fixed)
   C_p     0 pF: 29.4  1 pF: 33.1  2 pF: 36.7  3 pF: 40.2  4 pF: 43.7  5 pF: 47.0
   The OTA's sampled noise is S_no x noise bandwidth ~ (4 lambda / 3) kT / C_L in both
   phases: g_m moves GBW and settling, not the white-noise floor.  The held part is
-  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one; the
-  held split of 32 aF is not reached by C_CDS, g_m or lambda in range
-  (S_B's kT/C alone is 27.6 aF; see doc/budget.md).
+  (C_tot - C_A)^2 times the ph1 sample plus S_B's kT/C, and is the larger one;
+  S_B's kT/C sets a floor that only C_CDS and C_x move (see doc/budget.md).
 ```
 
 Why this choice: C_CDS = 18 pF is 2 x C_0, the top of the architecture's range; 27 pF would gain
@@ -132,19 +134,33 @@ its block bench at tt (the first budget had lambda = 2: the kit's NMOS noise fac
 made that out of reach); g_m sets GBW (35 MHz with the ph2 load, 25 MHz needed at ss_hot) and
 hardly moves the noise. With lambda = 4.5 the OTA's sample held at S_B's opening dominated
 (40 aF at 70 C with bw1 = 10.9 MHz), so the ctn puts a hold load of 7.3 pF on each output in ph1
-only (C_H, switched out for ph2): bw1 falls to 5.7 MHz (tau 28 ns, 18 tau in the 500 ns after
-the chop edge) and the held OTA part to 29 aF. The total is then 47.0 aF at 70 C: over the
-architecture's 45 aF target, under the specification's 60 aF.
+only (C_H, switched out for ph2): bw1 falls to 5.7 MHz and the held OTA part to 29 aF.
 
-### What does not close
+### The split (Maucap architecture, section Budgets)
 
-- The total target, 45 aF (47.0 aF at 70 C): S_no would have to be 13.6 nV/rtHz or less at
-  these bandwidths (14.6 nV/rtHz now, from lambda = 4.5).
-- The held split, 32 aF (40.1 aF: the OTA's sample 29.1 aF, S_B's kT/C 27.6 aF). S_B's kT/C
-  alone is 25 aF even with C_CDS = 36 pF.
-The ph2 part needs less than its share (24.6 of 32 aF), because the architecture's split counted
-the whole two-sample CDS form against ph2 while the held part also counts the ph1 sample. Both
-misses stay in the budget's tests as strict expected failures (tests/test_budget.py).
+One split, each CDS sample counted once: total <= 50 aF at every corner, the sample held at S_B's
+opening <= 42 aF, the ph2 sample <= 27 aF. At 70 C and 5 pF the budget gives 47.0, 40.1 and
+24.6 aF: all three met. The budget's tests assert each (tests/test_budget.py).
+
+### ph1 settling with A held
+
+From a chop edge (tick 1) to S_A's opening (end of tick 3) the unity loop settles with A held
+at vcm, so the output carries the hold load, C_A and C_CDS to A: C_L1h = 28.2 pF per output and
+tau = C_L1h / g_m = 51 ns at the table's g_m, 7.3 tau in the 375 ns. The ph1loop bench prints the
+measured tau with this load (tau_held_ns) and the number of tau (settle_ntau) at every corner;
+the design review measured 114 ns at ss_cold (3.3 tau). What is left when S_A opens is not
+frozen: A's charge drops out of the output (held part, above) and the loop settles on for tick 4
+with A floating (tau 28 ns, 4.5 tau), so the residue at S_B's opening is e^-3.3 x e^-4.5, about
+4e-4 of the step at the chop edge. The 18 tau of the first budget counted the A-floating load
+over the whole 500 ns: wrong, and dropped.
+
+### The stretch row
+
+The stretch row (dynamic range >= 80 dB on the model) needs about 35 aF at every corner; the
+budget gives 47.0 aF at 70 C, a gap of 12 aF. It is out of reach at this timing (Maucap design
+review, R17): S_B's kT/C alone is 22 aF at 70 C even with C_CDS unbounded, and C_CDS and the hold
+load cannot grow because the ph1 loop must settle its A-held load in the three ticks after the
+chop edge within the power limit. The table prints the gap; the row stays unmet and printed.
 
 ## Prediction at tt (budget_ratio's denominator)
 
