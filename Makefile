@@ -1,7 +1,8 @@
 # Maucap build: netlists, budget plot, sequencer, tests.
-#   make            netlist every leaf block, compile the sequencer, draw the budget plot
+#   make            netlist every leaf block, compile the sequencer, draw the budget plot and the core
+#   make layout     draw the core in Magic (build/layout/core.gds; layout/Makefile.inc)
 #   make readout    the main job: simulate the readout at tt over C1-C2, print gain, offset, resolution
-#   make test       pytest, then the whole sign-off (SIGNOFF PASS is the only sign-off)
+#   make test       pytest, the core's sign-off, then the whole sign-off (SIGNOFF PASS is the only sign-off)
 SHELL := /bin/bash
 # the venv that .ci/run makes (numpy, scipy, matplotlib, pytest), first on PATH when it exists
 VENV := $(CURDIR)/build/venv/bin
@@ -17,8 +18,8 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout results clean
-all: netlist rtl plot
+.PHONY: all netlist rtl plot test readout results crossings clean
+all: netlist rtl plot layout
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
 plot: doc/mdc_vs_parasitics.png
@@ -27,25 +28,32 @@ doc/mdc_vs_parasitics.png: $(wildcard budget/*.py)
 
 # The main job: the readout at tt, 1.8 V, 27 C over C1 - C2 (gain), at C1 = C2 without mismatch
 # (offset), and its resolution (a few minutes on one core).
-readout: netlist rtl
+readout: netlist rtl layout
 	signoff sim signoff/maucap.toml gain --corner tt --at vdd=1.8 --at temp=27
 	signoff sim signoff/maucap.toml offset --corner tt --samples 0
 	signoff sim signoff/maucap.toml resolution --corner tt
 
-# The tests: the budget's known-answer tests, then the whole sign-off. Its last line is the verdict;
-# only SIGNOFF PASS is signed off. The pending list is printed first, so the verdict stays last.
+# The tests: the budget's known-answer tests, the drawn core's sign-off, then the whole sign-off. Its
+# last line is the verdict; only SIGNOFF PASS is signed off. The pending list is printed first, so the
+# verdict stays last.
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending: figures not yet met and parts not yet built =="
 	@cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run signoff/maucap.toml
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/core.spice
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(XHOME)/.xschem
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+# The drawn core's schematic (its LVS, and the core cell's schematic): spice/core.spice over the
+# netlists of its blocks.
+build/xschem/core.spice: spice/core.spice build/xschem/ota.spice build/xschem/chopper.spice build/xschem/cmfb.spice
+	cat $^ > $@
 
 # The sequencer: a synthesis check (Yosys, read_slang) and the d_cosim image the benches load.
 rtl: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_synth.log
@@ -58,9 +66,19 @@ build/rtl/sequencer_synth.log: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	yosys -q -l $@ -p 'read_slang $<; synth -top sequencer; check -assert; stat' > /dev/null
 
+# Crossings, outside CI: each block's shortest bench at three crossing corners (doc/crossings.md).
+CROSS_BENCHES := startup ota cmloop drives loop power
+CROSS_CORNERS := ss_cold_lowrc,ff_hot_lowvdd_highrc,ff_cold_highrc
+crossings: netlist rtl
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 8 --out build/crossings
+	$(PYTHON) doc/crossings.py build/crossings/spec/values.csv signoff/crossings.toml \
+	  "of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)"
+
 # The README's results section, regenerated from the last sign-off run's report.
 results:
 	$(PYTHON) doc/results_table.py
 
 clean:
-	rm -rf build/xschem build/rtl
+	rm -rf build/xschem build/rtl build/layout
+
+include layout/Makefile.inc

@@ -92,8 +92,8 @@ def main(mode):
         slope = (sum((x - xm) * (y - ym) for x, y in zip(xs, ys))
                  / sum((x - xm) ** 2 for x in xs))  # V per pF
         icpt = ym - slope * xm
-        worst = max(abs(y - (icpt + slope * x)) for x, y in zip(xs, ys))
-        print(f"inl_pct = {100.0 * worst / abs(slope):.6g}")  # % of the output over 1 pF
+        dev = max(abs(y - (icpt + slope * x)) for x, y in zip(xs, ys))
+        print(f"inl_pct = {100.0 * dev / abs(slope):.6g}")  # % of the output over 1 pF
         print(f"gain_mv_per_ff = {slope:.6g}")                # V/pF equals mV/fF
         for i, y in enumerate(ys):
             print(f"level{i}_v = {y:.6g}")

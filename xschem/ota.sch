@@ -121,27 +121,3 @@ C {devices/lab_pin.sym} 680 450 0 0 {name=l59 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {MN4: nfet_01v8 W/L 28/4 nf=4} 790 410 0 0 0.15 0.15 {}
 T {matches MN2} 790 430 0 0 0.15 0.15 {}
-C {devices/capa.sym} -200 650 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 620 0 1 {name=l61 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} -200 680 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {CW1 20f: estimated wire load, goes when the core is drawn} -110 630 0 0 0.15 0.15 {}
-C {devices/capa.sym} -200 770 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 740 0 1 {name=l63 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} -200 800 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {CW2 20f: estimated wire load, goes when the core is drawn} -110 750 0 0 0.15 0.15 {}
-C {devices/capa.sym} -200 890 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 860 0 1 {name=l65 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -200 920 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {CW3 30f: estimated wire load, goes when the core is drawn} -110 870 0 0 0.15 0.15 {}
-C {devices/capa.sym} -200 1010 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 980 0 1 {name=l67 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -200 1040 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {CW4 30f: estimated wire load, goes when the core is drawn} -110 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} -200 1130 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 1100 0 1 {name=l69 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -200 1160 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {CW5 10f: estimated wire load, goes when the core is drawn} -110 1110 0 0 0.15 0.15 {}
-C {devices/capa.sym} -200 1250 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 1220 0 1 {name=l71 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} -200 1280 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {CW6 10f: estimated wire load, goes when the core is drawn} -110 1230 0 0 0.15 0.15 {}
