@@ -1,48 +1,48 @@
-* ph1loop: the ph1 unity loop of the core (reset phase), in both chop states. B (the core's
-* input) is tied to the opposite output through S_B (taken as a short here), C_CDS = 18 pF from
-* B to A, A held at vcm (AC ground), 1 pF load per output. CMFB as core_dc's ideal CM loop with
-* its ph1 load (sense + refresh caps, ccmfb = 254f). DC: the unity loop itself defines .op.
-* Loop gain: benches/lib/loop_gain.spice, injected between the output (x) and B (y). The
-* loop's bandwidth is its unity-gain frequency (ugf_mhz).
-.include $ROOT/benches/lib/bias_ideal.spice
+* ph1loop: the ph1 unity loop through the charge-transfer network, A floating and A held, both chop states
 .include $ROOT/spice/core.spice
 .include $ROOT/benches/lib/core_dc.spice
-vdd vdd 0 {vdd}
-xbias vbp vcp vcn vbn vbcm vcm vdd 0 bias_ideal
-
-* ---- chop state 0
-xd0 y0p y0n x0n x0p vcm vbp vcp vcn vbn vbcm vdd 0 core_dc chop=0 ccmfb=254f
-ccds0p y0p vcm 18p
-ccds0n y0n vcm 18p
-cl0p x0n 0 1p
-cl0n x0p 0 1p
-* side p: x = outn (x0p), y = B_p (core inp); side n: x = outp (x0n), y = B_n (core inn)
-vi0p y0p x0p dc 0 ac 1
-vi0n y0n x0n dc 0 ac 1 180
-ii0p 0 x0p dc 0 ac 0
-ii0n 0 x0n dc 0 ac 0 180
-
-* ---- chop state 1
-xd1 y1p y1n x1n x1p vcm vbp vcp vcn vbn vbcm vdd 0 core_dc chop=1 ccmfb=254f
-ccds1p y1p vcm 18p
-ccds1n y1n vcm 18p
-cl1p x1n 0 1p
-cl1n x1p 0 1p
-* side p: x = outn (x0p), y = B_p (core inp); side n: x = outp (x0n), y = B_n (core inn)
-vi1p y1p x1p dc 0 ac 1
-vi1n y1n x1n dc 0 ac 1 180
-ii1p 0 x1p dc 0 ac 0
-ii1n 0 x1n dc 0 ac 0 180
-
+.param chop=0 sa=0
+* supplies and vex through 10 ohm; the bias block on its own
+vsup sup 0 {vdd}
+rsup sup vdd 10
+vsupb supb 0 {vdd}
+rsupb supb vddb 10
+vexs exs 0 {vex}
+rex exs vex 10
+xbias vbp vcp vcn vbn vbcm vcm vddb 0 bias
+* the core and the ctn in ph1 (S_B closed, mass at vss, refd at vex, hold load on); sa: S_A
+xdut yp yn outp outn vcm vbp vcp vcn vbn vbcm vdd 0 core_dc phase=1 chop={chop}
+xctn xp xn outp outn vex vcm vdd 0 ctn_held phase=1 sa={sa}
+* injection between B (the ctn's side) and the core's input
+vip yp xp dc 0 ac 0
+vin yn xn dc 0 ac 0 180
+iip 0 xp dc 0 ac 0
+iin 0 xn dc 0 ac 0 180
 .control
 set num_threads=1
 op
-let vicm = (v(y0p)+v(y0n))/2
-let vocm = (v(x0p)+v(x0n))/2
-let vod0 = v(x0n)-v(x0p)
+let vicm = (v(yp) + v(yn))/2
+let vocm = (v(outp) + v(outn))/2
+let vod = v(outp) - v(outn)
 echo "op_vicm_v = $&vicm"
 echo "op_vocm_v = $&vocm"
-echo "op_vod_v = $&vod0"
+echo "op_vod_v = $&vod"
+* last tick of ph1: S_A open, A floating (the row)
+set lg = ""
 .endc
 .include $ROOT/benches/lib/loop_gain.spice
+.control
+* ticks 1-3 after a chop edge: S_A closed, A held at vcm
+alterparam sa = 1
+set lg = "_held"
+.endc
+.include $ROOT/benches/lib/loop_gain.spice
+.control
+* A-held loop: tau from its unity-gain frequency, and ticks 1-3 (375 ns) from the chop edge to
+* S_A's opening in those time constants
+let tau_held_ns = 1e3/(2*pi*ugf)
+let settle_ntau = 375/tau_held_ns
+echo "tau_held_ns = $&tau_held_ns"
+echo "settle_ntau = $&settle_ntau"
+.endc
 .end
