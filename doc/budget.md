@@ -146,13 +146,18 @@ opening <= 42 aF, the ph2 sample <= 27 aF. At 70 C and 5 pF the budget gives 47.
 
 From a chop edge (tick 1) to S_A's opening (end of tick 3) the unity loop settles with A held
 at vcm, so the output carries the hold load, C_A and C_CDS to A: C_L1h = 28.2 pF per output and
-tau = C_L1h / g_m = 51 ns at the table's g_m, 7.3 tau in the 375 ns. The ph1loop bench prints the
-measured tau with this load (tau_held_ns) and the number of tau (settle_ntau) at every corner;
-the design review measured 114 ns at ss_cold (3.3 tau). What is left when S_A opens is not
-frozen: A's charge drops out of the output (held part, above) and the loop settles on for tick 4
-with A floating (tau 28 ns, 4.5 tau), so the residue at S_B's opening is e^-3.3 x e^-4.5, about
-4e-4 of the step at the chop edge. The 18 tau of the first budget counted the A-floating load
-over the whole 500 ns: wrong, and dropped.
+tau = C_L1h / g_m = 51 ns at the table's g_m, 7.3 tau in the 375 ns. The ph1loop bench prints
+this loop's 1/(2 pi f_u) as `tau_held_ns` and the 375 ns over it as `settle_ntau` at every
+corner: 57 ns at ss_cold (6.5 tau). The loop's step response is slower than that: S_A's
+on-resistance with A's capacitance leaves a tail of 112 ns at ss_cold (62 ns tt, 88 ns ss_hot,
+46 ns ff), so 1.5 % of the chop-edge step is left when S_A opens at ss_cold (0.2 % at tt). This
+tail was measured with a scratch transient of the ph1loop circuit on the schematic core (1e5 to
+1e6 H DC paths), not in a committed bench: the row's deck keeps no transient, which stalls
+there. What is left when S_A opens is not frozen: A's charge drops out of the output (held part,
+above), and the loop settles on for tick 4 with A floating (tau 38 ns at ss_cold, 3.3 tau), so
+about 5e-4 of the chop-edge step is left at S_B's opening, and that step is only the OTA's offset
+changing sign. The 18 tau of the first budget counted the A-floating load over the whole 500 ns:
+wrong, and dropped.
 
 ### The stretch row
 

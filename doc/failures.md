@@ -1,7 +1,7 @@
 # Maucap design failures
 
-Each failure met while building the first cut, with its cause and fix. Figures name the bench
-and corner that printed them.
+Each failure met while building Maucap, with its cause and fix. Figures name the bench and
+corner that printed them.
 
 ## Budget
 
@@ -112,7 +112,99 @@ and corner that printed them.
   of nets read back 1 in Icarus after an assignment in a monitor. Fix: a reduction xor compared
   with x.
 
+## Corners on the real blocks (second step)
+
+- **vcm fell 57 mV from ss_cold to ff_hot, and full scale sat on the NMOS cascodes' knee at the
+  hot corners** (secant gain at +-0.3 V per output 62.3 dB at ff_hot, 67.8 dB at ss_hot on the
+  real bias; NMOS cascode 44 mV into triode at ff_hot). Cause: vcm came from an NMOS diode, whose
+  threshold moves with process. Fix: vcm from a current-mode (Banba) reference on the parasitic
+  pnp with an NMOS diode servoed to it, raised to 0.75 V (the tail keeps 67 mV at ss_cold):
+  vcm 0.7466 to 0.7545 V over process, supply and temperature, secant gain >= 74.4 dB.
+- **The output CM sat 16 to 32 mV below vcm.** Cause: vbcm's replica lacked the OTA's lengths.
+  Fix: a 1/20 replica of one OTA half from series stacks of the OTA's own fingers.
+- **Stacked replicas carried less current than one finger** (a 5-stack of 7/4 carries 0.87 to
+  0.92 of five fingers; vbcm 8 to 14 mV high). Fix: the replica sinks take 7.35 um fingers.
+- **A narrow one-device replica put vbcm 90 mV off.** Cause: the narrow-width threshold shift at
+  W = 1.75 um against the OTA's 7 um fingers. Fix: series stacks of the OTA's own fingers.
+- **The Banba amplifier's offset spread vcm by 25 mV.** Cause: its output drove the mirror gate
+  directly, swinging 0.23 to 0.67 V, and its offset reaches vr about 6.5 times. Fix: a diode load
+  holds the first stage at its mirror's level (spread 4 to 8 mV).
+- **The Banba reference rested near 0.2 V with its pnps off.** Cause: a balanced amplifier that
+  asked only for its tail current is a stable state. Fix: its diode sized for about 1 uA legs,
+  and a start-up tie until the reference is up.
+- **Start-up relaxation oscillation (47 to 52 uA at ff).** Cause: each collapse of the reference
+  fired the core's start-up kick too. Fix: separate detectors for the core and the reference.
+- **The vcm servo had 24 to 30 deg of margin under the reset load** (S_A and init put 20 to
+  45 pF on vcm). Fix: a series RC in its compensation: about 59 deg at 45 pF.
+- **Two pins of the bias schematic fell on one spot and shorted a net** (the core ran at
+  12 uA). Fix: pins checked for coincident spots.
+- **vcm was dragged to 0.15 V in reset, and the first sample after release had a CM error of
+  -0.5 V** (readout_startup, tt; settled by sample 14). Cause: in reset `init` ties both outputs
+  to vcm while cmc is held at vbcm, so the CM loop is open and the OTA's CM current imbalance
+  flows into vcm, whose source (a 2 uA diode) gave way; S_A then charged both A nodes to that
+  level, and vcm recovered through the same 2 uA. Fix: see the push-pull vcm output below.
+- **vcm dipped 87 mV (tt) to 118 mV (ss_cold) at every ph1 start.** Cause: mass fell through its
+  NMOS (tau 2 ns) before refd rose through its PMOS (7 to 12 ns) while S_A ties A to vcm. Fix:
+  the mass-to-vss NMOS at 0.42/0.2 (tau 12 to 16 ns): refd now rises 6.4 to 7.2 ns before mass
+  falls (drives, tt, ss_cold, ff_hot) and the kick is +25 mV at tt, -9 at ss_cold, +37 at ff_hot
+  (power bench, vcm_dip_mv).
+- **The transient-noise deck found no ph2e edge** ("out of interval"). Cause: a file included
+  with `.include` inside a command bench keeps `$ROOT` unexpanded, so d_cosim found no Verilog
+  image and the sequencer never ran. Fix: the runner inlines every project file with `$ROOT`
+  made absolute.
+- **The inl bench stopped on an undefined name.** Cause: a local variable `worst` shadowed the
+  function of the same name. Fix: renamed.
+
+## Benches on the real blocks
+
+- **The OTA's DC sweep took 143 s.** Cause: under sign-off's `ngbehavior=hsa` the open-loop
+  `dc` sweep fell back to gmin stepping on 2651 of 3001 points. Fix: the inputs that give
+  +-0.6 V out are found by regula falsi on `.op`, the incremental gain read from a 10 Hz `.ac`
+  there: 2 s a run.
+- **A search's vectors vanished.** Cause: a vector made with `let` after an analysis lives in
+  that analysis's plot. Fix: `setplot const` before the loop's vectors.
+- **cmloop's two ph1 cases gave the same figures.** Cause: `vector(3)` is 0, 1, 2, not zeros,
+  so the A-floating case ran with S_A closed. Fix: `0*vector(3)`.
+- **"no such plot named noise1".** Cause: plot numbers count up over all analyses. Fix:
+  `setplot previous` after `noise`.
+- **The loop bench's beta was 0.167, not 0.2.** Cause: C_in = 4 pF left out the core's own input
+  capacitance (about 1 pF per side on the schematic, 1.1 to 1.4 pF drawn). Fix: C_in = 2.5 pF,
+  and the bench prints the beta its loop sees (0.203 to 0.216).
+- **The ota bench found no input for +-0.6 V out at ff_cold.** Cause: a 1 uV tolerance on the
+  output sat below `.op`'s noise. Fix: 10 uV of output or 1 nV of input.
+- **The headroom bench failed on the drawn core.** Cause: extraction renumbers devices. Fix: it
+  runs on the core rebuilt from its leaf cells (the extraction adds capacitance only).
+- **The CMFB's gain read 1.0 instead of about 0.17.** Cause: taken from the injection run, whose
+  source drives cmc. Fix: a separate closed-loop run with a test current into one output.
+- **Transients with 1e15 H DC paths stalled** ("timestep too small"; 1e6 to 1e7 H too at some
+  corners). Fix: no transient in an AC bench; the CM error comes from the readout's transient.
+
+## The drawn core
+
+- **Magic's generators refused the sizes** ("Mcon width must be at least 0.17um"). Cause:
+  `units microns` was set before the kit's draw procedures. Fix: `units internal` around each.
+- **DRC m4.2:** metal-4 links 0.6 um apart left 0.2 um gaps. Fix: 0.8 um apart.
+- **DRC capm.11:** MIM plates 1.0 um apart put a capacitor within 1.34 um of the next metal 3.
+  Fix: 1.6 um between plates.
+- **LVS: MIM terminals open.** Cause: no via3 under each capacitor's metal-4 stub. Fix: drawn.
+- **LVS: ideal elements.** Cause: the OTA's estimated wire loads CW1 to CW6 were in its netlist.
+  Fix: removed from the schematic once the extracted core carries its wiring.
+- **The core's phase-margin row counted as on the schematic.** Cause: the bias block was listed
+  as a cell without layout in the core's configuration. Fix: its netlist comes in with the models.
+- **Port labels landed on via layers.** Fix: placed beside the vias.
+- **The first floorplan took 13,739 um^2** (choppers in side columns). Fix: choppers beside the
+  cascodes: 9,183 um^2.
+- **The crossed-chopper fault no longer reached any bench.** Cause: it patched spice/core.spice,
+  which the extracted core replaces. Fix: the fault patches the layout script instead.
+
 ## Choices that differ from the architecture
+
+- **vcm is 0.75 V, not 0.65 V.** The second step raised it as far as the tail's margin at
+  ss_cold allows (67 mV against the 50 mV asked), which gives the NMOS cascodes room at +-0.3 V
+  per output at the hot corners; it is held flat by a current-mode reference, not a fraction of
+  vdd.
+- **The core has a cmc port.** The CMFB's control node is brought out so that the small-signal
+  benches can give it a DC path behind an inductor; nothing connects to it in the readout.
 
 - **ctn has no ap/an ports.** The architecture lists senp/senn and ap/an for ctn; they are one
   node (the sensor's sense electrode lands on the summing node A), so ctn's ports are senp and
