@@ -45,6 +45,8 @@ def longest_run(spec_dir):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run-name", default="`signoff run signoff/maucap.toml`")
+    parser.add_argument("--ci-minutes", type=float,
+                        help="wall time of the whole `bash .ci/run` that made the run, measured")
     args = parser.parse_args()
     report_path, table_path = OUT / "report.json", OUT / "spec" / "table.md"
     for path in (report_path, table_path):
@@ -69,10 +71,14 @@ def main():
         fail("no bench run folders under build/signoff/maucap/spec")
     section = [
         START,
-        f"From the sign-off run {args.run_name} of {when:%Y-%m-%d %H:%M} UTC, on the schematics "
-        f"(nothing is drawn yet). Verdict: **SIGNOFF {report['verdict']}** (not signed off unless PASS).",
-        f"Wall time of that run: {wall_s / 60:.1f} min on 8 cores (its checks' times); its longest bench run: "
-        f"{seconds / 60:.1f} min ({where}). Measurements, not timed tests.",
+        f"From the sign-off run {args.run_name} of {when:%Y-%m-%d %H:%M} UTC. Every bench that "
+        "instantiates the core (chop_in, ota, chop_out, cmfb) simulates its extracted layout "
+        "(capacitance only), phase_margin included; the other blocks, and the benches that take the "
+        "core's leaf cells apart (cmloop, headroom), are on their schematics. "
+        f"Verdict: **SIGNOFF {report['verdict']}** (not signed off unless PASS).",
+        f"Wall time of that run: {wall_s / 60:.1f} min on 8 cores (its checks' times)"
+        + (f", of the whole `bash .ci/run`: {args.ci_minutes:.0f} min" if args.ci_minutes else "")
+        + f"; its longest bench run: {seconds / 60:.1f} min ({where}). Measurements, not timed tests.",
         "",
         table,
         END,

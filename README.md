@@ -6,8 +6,10 @@ is a fully differential switched-capacitor charge amplifier with chopper-stabili
 double sampling: 500 kHz sampling, 62.5 kHz chopping with chop edges only in reset, 0.9 mV/fF of
 C1 - C2, and a target of 60 aF rms in 1 kHz with 5 pF of parasitics per side.
 
-This is the first cut: every block is first-cut transistors working at the typical corner; corners,
-mismatch, layout, the model and the flow follow (see `signoff/pending`).
+This is the second step: every block works at every corner on the real bias and CMFB, the core
+(chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in every bench
+that instantiates it; the model, the sequencer's reset test and flow, and the datasheet follow
+(see `signoff/pending`).
 
 ## Block diagram
 
@@ -31,13 +33,13 @@ mismatch, layout, the model and the flow follow (see `signoff/pending`).
 
 | Block | File | What it is |
 |---|---|---|
-| ota | `xschem/ota.sch` | folded cascode, lvt PMOS pair in its own well on the tail, 89 uA |
+| ota | `xschem/ota.sch` | folded cascode, lvt PMOS pair in its own well on the tail, 67 to 108 uA over the corners |
 | cmfb | `xschem/cmfb.sch` | switched-capacitor CMFB, precharged by `init`, no static current |
 | chopper | `xschem/chopper.sch` | four lvt transmission gates, used at the OTA's input and output |
 | ctn | `xschem/ctn.sch` | C_A, C_R, C_CDS (MIM), S_A, S_B, a 7.3 pF hold load on each output in ph1 only (lowers the ph1 loop's noise bandwidth), and the mass and refd drives (lvt PMOS, well on vex) |
-| bias | `xschem/bias.sch` | constant-gm reference with start-up, replicas for every OTA bias, vcm = 0.65 V |
+| bias | `xschem/bias.sch` | weak-inversion constant-gm core with start-up, replicas of the OTA's own fingers for every bias, vbcm from a 1/20 replica of one OTA half, vcm = 0.75 V from a current-mode reference on the parasitic pnp (flat within 8 mV over process, supply and temperature) |
 | phases | `xschem/phases.sch` | true and complement drivers of ph1, ph1e, ph2, ph2e, chop, init |
-| core | `spice/core.spice` | chop_in + ota + chop_out + cmfb |
+| core | `spice/core.spice`, `layout/core.tcl` | chop_in + ota + chop_out + cmfb; drawn in Magic Tcl (common-centroid input pair with dummies, interdigitated cascodes, sinks and sources, mirrored choppers and CMFB, guard rings), 62.5 x 147 um |
 | readout | `spice/readout.spice` | core + ctn + bias + phases: the whole analog circuit |
 | sequencer | `rtl/sequencer.sv` | the phase sequencer, synthesisable SystemVerilog |
 | budget | `budget/` | the noise budget (closed forms and their series), sizing table, plot |
@@ -45,21 +47,24 @@ mismatch, layout, the model and the flow follow (see `signoff/pending`).
 ## Set-up and use
 
 The project needs the tools of this machine's image: ngspice 45, xschem, Icarus Verilog, Yosys,
-the SKY130 kit under `$PDK_ROOT`, and **`signoff`, the project's sign-off command**. Only a run
-whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on the
-pending list (`signoff/pending`), which this first cut still has.
+Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and **`signoff`, the project's sign-off
+command**. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every
+failure is on the pending list (`signoff/pending`), which this step still has.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
 bash .ci/run          # installs what the project uses, then runs the tests: `make test`
-make readout          # netlists, then simulates the readout at tt over C1 - C2 and prints gain, offset and resolution
+make readout          # netlists, draws the core, then simulates the readout at tt: gain, offset, resolution
 ```
 
-(`make readout` needs the venv that `.ci/run` makes: `export PATH=$PWD/build/venv/bin:$PATH`.)
+The Makefile puts the venv that `.ci/run` makes (`build/venv`) first on PATH by itself.
 
-The test command is `make test`: the budget's known-answer tests (pytest), the pending list, then
-`signoff run signoff/maucap.toml` over every corner. While designing, one bench at one corner:
+The test command is `make test`: the budget's known-answer tests (pytest), the pending list, the
+drawn core's own sign-off `signoff run signoff/core.toml` (DRC, LVS, the phase margin on its
+extraction, and a layout fault), then `signoff run signoff/maucap.toml` over every corner.
+`make crossings` (outside CI) runs each block's shortest bench at three crossing corners
+(`doc/crossings.md`). While designing, one bench at one corner:
 `signoff sim signoff/maucap.toml BENCH --corner tt`.
 
 ## Results
@@ -108,12 +113,17 @@ Wall time of that run: 25.0 min on 8 cores (its checks' times); its longest benc
 
 ## What is open
 
-`signoff/pending` is the one list of what is not met or not built (CI prints it): the model
-(rows sndr, model_gain and the stretch row dynamic_range), the drawn and extracted core, the
-sequencer's flow, the datasheet, the OTA's noise target at 70 C (15.4 nV/rtHz against 15) and its
-gain at +-0.3 V per output, and the budget's own 45 aF target and 32 aF held split (the
-specification's 60 aF holds at every corner). The budget's tests list those two budget misses as
-strict expected failures.
+`signoff/pending` is the one list of what is not met or not built (CI prints it), each row with
+its reason and best figure: the model (rows sndr and model_gain), the sequencer's reset test
+(row sequencer_unknowns) and its OpenROAD flow (rows flow_setup_slack, flow_hold_slack,
+flow_violations), the datasheet, and the project's own figures still missed.
+
+The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
+this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
+load cannot grow because the ph1 loop must settle its A-held load in the three ticks after a chop
+edge within the power limit; the budget gives 47 aF at 70 C (`python -m budget.sizing` prints the
+gap). A retimed reset would reach 37 to 40 aF at about 342 uW; that is a second mode, not a change
+of this one. The row is printed and gates nothing.
 
 ## Documents
 
@@ -122,3 +132,8 @@ strict expected failures.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/mdc_vs_parasitics.png`: minimum detectable capacitance against parasitic capacitance
   (made by `make plot`).
+- `doc/crossings.md`: each block's shortest bench at the crossing corners (made by
+  `make crossings`).
+- `doc/core_layout.png`: the drawn core (made by `make doc/core_layout.png`).
+
+![core layout](doc/core_layout.png)
