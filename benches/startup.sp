@@ -1,15 +1,39 @@
-* Maucap start-up bench (R6, R7): the bias block alone, with vdd ramped from 0 in 1 us and in
-* 1 ms, vex (0.9 V) up before vdd. Prints the time from the start of the vdd ramp until vbn and vcm
-* stay within 1 % of their final values, the bias block's supply current, and its output voltages
-* once started.
+* Maucap start-up bench: the bias block under its real loads, vex (0.9 V) up first, then vdd ramped in 1 us and in 1 ms
+* Loads: the readout's own blocks held in the reset configuration that the sequencer keeps through
+* the ramp (ph1, ph1e and init high, ph2 low, chop state 0, the phase drivers' logic inputs through
+* 10 kohm): the core (OTA gates on vbp vcp vcn vbn, CMFB on vcm and vbcm, init tying the outputs to
+* vcm), the ctn with S_A on vcm, the sensor (2 pF each), 5 pF parasitics and 1 pF per output.
+* vdd and vex through 10 ohm each; the bias block's supply pin through a 0 V ammeter.
+* Prints: t_bias_1us_us and t_bias_1ms_us, from the start of the vdd ramp until every bias voltage
+* (vbp vcp vcn vbn vbcm vcm) stays within 1 % of its final value; ibias_ua, the bias block's supply
+* current once started (mean of the last 5 us); istart_na, the current of the two start-up
+* pull-ups (MS1, MS4) once started; each bias voltage once started (1 us ramp).
+.include $ROOT/spice/core.spice
+.param tramp=1u t0=2u rsrc=10
+vexs vexs 0 pwl(0 0 1u {vex})
+rex vexs vex {rsrc}
+vdds vdds 0 pwl(0 0 {t0} 0 {t0 + tramp} {vdd})
+rdd vdds vdd {rsrc}
+vss vss 0 0
+vib vdd vddb 0
+xbias vbp vcp vcn vbn vbcm vcm vddb vss bias
+rl1 vdd ph1_d 10k
+rl2 vdd ph1e_d 10k
+rl3 ph2_d 0 10k
+rl4 ph2e_d 0 10k
+rl5 chop_d 0 10k
+rl6 vdd init_d 10k
+xphases ph1_d ph1e_d ph2_d ph2e_d chop_d init_d
++ s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
+xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
+xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
+c1 mass senp 2p
+c2 mass senn 2p
+cpp senp 0 5p
+cpn senn 0 5p
+clp outp 0 1p
+cln outn 0 1p
 .option method=gear reltol=1e-4
-.param tramp=1u
-vdd vdd 0 pwl(0 0 1u 0 {1u + tramp} {vdd})
-vex vex 0 pwl(0 0 0.2u {vex})
-xbias vbp vcp vcn vbn vbcm vcm vdd 0 bias
-* the OTA's gates on the bias lines, lumped (first-cut estimate)
-cbp vbp vdd 2p
-cbn vbn 0 0.5p
 
 .control
 set num_threads=1
@@ -19,39 +43,42 @@ let ramps[1] = 1e-3
 let i = 0
 while i < 2
   let tr = ramps[i]
-  let ts = 20e-6 + tr
+  let t0 = 2e-6
+  let ts = t0 + tr + 30e-6
   alterparam tramp = $&tr
   reset
-  tran 10n $&ts
-  let n = length(time) - 1
-  let vbn_f = v(vbn)[n]
-  let vcm_f = v(vcm)[n]
-  let lo = 0.99 * vbn_f
-  meas tran tbn when v(vbn)=$&lo cross=last
-  let lo = 0.99 * vcm_f
-  meas tran tcm when v(vcm)=$&lo cross=last
-  let tb = (tbn - 1e-6) * 1e6
-  let tc = (tcm - 1e-6) * 1e6
-  let t0 = ts - 2e-6
-  meas tran idd avg i(vdd) from=$&t0 to=$&ts
-  let ib = -idd * 1e6
   if i eq 0
-    echo "t_bias_1us_us = $&tb"
-    echo "t_vcm_1us_us = $&tc"
-    echo "ibias_ua = $&ib"
-    echo "vbn = $&vbn_f"
-    echo "vcm = $&vcm_f"
-    let vbp_f = v(vbp)[n]
-    let vcp_f = v(vcp)[n]
-    let vcn_f = v(vcn)[n]
-    let vbcm_f = v(vbcm)[n]
-    echo "vbp = $&vbp_f"
-    echo "vcp = $&vcp_f"
-    echo "vcn = $&vcn_f"
-    echo "vbcm = $&vbcm_f"
+    tran 2n $&ts 0 10n
   else
-    echo "t_bias_1ms_us = $&tb"
-    echo "t_vcm_1ms_us = $&tc"
+    tran 10n $&ts 0 50n
+  end
+  let n = length(time) - 1
+  * last time any bias voltage is more than 1 % from its final value
+  let tlast = t0
+  foreach node vbp vcp vcn vbn vbcm vcm
+    let vf = v($node)[n]
+    let bad = abs(v($node) - vf) gt 0.01 * abs(vf)
+    let tb = vecmax(bad * time)
+    if tb gt tlast
+      let tlast = tb
+    end
+  end
+  let tset = (tlast - t0) * 1e6
+  let t1 = ts - 5e-6
+  meas tran ibd avg i(vib) from=$&t1 to=$&ts
+  let ib = abs(ibd) * 1e6
+  if i eq 0
+    echo "t_bias_1us_us = $&tset"
+    echo "ibias_ua = $&ib"
+    let ist = (abs(@m.xbias.xms1a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xms4a.msky130_fd_pr__pfet_01v8[id])) * 1e9
+    echo "istart_na = $&ist"
+    foreach node vbp vcp vcn vbn vbcm vcm
+      let vf = v($node)[n]
+      echo "$node = $&vf"
+    end
+  else
+    echo "t_bias_1ms_us = $&tset"
+    echo "ibias_1ms_ua = $&ib"
   end
   let i = i + 1
 end
