@@ -66,13 +66,19 @@ build/rtl/sequencer_synth.log: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	yosys -q -l $@ -p 'read_slang $<; synth -top sequencer; check -assert; stat' > /dev/null
 
+comma := ,
+space := $(empty) $(empty)
+
 # Crossings, outside CI: each block's shortest bench at three crossing corners (doc/crossings.md).
 CROSS_BENCHES := startup ota cmloop drives loop power
 CROSS_CORNERS := ss_cold_lowrc,ff_hot_lowvdd_highrc,ff_cold_highrc
-crossings: netlist rtl
-	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 8 --out build/crossings
+crossings: netlist rtl layout
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 8 \
+	  --out build/crossings; status=$$?; \
 	$(PYTHON) doc/crossings.py build/crossings/spec/values.csv signoff/crossings.toml \
-	  "of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)"
+	  "$(subst $(space),$(comma),$(CROSS_BENCHES))" "$(CROSS_CORNERS)" \
+	  "of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
+	  && exit $$status
 
 # The README's results section, regenerated from the last sign-off run's report.
 results:

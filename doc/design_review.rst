@@ -52,9 +52,9 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        ``readout_startup`` bring vex up before vdd.
      - Covered.
    * - R7 CMFB frozen in reset and at power-up
-     - ``xschem/cmfb.sch`` precharges on init; ``startup`` (rows bias_startup_fast,
-       bias_startup_slow, every bias voltage, every corner); ``readout_startup`` (row
-       readout_cm_settles, 1 us ramp at every corner, 1 ms at tt).
+     - ``xschem/cmfb.sch`` precharges on init; ``startup`` under the readout's reset load (rows
+       bias_startup_fast, bias_startup_slow, every bias voltage, and vcm_level, every corner);
+       ``readout_startup`` (row readout_cm_settles, 1 us ramp at every corner, 1 ms at tt).
      - Covered; the rst_n release rule goes in the datasheet (not written yet).
    * - R8 entering reset mid-sample
      - The sequencer bench asserts rst_n in each of the 16 ticks (rows phase_overlap,
@@ -83,7 +83,8 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        CM loop's margin through the real SC CMFB (row cm_loop_pm, every corner).
      - Covered.
    * - R14 vcm dragged at every reset
-     - ``xschem/ctn.sch``: the mass-to-vss NMOS slower than refd's PMOS; ``drives`` prints
+     - ``xschem/ctn.sch``: the mass-to-vss NMOS slower than refd's PMOS; ``xschem/bias.sch``:
+       vcm from a class-AB follower servoed to the reference; ``drives`` prints
        ``refd_lead_ph1_ns`` (row refd_first, every corner); the readout's levels print
        ``vcm_dip_mv`` (row vcm_kick, inl bench, every corner).
      - Covered.
@@ -119,5 +120,6 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
    * - Lesser: vex and vdd with no source impedance
      - ``benches/lib/readout_supplies.spice``: vdd through 10 ohm, vex through 50 ohm, the
        sequencer's outputs through 2 kohm; at tt, 1.8 V, 27 C the gain is 0.899386 mV/fF with
-       them and 0.899496 mV/fF with 1 mohm (-0.012 %), gain bench decks run by hand on 2026-12-23.
+       them and 0.899496 mV/fF with 1 mohm (-0.012 %), gain bench decks run outside sign-off
+       on 2026-12-23.
      - Covered.

@@ -33,11 +33,11 @@ that instantiates it; the model, the sequencer's reset test and flow, and the da
 
 | Block | File | What it is |
 |---|---|---|
-| ota | `xschem/ota.sch` | folded cascode, lvt PMOS pair in its own well on the tail, 67 to 108 uA over the corners |
+| ota | `xschem/ota.sch` | folded cascode, lvt PMOS pair in its own well on the tail (its current over the corners: row ota_current in the results) |
 | cmfb | `xschem/cmfb.sch` | switched-capacitor CMFB, precharged by `init`, no static current |
 | chopper | `xschem/chopper.sch` | four lvt transmission gates, used at the OTA's input and output |
 | ctn | `xschem/ctn.sch` | C_A, C_R, C_CDS (MIM), S_A, S_B, a 7.3 pF hold load on each output in ph1 only (lowers the ph1 loop's noise bandwidth), and the mass and refd drives (lvt PMOS, well on vex) |
-| bias | `xschem/bias.sch` | weak-inversion constant-gm core with start-up, replicas of the OTA's own fingers for every bias, vbcm from a 1/20 replica of one OTA half, vcm = 0.75 V from a current-mode reference on the parasitic pnp (flat within 8 mV over process, supply and temperature) |
+| bias | `xschem/bias.sch` | weak-inversion constant-gm core with start-up, replicas of the OTA's own fingers for every bias, vbcm from a 1/20 replica of one OTA half, vcm = 0.75 V from a current-mode reference on the parasitic pnp, driven by a class-AB follower servoed to it, which takes the OTA's CM current in reset (its level over the corners: row vcm_level in the results) |
 | phases | `xschem/phases.sch` | true and complement drivers of ph1, ph1e, ph2, ph2e, chop, init |
 | core | `spice/core.spice`, `layout/core.tcl` | chop_in + ota + chop_out + cmfb; drawn in Magic Tcl (common-centroid input pair with dummies, interdigitated cascodes, sinks and sources, mirrored choppers and CMFB, guard rings), 62.5 x 147 um |
 | readout | `spice/readout.spice` | core + ctn + bias + phases: the whole analog circuit |

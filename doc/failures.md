@@ -134,6 +134,34 @@ corner that printed them.
   and a start-up tie until the reference is up.
 - **Start-up relaxation oscillation (47 to 52 uA at ff).** Cause: each collapse of the reference
   fired the core's start-up kick too. Fix: separate detectors for the core and the reference.
+- **vcm took 17.8 us to settle from a 1 us ramp at tt** (row bias_startup_fast, limit 11 us;
+  every other bias voltage within 5.5 us). Cause: the servo's integrator in weak inversion slewed
+  about 0.07 V/us through a 4 us RC, and the OTA's CM current in reset pulled vcm meanwhile. Fix:
+  proportional-plus-integral compensation (500 kohm, 0.8 pF), its capacitor preset to vcn and the
+  servo's tail off until the reference is up, and the class-AB output: 4.4 to 8.7 us (ss_cold
+  worst).
+- **The reference never started at ss_cold** (vr stuck at 0.35 V, vcm 0.699 V); the start-up
+  figure looked fast because it settled to the wrong value. Cause: the start-up state's legs sat
+  below MS5's threshold, so the start-up detector never cleared. Fix: a 0.3 uA kick into the
+  amplifier's output while the detector is high, and a row on vcm's level.
+- **At ff_cold vcm sat at 0.824 V.** Cause: the OTA pushed 4.2 uA into vcm in reset, more than its
+  NMOS diode takes at 0.75 V. Fix: the class-AB follower's PMOS sinks it.
+- **The reference rang for about 4 us after start.** Cause: 33 deg of loop margin at tt. Fix:
+  300 kohm in series with its compensation capacitor (about 80 deg).
+- **A strong start-up kick (0.42/4 NMOS on vg) sent vr to 1.75 V and the reference oscillated.**
+  Fix: a diode-limited kick of about 0.3 uA; a 1/4 kick made ss_cold slower (10.1 us), 1/8 kept.
+- **Tying the servo's integrator capacitor to vbn slowed vbn (3.6 to 6.3 us).** Fix: to vss, with
+  a preset switch; an NMOS-only preset could not pass vcn (0.90 V) at ss_hot: a transmission gate.
+- **The small-signal benches' operating point stopped converging at ss_cold** after the start-up
+  rework (loop in chop state 1 with the kick switch at 0.42/0.5; ph1loop and headroom with it at
+  0.42/4): gmin and source stepping fail, and ngspice's transient op then runs to the time-out or
+  settles latched (the 1e15 H DC paths are open in it: at ss_cold_lowrc the OTA's secant gain
+  read 51 dB from such a state, not from its output ceiling, which is 1.18 V there). Cause: the
+  bias block's start-up detectors (nA stacks and the switched kick into the reference's
+  amplifier) make its DC solution ill-conditioned; the bias alone converges. Without the kick the
+  benches converge but the reference sticks at ss_cold in a transient (vcm 0.894 V). Not mended
+  yet: the kick switch at 0.42/4 keeps the start-up (8.85 us at ss_cold) and the loop bench
+  converging; ph1loop and headroom at ss_cold are on the pending list.
 - **The vcm servo had 24 to 30 deg of margin under the reset load** (S_A and init put 20 to
   45 pF on vcm). Fix: a series RC in its compensation: about 59 deg at 45 pF.
 - **Two pins of the bias schematic fell on one spot and shorted a net** (the core ran at
@@ -142,12 +170,14 @@ corner that printed them.
   -0.5 V** (readout_startup, tt; settled by sample 14). Cause: in reset `init` ties both outputs
   to vcm while cmc is held at vbcm, so the CM loop is open and the OTA's CM current imbalance
   flows into vcm, whose source (a 2 uA diode) gave way; S_A then charged both A nodes to that
-  level, and vcm recovered through the same 2 uA. Fix: see the push-pull vcm output below.
+  level, and vcm recovered through the same 2 uA. Fix: a class-AB follower drives vcm (tens of
+  uA either way, 1 to 3 uA idle), servoed to the reference: vcm holds 0.7496 to 0.7530 V in the
+  reset load at every corner (startup bench, row vcm_level).
 - **vcm dipped 87 mV (tt) to 118 mV (ss_cold) at every ph1 start.** Cause: mass fell through its
   NMOS (tau 2 ns) before refd rose through its PMOS (7 to 12 ns) while S_A ties A to vcm. Fix:
   the mass-to-vss NMOS at 0.42/0.2 (tau 12 to 16 ns): refd now rises 6.4 to 7.2 ns before mass
   falls (drives, tt, ss_cold, ff_hot) and the kick is +25 mV at tt, -9 at ss_cold, +37 at ff_hot
-  (power bench, vcm_dip_mv).
+  (drives bench, vcm_dip_mv).
 - **The transient-noise deck found no ph2e edge** ("out of interval"). Cause: a file included
   with `.include` inside a command bench keeps `$ROOT` unexpanded, so d_cosim found no Verilog
   image and the sequencer never ran. Fix: the runner inlines every project file with `$ROOT`
