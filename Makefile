@@ -70,12 +70,12 @@ comma := ,
 space := $(empty) $(empty)
 
 # Crossings, outside CI: each block's shortest bench at three crossing corners (doc/crossings.md).
-CROSS_BENCHES := startup ota cmloop drives loop power
+CROSS_BENCHES := startup ota headroom cmloop drives loop ph1loop power
 CROSS_CORNERS := ss_cold_lowrc,ff_hot_lowvdd_highrc,ff_cold_highrc
 crossings: netlist rtl layout
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 8 \
-	  --out build/crossings; status=$$?; \
-	$(PYTHON) doc/crossings.py build/crossings/spec/values.csv signoff/crossings.toml \
+	  --out build/crossings > build/crossings.log 2>&1; status=$$?; \
+	$(PYTHON) doc/crossings.py build/crossings.log signoff/crossings.toml \
 	  "$(subst $(space),$(comma),$(CROSS_BENCHES))" "$(CROSS_CORNERS)" \
 	  "of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
 	  && exit $$status

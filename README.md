@@ -116,7 +116,12 @@ Wall time of that run: 25.0 min on 8 cores (its checks' times); its longest benc
 `signoff/pending` is the one list of what is not met or not built (CI prints it), each row with
 its reason and best figure: the model (rows sndr and model_gain), the sequencer's reset test
 (row sequencer_unknowns) and its OpenROAD flow (rows flow_setup_slack, flow_hold_slack,
-flow_violations), the datasheet, and the project's own figures still missed.
+flow_violations), the datasheet, and the project's own figures still missed: the OTA's DC gain
+at ff_cold and its noise at ss_hot (block budgets of the architecture; the specification's rows
+that they serve are met where the results say so), and the ph1loop and headroom benches at
+ss_cold, whose operating point does not converge on the present bias (its start-up detectors make
+the DC solution ill-conditioned there; see `doc/failures.md`). `doc/crossings.md` holds the
+crossings and what missed there.
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
