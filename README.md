@@ -6,10 +6,13 @@ is a fully differential switched-capacitor charge amplifier with chopper-stabili
 double sampling: 500 kHz sampling, 62.5 kHz chopping with chop edges only in reset, 0.9 mV/fF of
 C1 - C2, and a target of 60 aF rms in 1 kHz with 5 pF of parasitics per side.
 
-This is the second step: every block works at every corner on the real bias and CMFB, the core
-(chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in every bench
-that instantiates it; the model, the sequencer's reset test and flow, and the datasheet follow
-(see `signoff/pending`).
+This is the second step, not finished: the blocks run on the real bias and CMFB at every corner,
+the core (chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in
+every bench that instantiates it, and its own sign-off passes; what is still missed or not built
+(the OTA's DC gain at ff_cold and noise at ss_hot, two benches whose operating point does not
+converge at ss_cold, the model, the sequencer's reset test and flow, the datasheet) is listed in
+`signoff/pending`. The results below are from the last complete sign-off run, which is older than
+the present bias.
 
 ## Block diagram
 
@@ -110,6 +113,13 @@ Wall time of that run: 25.0 min on 8 cores (its checks' times); its longest benc
 | Shortest gap between ph1 and ph2 over the sequencer's bench, reset entries included (R8) | at least 1 | 1 | ticks | tt | 1 | 1 | met |
 | Ticks of normal running that differ from the phase table, and valid pulses out of place | at most 0 | 0 | ticks | tt | 0 | 0 | met |
 <!-- /results -->
+
+The extracted core makes the readout's transients about 2.5 times slower: the power bench at tt
+took 429 s on the extracted core and 170 s with `--schematic` (`signoff sim signoff/maucap.toml
+power --corner tt`, 2026-12-23 08:01 to 08:13 UTC on commit 2b66996, each while a CI run shared
+the machine's 8 cores). The `.ci/run` started on a fresh clone of 7157a81 at 07:37 UTC had not
+finished the gain bench 35 minutes later; its wall time is not measured yet. Shortening the runs
+comes with the model's work.
 
 ## What is open
 
