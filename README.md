@@ -9,8 +9,8 @@ C1 - C2, and a target of 60 aF rms in 1 kHz with 5 pF of parasitics per side.
 This is the second step, not finished: the blocks run on the real bias and CMFB at every corner,
 the core (chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in
 every bench that instantiates it, and its own sign-off passes; what is still missed or not built
-(the OTA's DC gain at ff_cold and noise at ss_hot, two benches whose operating point does not
-converge at ss_cold, the model, the sequencer's reset test and flow, the datasheet) is listed in
+(the OTA's DC gain at ff_cold and noise at ss_hot, the model, the sequencer's reset test and
+flow, the datasheet) is listed in
 `signoff/pending`. The results below are from the last complete sign-off run, which is older than
 the present bias.
 
@@ -117,8 +117,9 @@ Wall time of that run: 25.0 min on 8 cores (its checks' times); its longest benc
 The extracted core makes the readout's transients about 2.5 times slower: the power bench at tt
 took 429 s on the extracted core and 170 s with `--schematic` (`signoff sim signoff/maucap.toml
 power --corner tt`, 2026-12-23 08:01 to 08:13 UTC on commit 2b66996, each while a CI run shared
-the machine's 8 cores). The `.ci/run` started on a fresh clone of 7157a81 at 07:37 UTC had not
-finished the gain bench 35 minutes later; its wall time is not measured yet. Shortening the runs
+the machine's 8 cores). The `.ci/run` started on a fresh clone of 7157a81 (the bias before its last kick-switch change)
+at 07:37 UTC passed the core's own sign-off and was still in the readout's inl bench at 09:02 UTC;
+its wall time is not measured yet. Shortening the runs
 comes with the model's work.
 
 ## What is open
@@ -128,10 +129,8 @@ its reason and best figure: the model (rows sndr and model_gain), the sequencer'
 (row sequencer_unknowns) and its OpenROAD flow (rows flow_setup_slack, flow_hold_slack,
 flow_violations), the datasheet, and the project's own figures still missed: the OTA's DC gain
 at ff_cold and its noise at ss_hot (block budgets of the architecture; the specification's rows
-that they serve are met where the results say so), and the ph1loop and headroom benches at
-ss_cold, whose operating point does not converge on the present bias (its start-up detectors make
-the DC solution ill-conditioned there; see `doc/failures.md`). `doc/crossings.md` holds the
-crossings and what missed there.
+that they serve are met where the results say so). `doc/crossings.md` holds the crossings and
+what missed there.
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold

@@ -154,14 +154,16 @@ corner that printed them.
   a preset switch; an NMOS-only preset could not pass vcn (0.90 V) at ss_hot: a transmission gate.
 - **The small-signal benches' operating point stopped converging at ss_cold** after the start-up
   rework (loop in chop state 1 with the kick switch at 0.42/0.5; ph1loop and headroom with it at
-  0.42/4): gmin and source stepping fail, and ngspice's transient op then runs to the time-out or
-  settles latched (the 1e15 H DC paths are open in it: at ss_cold_lowrc the OTA's secant gain
-  read 51 dB from such a state, not from its output ceiling, which is 1.18 V there). Cause: the
-  bias block's start-up detectors (nA stacks and the switched kick into the reference's
-  amplifier) make its DC solution ill-conditioned; the bias alone converges. Without the kick the
-  benches converge but the reference sticks at ss_cold in a transient (vcm 0.894 V). Not mended
-  yet: the kick switch at 0.42/4 keeps the start-up (8.85 us at ss_cold) and the loop bench
-  converging; ph1loop and headroom at ss_cold are on the pending list.
+  0.42/4; loop, ph1loop and headroom at ss_cold_lowrc): gmin and source stepping failed, and
+  ngspice's transient op then ran to the time-out or settled latched (the 1e15 H DC paths are
+  open in it: the OTA's secant gain read 51 dB at ss_cold_lowrc from such a state). Cause: the
+  kick switch MS9 was an NMOS with its gate on the start-up detector bx and its source on the
+  reference amplifier's output ao: at 1.62 V it was a source follower from bx (pulled up by
+  40 nA only) onto ao, closing a loop ao, vg, vr, bx, ao that the solver could not follow. Solver
+  options, nodesets and removing the kick (the reference then stuck at ss_cold, vcm 0.894 V) were
+  tried first. Fix: MS9 a PMOS 0.42/0.5 from MS8's drain to ao, gated by nbx: VSG = 0 once the
+  reference is up. Every operating point of loop, ph1loop, headroom, cmloop and ota then
+  converges at the five corners and the three crossings, and the bias moves by 5 uV or less.
 - **The vcm servo had 24 to 30 deg of margin under the reset load** (S_A and init put 20 to
   45 pF on vcm). Fix: a series RC in its compensation: about 59 deg at 45 pF.
 - **Two pins of the bias schematic fell on one spot and shorted a net** (the core ran at
