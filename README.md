@@ -118,7 +118,7 @@ The extracted core makes the readout's transients about 2.5 times slower: the po
 took 429 s on the extracted core and 170 s with `--schematic` (`signoff sim signoff/maucap.toml
 power --corner tt`, 2026-12-23 08:01 to 08:13 UTC on commit 2b66996, each while a CI run shared
 the machine's 8 cores). The `.ci/run` started on a fresh clone of 7157a81 (the bias before its last kick-switch change)
-at 07:37 UTC passed the core's own sign-off and was still in the readout's inl bench at 09:02 UTC;
+at 07:37 UTC passed the core's own sign-off and was still in the readout's inl bench at 08:59 UTC;
 its wall time is not measured yet. Shortening the runs
 comes with the model's work.
 
