@@ -17,14 +17,13 @@ BLOCK = {"startup": "bias", "ota": "ota, chopper", "cmloop": "cmfb", "drives": "
 
 
 def limits(config):
-    """Row name -> (bench, min, max, unit), in the configuration's order, includes first."""
+    """Row name -> (figure, min, max, unit), in the configuration's order, includes first."""
     rows = {}
     with open(config, "rb") as f:
         data = tomllib.load(f)
     if "include" in data:
         rows.update(limits(data["include"]))
     for spec in data.get("spec", []):
-        bench = spec["figure"].split(".")[0]
         rows[spec["name"]] = (spec["figure"], spec.get("min"), spec.get("max"),
                               spec.get("unit", ""))
     return rows
