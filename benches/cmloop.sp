@@ -24,6 +24,8 @@ icx 0 cx dc 0 ac 0
 icmo 0 outp dc 0 ac 0
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 op
 let vocm = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 let vcx = v(cx)

@@ -52,6 +52,8 @@ Cln outn 0 1p
 
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 save v(mass) v(xctn.refd) v(vcm) v(vex) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
 + v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ch) v(chb) v(init) v(initb)
 run

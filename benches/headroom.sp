@@ -8,6 +8,8 @@ bcm cmd 0 v = v(vbcm) + (v(outp) + v(outn))/2 - v(vcm)
 lcm cmd cmc 1e15
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 * at vod = 0, +0.6 and -0.6 V (vid from ota_open): the smallest margin of the input side (pair,
 * tail) and of the output side (NMOS cascodes and sinks, PMOS cascodes and sources)
 let k = 0

@@ -28,6 +28,8 @@ iip 0 xp dc 0 ac 0
 iin 0 xn dc 0 ac 0 180
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 op
 let vicm = (v(yp) + v(yn))/2
 let vocm = (v(outp) + v(outn))/2

@@ -5,6 +5,8 @@
 xdut inp inn outp outn vcm vbp vcp vcn vbn vbcm vdd 0 core_dc phase=2 chop=0
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 op
 let iota = -i(vsup)*1e6
 let ibias = -i(vsupb)*1e6

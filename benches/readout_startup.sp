@@ -21,6 +21,8 @@ xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
 
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 let vh = @vparam_vdd[dc] / 2
 let tr = @vparam_tramp[dc]
 let tend = 1.1e-6 + tr + 20e-6 + 41 * 2e-6

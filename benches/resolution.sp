@@ -18,8 +18,14 @@ xctnb bbp bbn boutp boutn vex vcm vdd 0 ctn_held phase=1 sa=0
 vnzb bbp bxinp dc 0 ac 1
 xcoreb bxinp bbn boutp boutn vcm vbp vcp vcn vbn vbcm vdd 0 core_dc phase=1 chop=0
 
+* the corner's MIM: one C_A unit (ctn's 22.2 x 22.2 um) alone, driven at 1 kHz
+xkmim km 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+vkmim km 0 dc 0 ac 1
+
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 op
 let vicm = (v(bp) + v(bn)) / 2
 let vocm = (v(outp) + v(outn)) / 2
@@ -39,6 +45,8 @@ let inv_beta = h2[0]
 echo "fc_hz = $&fc"
 echo "bw1_hz = $&bw1"
 echo "inv_beta_ph2 = $&inv_beta"
+let c_a_pf = 1e12 * mag(i(vkmim))[0] / (2*pi*frequency[0])
+echo "c_a_pf = $&c_a_pf"
 noise v(outp,outn) vnz dec 20 1k 100meg
 setplot noise1
 wrdata noise_ph2.dat inoise_spectrum

@@ -6,8 +6,11 @@ and SIGNOFF_TEMP (C) set.  Reads in SIGNOFF_DIR:
   run.log        exactly one line each `fc_hz = <number>` (ph2 closed-loop -3 dB),
                  `bw1_hz = <number>` (ph1 unity loop, A floating, -3 dB) and
                  `inv_beta_ph2 = <number>` (the ph2 loop's gain from the noise source's place
-                 to the output: the noise gain, which gives the C_in that the estimate uses)
-Prints `name = number`: mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_pf.
+                 to the output: the noise gain, which gives the C_in that the estimate uses),
+                 `c_a_pf = <number>` (one C_A unit of the kit's MIM at the corner, which
+                 scales C_A, C_R and C_CDS from their nominal values)
+Prints `name = number`: mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_pf,
+k_mim.
 budget_ratio = mdc_af / the budget's prediction at the same temperature and 5 pF (the sizing
 table's g_m, lambda, GBW), both through budget.resolution.mdc.
 Any missing file, missing or repeated line or unparsable figure exits non-zero.
@@ -77,8 +80,9 @@ def figures(run_dir, temp_c, vex=design.VEX):
     fc_hz = _figure(log_text, "fc_hz")
     bw1_hz = _figure(log_text, "bw1_hz")
     inv_beta = _figure(log_text, "inv_beta_ph2")
+    k_mim = _figure(log_text, "c_a_pf") * 1e-12 / design.C_A
     try:
-        c_in = design.c_in_from_noise_gain(inv_beta)
+        c_in = design.c_in_from_noise_gain(inv_beta, k_mim=k_mim)
     except ValueError as err:
         raise PostError(f"{LOG_FILE}: {err}") from None
     try:
@@ -88,7 +92,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
         raise PostError(str(err)) from None
     if s_no <= 0.0:
         raise PostError(f"{NOISE_FILE}: white level is zero in {WHITE_BAND_HZ} Hz")
-    got = design.measured(s_no, fc_hz, bw1_hz, temp_c, vex=vex, c_in=c_in)
+    got = design.measured(s_no, fc_hz, bw1_hz, temp_c, vex=vex, c_in=c_in, k_mim=k_mim)
     want = design.predict(temp_c)
     return {
         "mdc_af": got["mdc_af"],
@@ -99,6 +103,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
         "fc_mhz": fc_hz / 1e6,
         "bw1_mhz": bw1_hz / 1e6,
         "c_in_pf": c_in * 1e12,
+        "k_mim": k_mim,
     }
 
 

@@ -36,7 +36,7 @@ def run(work, name, title, header, netlist, body, wanted):
     with open(log) as f:
         text = f.read()
     errors = [l for l in text.splitlines() if l.lstrip().lower().startswith(("error", "fatal"))
-              or "can not be reused" in l]
+              or "can not be reused" in l or "transient op started" in l.lower()]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice run {name} failed (exit {done.returncode}); see {log}: "
                          + "; ".join(errors[:3]))

@@ -37,6 +37,8 @@ cln outn 0 1p
 
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 let ramps = vector(2)
 let ramps[0] = 1e-6
 let ramps[1] = 1e-3

@@ -35,7 +35,7 @@ def main():
 
     run(work, "resolution", "Maucap resolution deck, for the transient-noise bench", header,
         netlist, [source("benches/resolution.sp").replace(".end\n", "\n")],
-        ("fc_hz", "bw1_hz", "inv_beta_ph2"))
+        ("fc_hz", "bw1_hz", "inv_beta_ph2", "c_a_pf"))
     os.replace(os.path.join(work, "resolution.log"), os.path.join(work, "run.log"))
     try:
         ac = resolution_post.figures(work, temp)
@@ -54,9 +54,9 @@ def main():
     if tn["tn_samples"] < 32 or not tn["tn_std_v"] > 0:
         raise BenchError(f"transient run: {tn['tn_samples']:g} samples, spread {tn['tn_std_v']:g}")
 
-    tn_af = design.C_A / design.VEX * tn["tn_std_v"] * math.sqrt(2.0 * design.BW * design.T_S)
+    tn_af = ac["k_mim"] * design.C_A / design.VEX * tn["tn_std_v"] * math.sqrt(2.0 * design.BW * design.T_S)
     parts = design.measured(s_no, ac["fc_mhz"] * 1e6, ac["bw1_mhz"] * 1e6, temp,
-                            c_in=ac["c_in_pf"] * 1e-12)
+                            c_in=ac["c_in_pf"] * 1e-12, k_mim=ac["k_mim"])
     est = math.hypot(parts["ph2_af"], parts["held_ota_af"])
     print(f"tn_sno_nv = {ac['sno_nv']:.5g}")
     print(f"tn_fc_mhz = {ac['fc_mhz']:.5g}")

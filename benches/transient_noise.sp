@@ -20,6 +20,8 @@ xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout_no
 
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
 tran 4n 194u 0 4n
 let n = 64

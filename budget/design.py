@@ -55,9 +55,10 @@ OTA_MIN_GBW_SS_HOT = 25e6
 OTA_MAX_CURRENT_UA = 110.0
 
 
-def c_0(c_p=C_P):
-    """Capacitance from A to ground: C_0 = C1 + C_R + C_p."""
-    return C_1 + C_R + c_p
+def c_0(c_p=C_P, k_mim=1.0):
+    """Capacitance from A to ground: C_0 = C1 + C_R + C_p; k_mim scales the MIM C_R (the sensor's
+    C1 and the parasitic C_p are the bench's)."""
+    return C_1 + k_mim * C_R + c_p
 
 
 def _series(a, b):
@@ -122,17 +123,21 @@ def predict(temp_c=TEMP_WORST_C, c_p=C_P, g_m=G_M, lam=LAM, c_cds=C_CDS):
                temp_c + ZERO_C, C_A, c_0(c_p), c_cds, C_IN, VEX, T_S, F_CHOP, BW)
 
 
-def c_in_from_noise_gain(inv_beta, c_p=C_P, c_cds=C_CDS):
+def c_in_from_noise_gain(inv_beta, c_p=C_P, c_cds=C_CDS, k_mim=1.0):
     """The input capacitance per side that a measured ph2 noise gain 1/beta stands for:
-    C_A / beta = C_x + C_in (1 + C_x / C_CDS), solved for C_in."""
-    c_x = c_0(c_p) + C_A
-    c_in = (C_A * inv_beta - c_x) / (1.0 + c_x / c_cds)
+    C_A / beta = C_x + C_in (1 + C_x / C_CDS), solved for C_in. k_mim: the corner's MIM
+    capacitance over its nominal value, applied to C_A, C_R and C_CDS."""
+    c_a = k_mim * C_A
+    c_x = c_0(c_p, k_mim) + c_a
+    c_in = (c_a * inv_beta - c_x) / (1.0 + c_x / (k_mim * c_cds))
     if not math.isfinite(c_in) or c_in < -0.01 * c_x:
-        raise ValueError(f"a noise gain of {inv_beta!r} is below C_x / C_A = {c_x / C_A:.3f}")
+        raise ValueError(f"a noise gain of {inv_beta!r} is below C_x / C_A = {c_x / c_a:.3f}")
     return max(c_in, 0.0)
 
 
-def measured(s_no_v2hz, fc_hz, bw1_hz, temp_c, vex=VEX, c_p=C_P, c_in=C_IN):
-    """The resolution from a bench's figures, with the design's capacitors and c_in."""
-    return mdc(s_no_v2hz, fc_hz, bw1_hz, temp_c + ZERO_C, C_A, c_0(c_p), C_CDS, c_in,
+def measured(s_no_v2hz, fc_hz, bw1_hz, temp_c, vex=VEX, c_p=C_P, c_in=C_IN, k_mim=1.0):
+    """The resolution from a bench's figures, with the design's capacitors (the MIM ones scaled
+    by k_mim) and c_in."""
+    return mdc(s_no_v2hz, fc_hz, bw1_hz, temp_c + ZERO_C, k_mim * C_A, c_0(c_p, k_mim),
+               k_mim * C_CDS, c_in,
                vex, T_S, F_CHOP, BW)

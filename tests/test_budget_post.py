@@ -40,7 +40,8 @@ def _run_dir(tmp_path, log=None):
     _noise_file(run / "noise_ph2.dat")
     if log is None:
         log = ("ngspice run\nvcm_in = 0.65\n"
-               f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = {INV_BETA}\n")
+               f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = {INV_BETA}\n"
+               "c_a_pf = 1.0\n")
     (run / "run.log").write_text(log)
     return run
 
@@ -102,7 +103,8 @@ def test_good_run_in_process(tmp_path):
     out, err = io.StringIO(), io.StringIO()
     assert mod.main(_env(_run_dir(tmp_path)), out, err) == 0
     assert set(_figures(out.getvalue())) == {"mdc_af", "budget_ratio", "sno_nv", "ph2_af",
-                                             "held_af", "fc_mhz", "bw1_mhz", "c_in_pf"}
+                                             "held_af", "fc_mhz", "bw1_mhz", "c_in_pf",
+                                             "k_mim"}
 
 
 def test_missing_bw1_line_fails(tmp_path):
@@ -174,9 +176,30 @@ def test_post_runs_under_system_python3(tmp_path):
 
 
 def test_noise_gain_below_the_capacitor_ratio_fails(tmp_path):
-    run = _run_dir(tmp_path, log=f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = 7.5\n")
+    run = _run_dir(tmp_path, log=f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = 7.5\n"
+                                 "c_a_pf = 1.0\n")
     res = _post(_env(run))
     assert res.returncode != 0 and "noise gain" in res.stderr and res.stdout == ""
+
+
+def test_high_mim_corner_lowers_the_capacitor_ratio(tmp_path):
+    # MIM 12 % high: C_x / C_A = (7 pF + 3 x 1.12 pF) / 1.12 pF = 9.25; a gain of 9.3 holds
+    log = (f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\ninv_beta_ph2 = 9.3\n"
+           "c_a_pf = 1.12\n")
+    res = _post(_env(_run_dir(tmp_path, log=log)))
+    assert res.returncode == 0, res.stderr
+    got = _figures(res.stdout)
+    assert got["k_mim"] == pytest.approx(1.12)
+    c_x = 7e-12 + 3 * 1.12e-12
+    c_in = (9.3 * 1.12e-12 - c_x) / (1 + c_x / (1.12 * design.C_CDS))
+    assert got["c_in_pf"] == pytest.approx(c_in * 1e12, rel=1e-5)
+
+
+def test_missing_mim_capacitance_fails(tmp_path):
+    run = _run_dir(tmp_path, log=f"fc_hz = {FC_HZ:.6e}\nbw1_hz = {BW1_HZ:.6e}\n"
+                                 f"inv_beta_ph2 = {INV_BETA}\n")
+    res = _post(_env(run))
+    assert res.returncode != 0 and "c_a_pf" in res.stderr
 
 
 def test_missing_noise_gain_fails(tmp_path):

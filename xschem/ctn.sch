@@ -198,19 +198,19 @@ C {devices/lab_pin.sym} 1220 3230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1220 3200 0 0 {name=l108 lab=vss}
 T {refd to vss in ph2, 2/0.15: Vgs = vdd, tau about 2 ns, ph2 (ahead of ph2b): refd's fall leads mass's rise} 1260 3180 0 0 0.15 0.15 {}
 T {ph1 hold load (attempt 2 on the mdc row): C_H, 4 x 30 x 30 um MIM (7.3 pF) on each output in ph1 only. It lowers the ph1 unity loop's bandwidth bw1 (held OTA noise ~ S_no bw1) from 11.5 to about 6 MHz; in ph2 it is off the output. Precharged to the reset level each ph1, so it also helps the output back from its ph2 level.} 2600 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2100 0 0 {name=MNHp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2100 0 0 {name=MNHp L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 2070 0 0 {name=lh1 lab=outp}
 C {devices/lab_pin.sym} 2580 2100 0 0 {name=lh2 lab=ph1}
 C {devices/lab_pin.sym} 2620 2130 0 0 {name=lh3 lab=hp}
 C {devices/lab_pin.sym} 2620 2100 0 0 {name=lh4 lab=vss}
-T {S_H n 4/0.15: with the PMOS, a few hundred ohm; its kT/C stays on C_H, off the signal} 2660 2080 0 0 0.15 0.15 {}
+T {S_H n 12/0.15: keeps C_H on the output past the ph1 loop's unity gain at ss, -20 C, 1.62 V (at 4/0.15 it came off there above about 3 MHz and bw1 read 12 MHz); its kT/C stays on C_H, off the signal} 2660 2080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2250 0 0 {name=MPHp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 2220 0 0 {name=lh5 lab=outp}
 C {devices/lab_pin.sym} 2580 2250 0 0 {name=lh6 lab=ph1b}
 C {devices/lab_pin.sym} 2620 2280 0 0 {name=lh7 lab=hp}
 C {devices/lab_pin.sym} 2620 2250 0 0 {name=lh8 lab=vdd}
 T {S_H p 4/0.35 lvt: passes the output's upper swing} 2660 2230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2100 0 0 {name=MNHn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2100 0 0 {name=MNHn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2070 0 0 {name=lh9 lab=outn}
 C {devices/lab_pin.sym} 2980 2100 0 0 {name=lh10 lab=ph1}
 C {devices/lab_pin.sym} 3020 2130 0 0 {name=lh11 lab=hn}

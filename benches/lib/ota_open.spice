@@ -25,6 +25,8 @@ cln outn 0 1.9p
 * the const plot, where the search's vectors live.
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 set numdgt=12
 let vod_at = 0*vector(3)
 let vod_at[1] = 0.6

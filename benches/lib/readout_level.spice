@@ -6,6 +6,8 @@
 
 .control
 set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
 let vex_v = @vex[dc]
 tran 5n 82u 0 10n

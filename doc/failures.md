@@ -87,6 +87,12 @@ corner that printed them.
   bw1 = 5.4 MHz and mdc = 48.7 aF at tt, 51.7 at ss_hot, 53.2 at ff_hot (resolution bench, each
   corner run alone); the gain at ss_cold, 1.62 V, -20 C moved by less than 0.1 % and the INL at
   ss_hot is 0.005 %.
+- **mdc read 64.6 aF at ss_cold** (once the post ran there: bw1 16.6 MHz against 5 to 7 MHz at
+  the other corners). Cause: the hold load's NMOS switch, 4/0.15, came near cut-off at ss, -20 C,
+  1.62 V; its R_on put a zero in the ph1 loop gain, so the response sat on a shelf near
+  -3 dB from 3 to 17 MHz and C_H came off the output there. Fix: the NMOS 12/0.15: bw1 6.2 MHz,
+  mdc 47.9 aF at ss_cold, 42.2 to 53.2 aF at the five corners (signoff sim resolution, each
+  corner, 2026-12-23 14:10 UTC, on the change itself).
 
 ## Benches
 
@@ -164,6 +170,9 @@ corner that printed them.
   tried first. Fix: MS9 a PMOS 0.42/0.5 from MS8's drain to ao, gated by nbx: VSG = 0 once the
   reference is up. Every operating point of loop, ph1loop, headroom, cmloop and ota then
   converges at the five corners and the three crossings, and the bias moves by 5 uV or less.
+  The benches had taken the transient op's end state silently; they now turn ngspice's transient
+  op off (`optran 1 1 1 0 0 0`), so an operating point that is not a DC solution stops the run,
+  and the command benches' runner refuses a log that notes one.
 - **The vcm servo had 24 to 30 deg of margin under the reset load** (S_A and init put 20 to
   45 pF on vcm). Fix: a series RC in its compensation: about 59 deg at 45 pF.
 - **Two pins of the bias schematic fell on one spot and shorted a net** (the core ran at
@@ -210,6 +219,15 @@ corner that printed them.
   source drives cmc. Fix: a separate closed-loop run with a test current into one output.
 - **Transients with 1e15 H DC paths stalled** ("timestep too small"; 1e6 to 1e7 H too at some
   corners). Fix: no transient in an AC bench; the CM error comes from the readout's transient.
+- **The resolution post stopped at ss_cold and ss_hot** ("a noise gain of 9.23 is below
+  C_x / C_A = 10.000", CI run of 2026-12-23 12:01 UTC on f9f014d). Cause: the high-capacitance
+  corner makes the kit's MIM 12 % larger (C_A, C_R, C_CDS), while the post took their nominal
+  values. Fix: the bench measures one C_A unit at the corner (c_a_pf) and the post scales the MIM
+  capacitors by it (k_mim 1.123 at ss, 0.882 at ff).
+- **inl timed out at four of five corners in CI** (same run). Cause: nine readout transients a
+  corner on the extracted core, about 3.5 minutes each with every core busy: 32 minutes against
+  the default 30. Fix: the gain and inl benches get time-outs of 60 and 90 minutes; shortening
+  the transients comes with the model's work.
 
 ## The drawn core
 
