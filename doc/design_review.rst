@@ -90,8 +90,11 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - Covered.
    * - R15 guessed input capacitance
      - ``resolution`` reads the ph2 loop's noise gain (``inv_beta_ph2``) and its post derives the
-       C_in that the estimate uses (``c_in_pf``); tests ``test_good_run_gives_expected_figures``,
-       ``test_noise_gain_below_the_capacitor_ratio_fails``, ``test_missing_noise_gain_fails``.
+       C_in that the estimate uses (``c_in_pf``), with the kit's MIM capacitors scaled by one C_A
+       unit measured at the corner (``c_a_pf``, ``k_mim``); tests
+       ``test_good_run_gives_expected_figures``, ``test_noise_gain_below_the_capacitor_ratio_fails``,
+       ``test_high_mim_corner_lowers_the_capacitor_ratio``, ``test_missing_mim_capacitance_fails``,
+       ``test_missing_noise_gain_fails``.
      - Covered.
    * - R16 the ph1 sample counted twice
      - ``test_ph2_part_is_one_sample``, ``test_held_hand_case``; the budget's one split

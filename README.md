@@ -9,10 +9,9 @@ C1 - C2, and a target of 60 aF rms in 1 kHz with 5 pF of parasitics per side.
 This is the second step, not finished: the blocks run on the real bias and CMFB at every corner,
 the core (chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in
 every bench that instantiates it, and its own sign-off passes; what is still missed or not built
-(the OTA's DC gain at ff_cold and noise at ss_hot, the model, the sequencer's reset test and
-flow, the datasheet) is listed in
-`signoff/pending`. The results below are from the last complete sign-off run, which is older than
-the present bias.
+(the OTA's DC gain at ff_cold and noise at ss_hot, the architecture's 50 aF noise budget at the
+hot corners, the model, the sequencer's reset test and flow, the datasheet) is listed in
+`signoff/pending`. The results below are from the `.ci/run` that the results section names.
 
 ## Block diagram
 
@@ -117,10 +116,12 @@ Wall time of that run: 25.0 min on 8 cores (its checks' times); its longest benc
 The extracted core makes the readout's transients about 2.5 times slower: the power bench at tt
 took 429 s on the extracted core and 170 s with `--schematic` (`signoff sim signoff/maucap.toml
 power --corner tt`, 2026-12-23 08:01 to 08:13 UTC on commit 2b66996, each while a CI run shared
-the machine's 8 cores). The `.ci/run` started on a fresh clone of 7157a81 (the bias before its last kick-switch change)
-at 07:37 UTC passed the core's own sign-off and was still in the readout's inl bench at 08:59 UTC;
-its wall time is not measured yet. Shortening the runs
-comes with the model's work.
+the machine's 8 cores). With every core busy, one readout transient of the gain and inl benches
+takes about 3.5 minutes: a gain point (four transients) took up to 20 minutes and an inl corner
+(nine) about 32 in the `.ci/run` of 2026-12-23 12:01 UTC on f9f014d, where inl ran past its
+default 30-minute time-out; those two benches now have 60 and 90 minutes. The whole `.ci/run`'s
+wall time and its longest bench are in the results section above. Shortening the runs comes with
+the model's work.
 
 ## What is open
 
@@ -129,8 +130,10 @@ its reason and best figure: the model (rows sndr and model_gain), the sequencer'
 (row sequencer_unknowns) and its OpenROAD flow (rows flow_setup_slack, flow_hold_slack,
 flow_violations), the datasheet, and the project's own figures still missed: the OTA's DC gain
 at ff_cold and its noise at ss_hot (block budgets of the architecture; the specification's rows
-that they serve are met where the results say so). `doc/crossings.md` holds the crossings and
-what missed there.
+that they serve are met where the results say so), and the architecture's noise budget of 50 aF
+at ss_hot and ff_hot (53.2 and 50.1 aF on the transistors; the specification's 60 aF is met).
+`doc/crossings.md` holds the crossings and what missed there, on the circuit of commit 1f0e376:
+the hold load's switch has been widened since (ctn), and the crossings were not run again.
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
