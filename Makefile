@@ -18,7 +18,7 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout results crossings clean
+.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp clean
 all: netlist rtl plot layout
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
@@ -79,6 +79,14 @@ crossings: netlist rtl layout
 	  "$(subst $(space),$(comma),$(CROSS_BENCHES))" "$(CROSS_CORNERS)" \
 	  "of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
 	  && exit $$status
+
+# Staircase check, outside CI: inl's nine levels in one transient and in nine runs, at tt.
+staircase: netlist rtl layout
+	signoff sim signoff/staircase.toml inl inl_separate --corner tt -j 2 --out build/staircase
+
+# The readout's start-up from a 1 ms vdd ramp, outside CI (a 1.1 ms transient at tt).
+slow-ramp: netlist rtl layout
+	signoff sim signoff/slow_ramp.toml readout_startup_slow --corner tt --out build/slow_ramp
 
 # The README's results section, regenerated from the last sign-off run's report.
 results:

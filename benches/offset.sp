@@ -4,7 +4,10 @@
 * fixed-seed mismatch samples at typical (each must hold).
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param delta_c=0 cp=5p
+.param cp=5p
+* C1 - C2 in pF, and one level
+vdcs dcs 0 0
+vnlev nlev 0 1
 .include $ROOT/benches/lib/readout_supplies.spice
 .include $ROOT/benches/lib/readout_tb.spice
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout

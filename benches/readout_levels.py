@@ -4,29 +4,31 @@
     python3 benches/readout_levels.py gain   # dC = -0.5 and +0.5 pF here, and at 1.8 V, 27 C
     python3 benches/readout_levels.py inl    # nine levels, -0.5 to +0.5 pF in 0.125 pF steps
 
-Each level is one ngspice run of the whole readout with the sequencer (d_cosim runs its Verilog
-once per process, so one transient per run): benches/lib/readout_level.spice, the mean
-differential output at the fall of ph2e over samples 32 to 39, with 5 pF of parasitics. The runs
-use sign-off's header ($SIGNOFF_HEADER: models, corner, .temp, vdd) and the cells' netlists
+The levels of a bench share one ngspice run of the whole readout with the sequencer (d_cosim runs
+its Verilog once per process, so one transient a run) as a staircase of C1 - C2 in the bench's
+sensor: benches/lib/readout_level.spice, each level set one whole chop period before its eight
+samples, the mean differential output at the fall of ph2e over them, with 5 pF of parasitics.
+`--separate` runs each level alone instead (the staircase's check, outside sign-off). The runs use
+sign-off's header ($SIGNOFF_HEADER: models, corner, .temp, vdd) and the cells' netlists
 ($SIGNOFF_NETLIST); for gain_drift the same process corner is run again with the header's
 temperature and vdd set to 27 C and 1.8 V. The runs go one after another, one thread each.
 
 Prints `name = number`:
   gain: gain_mv_per_ff (slope between -0.5 and +0.5 pF), drift_pct (100 (gain / gain at 1.8 V,
         27 C of this corner - 1)), gain_ref_mv_per_ff, mass_err_pct and refd_err_pct (how far the
-        drives have settled at the end of ph2, R6, worse of the two levels)
+        drives have settled at the end of ph2, worse of the two levels)
   inl:  inl_pct (largest distance of the nine levels from their least-squares line, in % of the
         output over the 1 pF span), gain_mv_per_ff (the line's slope), level<i>_v
 Exits non-zero when a run fails, prints an ngspice error, or leaves a figure out.
 """
-import os
 import re
 import sys
 
-from spicerun import ROOT, BenchError, env, run, source
+from spicerun import BenchError, env, run, source
 
 REF_VDD, REF_TEMP = 1.8, 27.0
 C_P = 5e-12
+TICK, SAMPLE = 125e-9, 2e-6
 FIGURES = ("level_v", "cm_err_mv", "vcm_dip_mv", "mass_err_pct", "refd_err_pct")
 
 
@@ -39,15 +41,37 @@ def header_at(header, vdd, temp):
     return text
 
 
-def run_level(work, name, header, netlist, delta_c):
-    """One ngspice run at C1 - C2 = delta_c (F); returns its figures."""
+def stair(levels):
+    """vdcs for LEVELS (F): level j from half a tick before the ph1 of sample 16 j + 24 (from 0 at
+    release), 10 ns edges, in pF."""
+    pts = [f"0 {levels[0] * 1e12:g}"]
+    for j in range(1, len(levels)):
+        t = 1e-6 + 1.5 * TICK + (16 * j + 24) * SAMPLE - TICK / 2
+        pts += [f"{t:.9g} {levels[j - 1] * 1e12:g}", f"{t + 10e-9:.9g} {levels[j] * 1e12:g}"]
+    return f"vdcs dcs 0 pwl({' '.join(pts)})"
+
+
+def run_levels(work, name, header, netlist, levels):
+    """One ngspice run over the staircase LEVELS of C1 - C2 (F); returns each level's figures."""
     body = [source("spice/core.spice"), source("spice/readout.spice"),
-            f".param delta_c={delta_c!r} cp={C_P!r}",
+            f".param cp={C_P!r}", "* C1 - C2 in pF, and the number of levels", stair(levels),
+            f"vnlev nlev 0 {len(levels)}",
             source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
             "xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout",
             source("benches/lib/readout_level.spice")]
-    return run(work, name, f"Maucap readout, one static level: {name}, dC = {delta_c:g} F",
-               header, netlist, body, FIGURES)
+    title = ("Maucap readout, static levels: " + name + ", dC = "
+             + ", ".join(f"{x:g}" for x in levels) + " F")
+    wanted = [f"{k}_{j}" for j in range(len(levels)) for k in FIGURES]
+    got = run(work, name, title, header, netlist, body, wanted)
+    return [{k: got[f"{k}_{j}"] for k in FIGURES} for j in range(len(levels))]
+
+
+def measure(work, name, header, netlist, levels, separate):
+    """Each level's figures, from one staircase or (SEPARATE) from one run a level."""
+    if not separate:
+        return run_levels(work, name, header, netlist, levels)
+    return [run_levels(work, f"{name}_{j}", header, netlist, [x])[0]
+            for j, x in enumerate(levels)]
 
 
 def worst(runs, key):
@@ -55,7 +79,7 @@ def worst(runs, key):
     return max((r[key] for r in runs), key=abs)
 
 
-def main(mode):
+def main(mode, separate):
     work = env("SIGNOFF_DIR")
     with open(env("SIGNOFF_HEADER")) as f:
         header = f.read()
@@ -63,15 +87,13 @@ def main(mode):
     vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
 
     if mode == "gain":
-        here = [run_level(work, f"here_{s}", header, netlist, delta_c)
-                for s, delta_c in (("m05", -0.5e-12), ("p05", 0.5e-12))]
+        here = measure(work, "here", header, netlist, [-0.5e-12, 0.5e-12], separate)
         gain = (here[1]["level_v"] - here[0]["level_v"]) / 1000.0 * 1e3  # V per 1000 fF -> mV/fF
         if abs(vdd - REF_VDD) < 1e-9 and abs(temp - REF_TEMP) < 1e-9:
             gain_ref = gain
         else:
             ref_header = header_at(header, REF_VDD, REF_TEMP)
-            ref = [run_level(work, f"ref_{s}", ref_header, netlist, delta_c)
-                   for s, delta_c in (("m05", -0.5e-12), ("p05", 0.5e-12))]
+            ref = measure(work, "ref", ref_header, netlist, [-0.5e-12, 0.5e-12], separate)
             gain_ref = (ref[1]["level_v"] - ref[0]["level_v"]) / 1000.0 * 1e3
         print(f"gain_mv_per_ff = {gain:.6g}")
         print(f"drift_pct = {100.0 * (gain / gain_ref - 1.0):.6g}")
@@ -84,8 +106,7 @@ def main(mode):
         print(f"vcm_dip_mv = {worst(here, 'vcm_dip_mv'):.6g}")
     elif mode == "inl":
         xs = [(i - 4) * 0.125 for i in range(9)]  # pF
-        runs = [run_level(work, f"level{i}", header, netlist, x * 1e-12)
-                for i, x in enumerate(xs)]
+        runs = measure(work, "levels", header, netlist, [x * 1e-12 for x in xs], separate)
         ys = [r["level_v"] for r in runs]
         n = len(xs)
         xm, ym = sum(xs) / n, sum(ys) / n
@@ -104,11 +125,15 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: readout_levels.py gain|inl", file=sys.stderr)
+    args = sys.argv[1:]
+    separate = "--separate" in args
+    if separate:
+        args.remove("--separate")
+    if len(args) != 1:
+        print("usage: readout_levels.py gain|inl [--separate]", file=sys.stderr)
         sys.exit(2)
     try:
-        main(sys.argv[1])
+        main(args[0], separate)
     except (BenchError, OSError) as err:
         print(f"readout_levels: {err}", file=sys.stderr)
         sys.exit(1)

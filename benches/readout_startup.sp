@@ -3,7 +3,9 @@
 * release, and the first sample from which it stays within 1 mV of its value at sample 39
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param delta_c=0 cp=5p tramp=1u tick=125n
+.param cp=5p tramp=1u tick=125n
+* C1 - C2 in pF
+vdcs dcs 0 0
 .param trel={1.1u + tramp + 20u}
 vex vex_s 0 pwl(0 0 0.1u {vex})
 rvex vex_s vex 50
@@ -17,7 +19,7 @@ vparam_tramp par_tramp 0 {tramp}
 vparam_vdd par_vdd 0 {vdd}
 .include $ROOT/benches/lib/readout_tb.spice
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control
 set num_threads=1

@@ -1,8 +1,11 @@
-* One static level of C1 - C2 on the readout, for benches/readout_levels.py: the mean
-* differential output at the fall of ph2e over samples 32 to 39 (one whole chop period from a
-* chop-period boundary after the 32-sample warm-up), and how far mass and refd have settled at
-* the end of ph2 of sample 39 (R6). The runner sets .param dc and cp and includes the fixture.
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* Static levels of C1 - C2 on the readout, for benches/readout_levels.py, offset.sp and power.sp:
+* v(nlev) levels in one transient, level j set by vdcs one chop period before sample 32 + 16 j
+* (samples counted from 0 at release). Per level: the mean differential output at the fall of ph2e
+* over samples 32 + 16 j to 39 + 16 j (one whole chop period from a chop-period boundary, after the
+* 32-sample warm-up), the output CM against vcm, vcm's largest dip in the first tick of ph1 over
+* them, and how far mass and refd have settled at the end of the last one's ph2. The including deck
+* sets vdcs, vnlev and cp; `level` is left holding the last level's output.
+.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control
 set num_threads=1
@@ -10,40 +13,60 @@ set num_threads=1
 optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
 let vex_v = @vex[dc]
-tran 5n 82u 0 10n
-let acc = 0
-let acm = 0
-let k = 33
-while k <= 40
-  meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
-  meas tran vsn find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
-  * a failed meas leaves its name undefined here, which stops the deck with an error
-  let acc = acc + vsp - vsn
-  let acm = acm + (vsp + vsn) / 2
-  unlet vsp
-  unlet vsn
-  let k = k + 1
+let nlev = @vnlev[dc]
+let tend = 82u + (nlev - 1) * 32u
+tran 5n $&tend 0 10n
+let j = 0
+while j < nlev
+  let acc = 0
+  let acm = 0
+  let k = 33 + 16 * j
+  let klast = k + 7
+  while k <= klast
+    meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
+    meas tran vsn find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
+    * a failed meas leaves its name undefined here, which stops the deck with an error
+    let acc = acc + vsp - vsn
+    let acm = acm + (vsp + vsn) / 2
+    unlet vsp
+    unlet vsn
+    let k = k + 1
+  end
+  let level = acc / 8
+  meas tran vcm_s find v(xdut.vcm) when v(ph2e)=$&vh fall=$&klast > /dev/null
+  let cm_err = 1e3 * (acm / 8 - vcm_s)
+  meas tran vmass find v(mass) when v(ph2)=$&vh fall=$&klast > /dev/null
+  meas tran vrefd find v(xdut.xctn.refd) when v(ph2)=$&vh fall=$&klast > /dev/null
+  * the first tick of ph1 of each of the eight samples
+  let vcm_dip = 0
+  let kp = klast - 7
+  while kp <= klast
+    let t_ph1 = 1u + 1.5 * 125n + (kp - 1) * 2u
+    let t_ph1_end = t_ph1 + 125n
+    meas tran vcm_lo min v(xdut.vcm) from=$&t_ph1 to=$&t_ph1_end > /dev/null
+    meas tran vcm_hi max v(xdut.vcm) from=$&t_ph1 to=$&t_ph1_end > /dev/null
+    let dip_lo = 1e3 * (vcm_lo - vcm_s)
+    let dip_hi = 1e3 * (vcm_hi - vcm_s)
+    if abs(dip_lo) > abs(vcm_dip)
+      let vcm_dip = dip_lo
+    end
+    if abs(dip_hi) > abs(vcm_dip)
+      let vcm_dip = dip_hi
+    end
+    unlet vcm_lo
+    unlet vcm_hi
+    let kp = kp + 1
+  end
+  let mass_err = 100 * (vex_v - vmass) / vex_v
+  let refd_err = 100 * vrefd / vex_v
+  echo "level_v_$&j = $&level"
+  echo "cm_err_mv_$&j = $&cm_err"
+  echo "vcm_dip_mv_$&j = $&vcm_dip"
+  echo "mass_err_pct_$&j = $&mass_err"
+  echo "refd_err_pct_$&j = $&refd_err"
+  unlet vcm_s
+  unlet vmass
+  unlet vrefd
+  let j = j + 1
 end
-let level = acc / 8
-meas tran vcm_s find v(xdut.vcm) when v(ph2e)=$&vh fall=40 > /dev/null
-let cm_err = 1e3 * (acm / 8 - vcm_s)
-meas tran vmass find v(mass) when v(ph2)=$&vh fall=40 > /dev/null
-meas tran vrefd find v(xdut.xctn.refd) when v(ph2)=$&vh fall=40 > /dev/null
-let t_ph1 = 1u + 1.5 * 125n + 40 * 2u
-let t_ph1_end = t_ph1 + 125n
-meas tran vcm_lo min v(xdut.vcm) from=$&t_ph1 to=$&t_ph1_end > /dev/null
-meas tran vcm_hi max v(xdut.vcm) from=$&t_ph1 to=$&t_ph1_end > /dev/null
-let dip_lo = 1e3 * (vcm_lo - vcm_s)
-let dip_hi = 1e3 * (vcm_hi - vcm_s)
-let vcm_dip = dip_lo
-if abs(dip_hi) > abs(dip_lo)
-  let vcm_dip = dip_hi
-end
-let mass_err = 100 * (vex_v - vmass) / vex_v
-let refd_err = 100 * vrefd / vex_v
-echo "level_v = $&level"
-echo "cm_err_mv = $&cm_err"
-echo "vcm_dip_mv = $&vcm_dip"
-echo "mass_err_pct = $&mass_err"
-echo "refd_err_pct = $&refd_err"
 .endc

@@ -1,5 +1,6 @@
 * Readout fixture: the sequencer (d_cosim, Icarus) and the bench sensor
-* the including deck sets delta_c (C1 - C2), cp, the supplies, clk_a, rst_a and xdut
+* the including deck sets vdcs (C1 - C2 in pF: one level, or a staircase), cp, the supplies,
+* clk_a, rst_a and xdut
 * d_cosim runs its Verilog once per process: one transient a deck
 
 a_in [clk_a rst_a] [clk_d rst_d] m_in
@@ -17,8 +18,9 @@ rchop chop_o chop 2k
 rinit init_o init 2k
 
 
-c1 mass senp {2p + delta_c/2}
-c2 mass senn {2p - delta_c/2}
+* the bench sensor: C1 and C2 follow v(dcs), i = C(t) dv/dt (ngspice's behavioural capacitor)
+c1 mass senp c='2p + 0.5p * v(dcs)'
+c2 mass senn c='2p - 0.5p * v(dcs)'
 cpp senp 0 {cp}
 cpn senn 0 {cp}
 clp outp 0 1p

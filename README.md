@@ -65,8 +65,11 @@ The Makefile puts the venv that `.ci/run` makes (`build/venv`) first on PATH by 
 The test command is `make test`: the budget's known-answer tests (pytest), the pending list, the
 drawn core's own sign-off `signoff run signoff/core.toml` (DRC, LVS, the phase margin on its
 extraction, and a layout fault), then `signoff run signoff/maucap.toml` over every corner.
-`make crossings` (outside CI) runs each block's shortest bench at three crossing corners
-(`doc/crossings.md`). While designing, one bench at one corner:
+Outside CI: `make crossings` runs each block's shortest bench at three crossing corners
+(`doc/crossings.md`); `make staircase` runs inl's nine levels as one staircase and as nine separate
+runs at tt; `make slow-ramp` runs the readout's start-up from a 1 ms vdd ramp at tt (row
+readout_cm_settles_slow, `signoff/slow_ramp.toml`), a 1.1 ms transient that takes longer than
+CI's time allows beside the rest. While designing, one bench at one corner:
 `signoff sim signoff/maucap.toml BENCH --corner tt`.
 
 ## Results
@@ -116,12 +119,14 @@ Wall time of that run: 25.0 min on 8 cores (its checks' times); its longest benc
 The extracted core makes the readout's transients about 2.5 times slower: the power bench at tt
 took 429 s on the extracted core and 170 s with `--schematic` (`signoff sim signoff/maucap.toml
 power --corner tt`, 2026-12-23 08:01 to 08:13 UTC on commit 2b66996, each while a CI run shared
-the machine's 8 cores). With every core busy, one readout transient of the gain and inl benches
-takes about 3.5 minutes: a gain point (four transients) took up to 20 minutes and an inl corner
-(nine) about 32 in the `.ci/run` of 2026-12-23 12:01 UTC on f9f014d, where inl ran past its
-default 30-minute time-out; those two benches now have 60 and 90 minutes. The whole `.ci/run`'s
-wall time and its longest bench are in the results section above. Shortening the runs comes with
-the model's work.
+the machine's 8 cores). The project's CI on commit b1df7d5 then ran past its 120 minutes: about
+190 readout transients, one a level, at 3.7 minutes each. The readout's transients now run at
+ngspice's reltol of 1e-3 (the -0.5 pF level moved 1 uV, its CM error 0.09 mV), and the levels of
+a gain or inl run share one transient as a staircase of C1 - C2 in the bench's sensor, each level
+set one whole chop period before its eight samples; at tt the nine inl levels of one staircase
+came within 1 uV of nine separate runs (`make staircase` repeats that check through sign-off;
+`doc/failures.md`, Benches on the real blocks). The whole `.ci/run`'s wall time and its longest
+bench are in the results section above.
 
 ## What is open
 

@@ -104,7 +104,8 @@ corner that printed them.
   Icarus simulation once per process ("This VVP simulation has already run and can not be
   reused"): the deck's second transient (the +0.5 pF level) ran with a dead sequencer. Fix: one
   transient per ngspice process; gain and inl are command benches that run one process per level
-  (0.899 mV/fF at tt, 1.62 V, 70 C afterwards).
+  (0.899 mV/fF at tt, 1.62 V, 70 C afterwards; later the levels of a run shared one transient as a
+  staircase, under Benches on the real blocks).
 - **The transient-noise run stopped with "timestep too small".** Cause: the noise sources'
   breakpoints (every 5 ns, then 4.7 ns) fell exactly on the master clock's edges (125 ns period,
   1 ns edges). Fix: a noise period of 4.7131 ns, which no clock edge shares, and 100 ohm in series
@@ -226,8 +227,19 @@ corner that printed them.
   capacitors by it (k_mim 1.123 at ss, 0.882 at ff).
 - **inl timed out at four of five corners in CI** (same run). Cause: nine readout transients a
   corner on the extracted core, about 3.5 minutes each with every core busy: 32 minutes against
-  the default 30. Fix: the gain and inl benches get time-outs of 60 and 90 minutes; shortening
-  the transients comes with the model's work.
+  the default 30. Fix: the gain and inl benches get time-outs of 60 and 90 minutes (and the
+  transients were shortened afterwards: the next note).
+- **CI did not finish within its 120 minutes** (the project's CI on b1df7d5, stopped during
+  `signoff run signoff/maucap.toml`). Cause: about 190 readout transients of 82 us and more, one
+  each a level, a mismatch sample or a corner, at about 3.7 minutes each on the extracted core
+  with gear at reltol 1e-4 (219 s, 45,645 time points, with seven runs sharing the machine;
+  2026-12-23 20:53 UTC on b1df7d5, outside sign-off). Fix: reltol 1e-3 in the readout's
+  transients (gear, abstol 1e-13 and vntol 1e-7 kept): the -0.5 pF level moved 1 uV and its CM
+  error 0.09 mV, in 138 s; and the levels of a gain or inl run share one transient as a
+  staircase of C1 - C2 in the bench's sensor (a capacitor whose value follows a PWL source,
+  i = C(t) dv/dt), each level set one whole chop period before its eight samples: the nine inl
+  levels came out within 1 uV of nine separate runs at tt (472 s against 9 x 117 s, 2026-12-23
+  21:14 UTC, outside sign-off; `make staircase` repeats it through sign-off).
 
 ## The drawn core
 
