@@ -54,7 +54,9 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
    * - R7 CMFB frozen in reset and at power-up
      - ``xschem/cmfb.sch`` precharges on init; ``startup`` under the readout's reset load (rows
        bias_startup_fast, bias_startup_slow, every bias voltage, and vcm_level, every corner);
-       ``readout_startup`` (row readout_cm_settles, 1 us ramp at every corner, 1 ms at tt).
+       ``readout_startup`` (row readout_cm_settles, 1 us ramp at every corner); the 1 ms ramp at
+       tt outside CI (``make slow-ramp``, row readout_cm_settles_slow in
+       ``signoff/slow_ramp.toml``): SLOWRAMP_RESULT.
      - Covered; the rst_n release rule goes in the datasheet (not written yet).
    * - R8 entering reset mid-sample
      - The sequencer bench asserts rst_n in each of the 16 ticks (rows phase_overlap,
@@ -86,7 +88,8 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - ``xschem/ctn.sch``: the mass-to-vss NMOS slower than refd's PMOS; ``xschem/bias.sch``:
        vcm from a class-AB follower servoed to the reference; ``drives`` prints
        ``refd_lead_ph1_ns`` (row refd_first, every corner); the readout's levels print
-       ``vcm_dip_mv`` (row vcm_kick, inl bench, every corner).
+       ``vcm_dip_mv``, the largest over the first tick of ph1 of each level's eight samples (row
+       vcm_kick, inl bench, every corner).
      - Covered.
    * - R15 guessed input capacitance
      - ``resolution`` reads the ph2 loop's noise gain (``inv_beta_ph2``) and its post derives the
