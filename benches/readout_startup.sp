@@ -19,7 +19,7 @@ vparam_tramp par_tramp 0 {tramp}
 vparam_vdd par_vdd 0 {vdd}
 .include $ROOT/benches/lib/readout_tb.spice
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
-.option klu method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
+.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control
 set num_threads=1

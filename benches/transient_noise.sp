@@ -16,7 +16,7 @@ rnn bnz bnr 100
 xcore bpr bnr outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 .ends readout_noisy
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout_noisy
-.option klu reltol=1e-4 abstol=1e-13 vntol=1e-7
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 set num_threads=1

@@ -121,8 +121,7 @@ took 429 s on the extracted core and 170 s with `--schematic` (`signoff sim sign
 power --corner tt`, 2026-12-23 08:01 to 08:13 UTC on commit 2b66996, each while a CI run shared
 the machine's 8 cores). The project's CI on commit b1df7d5 then ran past its 120 minutes: about
 190 readout transients, one a level, at 3.7 minutes each. The readout's transients now run at
-ngspice's reltol of 1e-3 (the -0.5 pF level moved 1 uV, its CM error 0.09 mV) on its KLU solver
-(about 1.4 times faster, the output 0.06 uV apart over 20 us), and the levels of
+ngspice's reltol of 1e-3 (the -0.5 pF level moved 1 uV, its CM error 0.09 mV), and the levels of
 a gain or inl run share one transient as a staircase of C1 - C2 in the bench's sensor, each level
 set one whole chop period before its eight samples. `make staircase` (2026-12-23 21:55 to 22:22
 UTC, on the benches of commit ac7e4b9) gave at tt an INL of 0.00093907 % from one staircase and

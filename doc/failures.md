@@ -239,10 +239,12 @@ corner that printed them.
   staircase of C1 - C2 in the bench's sensor (a capacitor whose value follows a PWL source,
   i = C(t) dv/dt), each level set one whole chop period before its eight samples: the nine inl
   levels came out within 1 uV of nine separate runs at tt (472 s against 9 x 117 s, 2026-12-23
-  21:14 UTC, outside sign-off; `make staircase` repeats it through sign-off); and ngspice's KLU
-  solver in the readout's transients (20 us of a level: 44 s against 66 s with the default
-  solver, the output 0.06 uV apart, 2026-12-23 22:27 UTC, outside sign-off). ngspice's device
-  bypass (`bypass=1`) was tried too and dropped: it moved the output by 0.6 V.
+  21:14 UTC, outside sign-off; `make staircase` repeats it through sign-off). Tried and dropped:
+  ngspice's device bypass (`bypass=1`), which moved the output by 0.6 V; and its KLU solver (20 us
+  of a level in 44 s against 66 s, the output 0.06 uV apart, outside sign-off), which stopped 6 of
+  the first 17 gain points of the `.ci/run` of 2026-12-23 22:29 UTC on 10a832d with "timestep too
+  small" on node ph1 at t = 1.5 fs (every one of them ran without it in the `.ci/run` of 21:59 UTC
+  on ac7e4b9, stopped once its gain points were in).
 - **The readout's start-up from a 1 ms ramp timed out at 30 minutes** (`signoff sim
   signoff/maucap.toml readout_startup --corner tt --at tramp=1e-3`, 2026-12-23 21:22 UTC, reltol
   1e-3). Cause: 1.1 ms of the whole readout with the master clock's edges all through the ramp.
