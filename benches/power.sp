@@ -5,8 +5,9 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
 .param cp=5p
-* C1 - C2 in pF, and one level
-vdcs dcs 0 0
+* the bench sensor, C1 = C2, and one level
+c1 mass senp 2p
+c2 mass senn 2p
 vnlev nlev 0 1
 .include $ROOT/benches/lib/readout_supplies.spice
 .include $ROOT/benches/lib/readout_tb.spice

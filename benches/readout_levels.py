@@ -54,8 +54,11 @@ def stair(levels):
 def run_levels(work, name, header, netlist, levels):
     """One ngspice run over the staircase LEVELS of C1 - C2 (F); returns each level's figures."""
     body = [source("spice/core.spice"), source("spice/readout.spice"),
-            f".param cp={C_P!r}", "* C1 - C2 in pF, and the number of levels", stair(levels),
-            f"vnlev nlev 0 {len(levels)}",
+            f".param cp={C_P!r}",
+            "* the bench sensor: C1 and C2 follow v(dcs), C1 - C2 in pF; i = C(t) dv/dt"
+            " (ngspice's behavioural capacitor)",
+            "c1 mass senp c='2p + 0.5p * v(dcs)'", "c2 mass senn c='2p - 0.5p * v(dcs)'",
+            stair(levels), f"vnlev nlev 0 {len(levels)}",
             source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
             "xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout",
             source("benches/lib/readout_level.spice")]

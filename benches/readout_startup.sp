@@ -4,8 +4,9 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
 .param cp=5p tramp=1u tick=125n
-* C1 - C2 in pF
-vdcs dcs 0 0
+* the bench sensor, C1 = C2
+c1 mass senp 2p
+c2 mass senn 2p
 .param trel={1.1u + tramp + 20u}
 vex vex_s 0 pwl(0 0 0.1u {vex})
 rvex vex_s vex 50

@@ -47,7 +47,7 @@ def main():
     sig = math.sqrt(s_no / (4.0 * T_NOISE))
     tn = run(work, "transient", "Maucap readout, seeded transient noise", header, netlist,
              [source("spice/core.spice"), source("spice/readout.spice"),
-              f".param sig={sig!r} t_noise={T_NOISE!r} cp=5p", "vdcs dcs 0 0",
+              f".param sig={sig!r} t_noise={T_NOISE!r} cp=5p", "c1 mass senp 2p", "c2 mass senn 2p",
               source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
               source("benches/transient_noise.sp").replace(".end\n", "\n")],
              ("tn_samples", "tn_std_v"))

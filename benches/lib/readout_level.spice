@@ -4,7 +4,7 @@
 * over samples 32 + 16 j to 39 + 16 j (one whole chop period from a chop-period boundary, after the
 * 32-sample warm-up), the output CM against vcm, vcm's largest dip in the first tick of ph1 over
 * them, and how far mass and refd have settled at the end of the last one's ph2. The including deck
-* sets vdcs, vnlev and cp; `level` is left holding the last level's output.
+* sets the sensor, vnlev and cp; `level` is left holding the last level's output.
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control

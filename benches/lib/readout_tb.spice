@@ -1,5 +1,5 @@
 * Readout fixture: the sequencer (d_cosim, Icarus) and the bench sensor
-* the including deck sets vdcs (C1 - C2 in pF: one level, or a staircase), cp, the supplies,
+* the including deck sets the sensor's C1 and C2 (mass to senp and senn), cp, the supplies,
 * clk_a, rst_a and xdut
 * d_cosim runs its Verilog once per process: one transient a deck
 
@@ -18,9 +18,6 @@ rchop chop_o chop 2k
 rinit init_o init 2k
 
 
-* the bench sensor: C1 and C2 follow v(dcs), i = C(t) dv/dt (ngspice's behavioural capacitor)
-c1 mass senp c='2p + 0.5p * v(dcs)'
-c2 mass senn c='2p - 0.5p * v(dcs)'
 cpp senp 0 {cp}
 cpn senn 0 {cp}
 clp outp 0 1p

@@ -244,11 +244,19 @@ corner that printed them.
   of a level in 44 s against 66 s, the output 0.06 uV apart, outside sign-off), which stopped 6 of
   the first 17 gain points of the `.ci/run` of 2026-12-23 22:29 UTC on 10a832d with "timestep too
   small" on node ph1 at t = 1.5 fs (every one of them ran without it in the `.ci/run` of 21:59 UTC
-  on ac7e4b9, stopped once its gain points were in).
+  on ac7e4b9, stopped after 24 of its 27 gain points).
+- **The readout start-up bench timed out at ff_cold and ff_hot** (30 minutes, `.ci/run` of
+  2026-12-23 22:49 UTC on a121d4d; the tt and ss corners took about 3 minutes). Cause: the
+  staircase's behavioural sensor capacitor (an E source, a 1 F capacitor and a B source in
+  ngspice) stalled the time step in the 20 us of reset at ff: 20 us took over 240 s, against 17 s
+  with plain 2 pF capacitors (2026-12-24 00:15 UTC, outside sign-off). Fix: only the gain and inl
+  staircases use the behavioural sensor; offset, power, the start-up and the transient-noise
+  benches have plain capacitors, C1 = C2 = 2 pF, as before the staircase.
 - **The readout's start-up from a 1 ms ramp timed out at 30 minutes** (`signoff sim
   signoff/maucap.toml readout_startup --corner tt --at tramp=1e-3`, 2026-12-23 21:22 UTC, reltol
-  1e-3). Cause: 1.1 ms of the whole readout with the master clock's edges all through the ramp.
-  Fix: the row moved to `signoff/slow_ramp.toml`, run outside CI by `make slow-ramp` with a
+  1e-3), and again after 2 hours outside CI. Cause: 1.1 ms of the whole readout with the master
+  clock's edges all through the ramp, and the behavioural sensor of the note above (both runs had
+  it). Fix: the row moved to `signoff/slow_ramp.toml`, run outside CI by `make slow-ramp` with a
   longer time-out; the 1 us ramp stays in CI at every corner.
 
 ## The drawn core
