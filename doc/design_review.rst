@@ -56,8 +56,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        bias_startup_fast, bias_startup_slow, every bias voltage, and vcm_level, every corner);
        ``readout_startup`` (row readout_cm_settles, 1 us ramp at every corner); the 1 ms ramp at
        tt outside CI (``make slow-ramp``, row readout_cm_settles_slow in
-       ``signoff/slow_ramp.toml``): SLOWRAMP_RESULT.
-     - Covered; the rst_n release rule goes in the datasheet (not written yet).
+       ``signoff/slow_ramp.toml``): 5 samples (at most 31) in the run of 2026-12-24 00:22 UTC
+       on the benches of commit 7ef55a2.
+     - Covered (the 1 ms readout case by that run outside CI); the rst_n release rule goes in the
+       datasheet (not written yet).
    * - R8 entering reset mid-sample
      - The sequencer bench asserts rst_n in each of the 16 ticks (rows phase_overlap,
        chop_inside_ph1e, phase_gap); the fault ``tests/faults/reset_overlap.patch`` must fail

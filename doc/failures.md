@@ -257,7 +257,9 @@ corner that printed them.
   1e-3), and again after 2 hours outside CI. Cause: 1.1 ms of the whole readout with the master
   clock's edges all through the ramp, and the behavioural sensor of the note above (both runs had
   it). Fix: the row moved to `signoff/slow_ramp.toml`, run outside CI by `make slow-ramp` with a
-  longer time-out; the 1 us ramp stays in CI at every corner.
+  longer time-out; the 1 us ramp stays in CI at every corner. With plain sensor capacitors the
+  run took 19 minutes (`make slow-ramp`, 2026-12-24 00:22 to 00:41 UTC, on the benches of commit
+  7ef55a2, beside a CI run): 5 samples to settle.
 
 ## The drawn core
 
