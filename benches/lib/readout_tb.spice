@@ -1,4 +1,4 @@
-* Readout fixture: the sequencer (d_cosim, Icarus) and the bench sensor
+* Readout fixture: the sequencer (d_cosim, Icarus), the sensor's parasitics and the output loads
 * the including deck sets the sensor's C1 and C2 (mass to senp and senn), cp, the supplies,
 * clk_a, rst_a and xdut
 * d_cosim runs its Verilog once per process: one transient a deck
