@@ -1,19 +1,14 @@
-// Bench of the Maucap phase sequencer (RTL, Icarus Verilog; run by benches/sequencer_check.py).
-//
-// It runs the sequencer through a power-up reset, a release followed by the 32-sample warm-up and
-// two whole chop periods, and then asserts rst_n once in each of the 16 ticks of a sample, at three
-// places inside the tick (just after the clock edge, mid-tick, just before the next edge), each
-// followed by a release and two samples. Monitors watch the outputs at every change, not only at
-// clock edges, so an overlap shorter than a tick still counts (R8). It prints, as `name = number`:
+// Self-checking bench of the Maucap phase sequencer in Icarus: phase table, overlaps, gaps, chop edges, unknowns, resets at every tick.
 //   overlap_ticks      ticks in which a ph1-side phase (ph1, ph1e) and a ph2-side phase (ph2, ph2e)
 //                      were high together at any instant
-//   ticks_checked      master-clock ticks under the monitors
-//   chop_outside_ph1e  chop edges not strictly inside a ph1e pulse
+//   ticks_checked      master-clock ticks under the monitors, from power-up
+//   chop_outside_ph1e  chop edges in running and release not strictly inside a ph1e pulse (chop's
+//                      clear at reset entry, with every phase forced low, is not counted)
 //   min_gap_ticks      shortest time between a fall of one of ph1, ph2 and the next rise of the other
-//   pattern_errors     ticks of normal running whose phases differ from the phase table
+//   pattern_errors     ticks of normal running whose phases differ from the phase table, and reset
+//                      states other than every phase low, chop low and init high
 //   valid_errors       valid pulses in the warm-up or missing after it
-//   unknown_ticks      ticks under the monitors with an output at x or z (chop has no power-up
-//                      value: it is x for the first ticks, until the reset configuration clears it)
+//   unknown_ticks      ticks with an output at x or z at any instant, from power-up with rst_n low
 
 `timescale 1ns / 1ps
 
@@ -21,7 +16,7 @@ module sequencer_tb;
   localparam real TICK = 125.0;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;                    // x until power-up pulls it low at 0 ns
   wire ph1, ph1e, ph2, ph2e, chop, init, valid;
 
   sequencer dut (.clk, .rst_n, .ph1, .ph1e, .ph2, .ph2e, .chop, .init, .valid);
@@ -29,7 +24,7 @@ module sequencer_tb;
   always #(TICK / 2) clk = ~clk;
 
   // ---- monitors -------------------------------------------------------------------------------
-  bit   armed = 1'b0;             // monitors count only once the power-up x has cleared
+  bit   armed = 1'b1;
   int   ticks_checked = 0;
   int   overlap_ticks = 0;
   int   unknown_ticks = 0;
@@ -54,6 +49,11 @@ module sequencer_tb;
 
   always @(ph1 or ph1e or ph2 or ph2e or chop or init or valid) if (armed) begin
     if (((ph1 | ph1e) & (ph2 | ph2e)) === 1'b1) overlap_now = 1'b1;
+  end
+
+  // unknowns: the outputs 1 ps after each change, once the time step's events have settled
+  always @(ph1 or ph1e or ph2 or ph2e or chop or init or valid) if (armed) begin
+    #0.001;
     if (outputs_unknown()) unknown_now = 1'b1;
   end
 
@@ -66,12 +66,17 @@ module sequencer_tb;
 
   // A chop edge is inside ph1e if ph1e rose strictly before it and is still high just after it.
   always @(posedge ph1e) t_ph1e_rise = $realtime;
-  always @(chop) if (armed) begin : chop_edge
+  always @(chop) if (armed && rst_n === 1'b1) begin : chop_edge
     real t_edge;
     t_edge = $realtime;
     #0.001;
     if (!(ph1e === 1'b1 && t_ph1e_rise >= 0.0 && t_ph1e_rise < t_edge)) chop_outside++;
   end
+
+  // reset state: every phase low, chop low, init high
+  function automatic bit reset_state_ok();
+    reset_state_ok = {ph1, ph1e, ph2, ph2e, chop, valid, init} === 7'b0000001;
+  endfunction
 
   // ---- phase table check in normal running ----------------------------------------------------
   int pattern_errors = 0;
@@ -103,13 +108,14 @@ module sequencer_tb;
   endtask
 
   initial begin
-    // power-up: reset held for six ticks; the monitors start once the outputs are known
-    repeat (3) @(posedge clk);
-    #1 armed = 1'b1;
-    overlap_now = 1'b0;
-    unknown_now = outputs_unknown();
-    repeat (3) @(posedge clk);
-    if (!(ph1 === 1'b1 && ph1e === 1'b1 && init === 1'b1 && ph2 === 1'b0)) pattern_errors++;
+    // power-up with rst_n low, held for six ticks; the monitors count from 0 ns
+    rst_n = 1'b0;
+    #0.001;
+    if (outputs_unknown()) unknown_now = 1'b1;
+    if (!reset_state_ok()) pattern_errors++;
+    repeat (6) @(posedge clk);
+    #1;
+    if (!reset_state_ok()) pattern_errors++;
 
     // release, warm-up of 32 samples, then two whole chop periods (16 samples)
     release_reset;
@@ -125,10 +131,11 @@ module sequencer_tb;
           default: #(TICK - 1);           // just before the next edge
         endcase
         rst_n = 1'b0;
-        repeat (4) @(posedge clk);        // the reset configuration must be up by now
+        #0.001;                           // at once
+        if (!reset_state_ok()) pattern_errors++;
+        repeat (4) @(posedge clk);        // and held
         #1;
-        if (!(ph1 === 1'b1 && ph1e === 1'b1 && init === 1'b1 && ph2 === 1'b0 && chop === 1'b0))
-          pattern_errors++;
+        if (!reset_state_ok()) pattern_errors++;
         release_reset;
         for (int s = 0; s < 2; s++) check_sample(s);
       end
