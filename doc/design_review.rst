@@ -61,9 +61,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - Covered (the 1 ms readout case by that run outside CI); the rst_n release rule goes in the
        datasheet (not written yet).
    * - R8 entering reset mid-sample
-     - The sequencer bench asserts rst_n in each of the 16 ticks (rows phase_overlap,
-       chop_inside_ph1e, phase_gap); the fault ``tests/faults/reset_overlap.patch`` must fail
-       phase_overlap.
+     - The sequencer bench asserts rst_n in each of the 16 ticks at three places in the tick
+       (rows phase_overlap, chop_inside_ph1e, phase_gap, phase_table: every phase low at once
+       and held); the fault ``tests/faults/reset_overlap.patch`` (ph1 up at once in reset, ph2
+       not forced low) must fail phase_overlap.
      - Covered.
    * - R9 input common-mode headroom
      - ``xschem/ota.sch`` (pair in its own well, one tail device); ``headroom`` (rows
@@ -110,8 +111,12 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - ``python -m budget.sizing`` prints the stretch gap; the README says the row is unmet.
      - Covered; the row stays printed and unmet.
    * - R18 chop unknown after power-up
-     - The lock's row sequencer_unknowns.
-     - Not yet: the sequencer's reset work comes with the next step (``signoff/pending``).
+     - ``rtl/sequencer.sv``: chop and every phase cleared at once by rst_n, init high, all from
+       flops that rst_n clears; the sequencer bench counts unknown outputs from power-up at 0 ns
+       with rst_n low and at each reset entry (row sequencer_unknowns); chop's clear at reset
+       entry is left out of chop_inside_ph1e, which counts running and release.
+     - Covered; the reset state differs from the architecture's (every phase low, init high:
+       ``doc/failures.md``, Choices that differ from the architecture).
    * - Lesser: start-up branch current
      - ``startup`` prints ``istart_na`` (row bias_start_branch, every corner).
      - Covered.

@@ -279,6 +279,22 @@ corner that printed them.
 - **The crossed-chopper fault no longer reached any bench.** Cause: it patched spice/core.spice,
   which the extracted core replaces. Fix: the fault patches the layout script instead.
 
+## Sequencer (third step)
+
+- **Outputs unknown after power-up (unknown_ticks = 3 with the monitors armed at the third edge,
+  5 with them counting from 0 ns).** Cause: the reset configuration (ph1, ph1e and init high two
+  ticks after rst_n fell) came from a chain of flops with no reset, x until two clock edges had
+  passed, and chop cleared one tick after that. In Icarus's four-valued logic no output can both
+  be known from the instant rst_n falls at power-up and change later while rst_n stays low: the
+  only known signals then are rst_n and the flops it clears, and those hold still while it is
+  low. Fix: in reset every phase is low and chop is low, both at once from rst_n, and init is high
+  (the CMFB's outputs and control node held at vcm and vbcm); the first sample's ph1 starts two
+  edges after release, as before. unknown_ticks = 0 (sequencer bench, `signoff sim
+  signoff/maucap.toml sequencer` on commit 6000de9, 2026-12-24 02:42 UTC).
+- **The overlap fault no longer applied.** Cause: it patched the reset chain that is gone. Fix:
+  a new patch raises ph1 and ph1e at once in reset and stops forcing ph2 low, the mistake of a
+  reset with no gap; the bench, run in Icarus on a patched copy, counts 54 overlapping ticks with it.
+
 ## Choices that differ from the architecture
 
 - **vcm is 0.75 V, not 0.65 V.** The second step raised it as far as the tail's margin at
@@ -291,6 +307,15 @@ corner that printed them.
 - **ctn has no ap/an ports.** The architecture lists senp/senn and ap/an for ctn; they are one
   node (the sensor's sense electrode lands on the summing node A), so ctn's ports are senp and
   senn, and the readout's senp/senn are A.
+- **The reset state is every phase low with init high, not ph1 and ph1e high.** Held in reset,
+  ph1 and ph1e would have to rise a tick after rst_n falls (the gap from a forced fall of ph2),
+  and at power-up that rise depends on flops that nothing has set yet: the sequencer's reset test
+  counts their unknown ticks. In reset the CMFB's init switches hold both outputs at vcm and the
+  control node at vbcm; S_A, S_B and the drives are open, the summing nodes float on the sensor
+  and parasitics, and the first sample after release (two edges after rst_n rises) closes the
+  unity loop from outputs at vcm. The readout's start-up settles its common mode by sample 6 at
+  tt and 7 at ff_cold (`signoff sim signoff/maucap.toml readout_startup --corner tt,ff_cold --at
+  tramp=1e-6` on commit 6000de9, 2026-12-24 02:42 UTC), inside the 32-sample warm-up.
 - **ph2 counts one sample, not two.** The paper's CDS form counts two samples of the ph2 loop;
   in Maucap the other sample is the one held when S_B opens, which the held-noise term counts
   with the ph1 loop's own bandwidth (R2: the OTA's ph1 noise is counted once). So the ph2 part
