@@ -116,7 +116,7 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        with rst_n low and at each reset entry (row sequencer_unknowns); chop's clear at reset
        entry is left out of chop_inside_ph1e, which counts running and release.
      - Covered; the reset state differs from the architecture's (every phase low, init high:
-       ``doc/failures.md``, Choices that differ from the architecture).
+       Maucap design failures, Choices that differ from the architecture).
    * - Lesser: start-up branch current
      - ``startup`` prints ``istart_na`` (row bias_start_branch, every corner).
      - Covered.
