@@ -18,7 +18,7 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp datasheet-plots clean
+.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp datasheet clean
 all: netlist rtl plot layout
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
@@ -88,12 +88,12 @@ staircase: netlist rtl layout
 slow-ramp: netlist rtl layout
 	signoff sim signoff/slow_ramp.toml readout_startup_slow --corner tt --out build/slow_ramp
 
-# The datasheet's curves (doc/ds_*.png, committed) from a sign-off run's folder:
-#   make datasheet-plots RUN=build/signoff/maucap RUN_NAME="the .ci/run of ... on ..."
+# The datasheet's curves (doc/ds_*.png) and rows table from a sign-off run's folder:
+#   make datasheet RUN=build/signoff/maucap RUN_NAME="the .ci/run of ... on ..."
 RUN ?= build/signoff/maucap
-datasheet-plots:
-	@test -n "$(RUN_NAME)" || { echo "datasheet-plots: give RUN_NAME, the run's name for the plots"; exit 1; }
-	$(PYTHON) doc/datasheet_plots.py --run $(RUN) --run-name "$(RUN_NAME)"
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, the run's name"; exit 1; }
+	$(PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)"
 
 # The README's results section, regenerated from the last sign-off run's report.
 results:
