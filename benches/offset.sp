@@ -1,7 +1,4 @@
-* Maucap offset bench: readout with the sequencer, 5 pF parasitics, C1 = C2 = 2 pF. The offset is
-* the mean differential output at the fall of ph2e over samples 32 to 39 (one chop period after
-* the 32-sample warm-up), divided by the nominal gain of 0.90 mV/fF. Sign-off runs it on 30
-* fixed-seed mismatch samples at typical (each must hold).
+* Maucap offset bench: readout with the sequencer, 5 pF parasitics, C1 = C2 = 2 pF
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
 .param cp=5p
@@ -15,6 +12,7 @@ xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
 .include $ROOT/benches/lib/readout_level.spice
 
 .control
+* the mean output over samples 32 to 39 over the nominal gain, 0.90 mV/fF
 let off = level / 0.9e-3
 echo "offset_ff = $&off"
 .endc

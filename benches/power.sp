@@ -1,7 +1,4 @@
-* Maucap power bench: readout with the sequencer, 5 pF parasitics, C1 = C2 = 2 pF; the supply power
-* averaged over one chop period (samples 32 to 39) after the 32-sample warm-up. power_uw counts vdd
-* (OTA, CMFB, bias, phase drivers) and vex (the drives that charge the sensor and C_R); the
-* sequencer's logic is outside the readout and not counted.
+* Maucap power bench: readout with the sequencer, 5 pF parasitics, C1 = C2 = 2 pF
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
 .param cp=5p
@@ -22,6 +19,8 @@ let t0 = 1u + 1.5 * 125n + 32 * 2u
 let t1 = t0 + 16u
 meas tran idd avg i(vdd) from=$&t0 to=$&t1 > /dev/null
 meas tran iex avg i(vex) from=$&t0 to=$&t1 > /dev/null
+* vdd: OTA, CMFB, bias, phase drivers; vex: the drives of the sensor and C_R; the sequencer's
+* logic is outside the readout
 let pdd = -idd * vdd_v * 1e6
 let pex = -iex * vex_v * 1e6
 let ptot = pdd + pex

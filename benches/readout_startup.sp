@@ -1,6 +1,4 @@
 * Maucap readout start-up bench: vex first, vdd ramped in tramp, rst_n released 20 us after the ramp
-* prints the output CM error against vcm at the fall of ph2e of samples 0, 8, 31 and 39 after
-* release, and the first sample from which it stays within 1 mV of its value at sample 39
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
 .param cp=5p tramp=1u tick=125n
@@ -32,6 +30,7 @@ let tend = 1.1e-6 + tr + 20e-6 + 41 * 2e-6
 tran 5n $&tend 0 10n
 let tvcm = tend - 20n
 meas tran vcm_end find v(xdut.vcm) at=$&tvcm > /dev/null
+* output CM against vcm at the fall of ph2e, samples 0 to 39 after release
 let err = vector(40)
 let k = 1
 while k <= 40
@@ -43,6 +42,7 @@ while k <= 40
   unlet on
   let k = k + 1
 end
+* the first sample from which it stays within 1 mV of sample 39's
 let settled = 40
 let k = 39
 while k >= 0

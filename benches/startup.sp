@@ -1,15 +1,7 @@
 * Maucap start-up bench: the bias block under its real loads, vex (0.9 V) up first, then vdd ramped in 1 us and in 1 ms
-* Loads: the readout's own blocks held in the reset configuration that the sequencer keeps through
-* the ramp (ph1, ph1e and init high, ph2 low, chop state 0, the phase drivers' logic inputs through
-* 10 kohm): the core (OTA gates on vbp vcp vcn vbn, CMFB on vcm and vbcm, init tying the outputs to
-* vcm), the ctn with S_A on vcm, the sensor (2 pF each), 5 pF parasitics and 1 pF per output.
-* vdd and vex through 10 ohm each; the bias block's supply pin through a 0 V ammeter.
-* Prints: t_bias_1us_us and t_bias_1ms_us, from the start of the vdd ramp until every bias voltage
-* (vbp vcp vcn vbn vbcm vcm) stays within 1 % of its final value; ibias_ua, the bias block's supply
-* current once started (mean of the last 5 us); istart_na, the current of the two start-up
-* pull-ups (MS1, MS4) once started; each bias voltage once started (1 us ramp).
 .include $ROOT/spice/core.spice
 .param tramp=1u t0=2u rsrc=10
+* vex and vdd through 10 ohm; vib: the bias block's supply current
 vexs vexs 0 pwl(0 0 1u {vex})
 rex vexs vex {rsrc}
 vdds vdds 0 pwl(0 0 {t0} 0 {t0 + tramp} {vdd})
@@ -17,6 +9,8 @@ rdd vdds vdd {rsrc}
 vss vss 0 0
 vib vdd vddb 0
 xbias vbp vcp vcn vbn vbcm vcm vddb vss bias
+* the readout's blocks in the reset state the sequencer keeps through the ramp: ph1, ph1e and
+* init high, ph2, ph2e and chop low, the drivers' logic inputs through 10 kohm
 rl1 vdd ph1_d 10k
 rl2 vdd ph1e_d 10k
 rl3 ph2_d 0 10k
@@ -27,6 +21,7 @@ xphases ph1_d ph1e_d ph2_d ph2e_d chop_d init_d
 + s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
 xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
 xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
+* the sensor, 5 pF parasitics, 1 pF per output
 c1 mass senp 2p
 c2 mass senn 2p
 cpp senp 0 5p
@@ -55,7 +50,8 @@ while i < 2
     tran 10n $&ts 0 50n
   end
   let n = length(time) - 1
-  * last time any bias voltage is more than 1 % from its final value
+  * t_bias: from the start of the ramp to the last time any bias voltage is more than 1 % from its
+  * final value
   let tlast = t0
   foreach node vbp vcp vcn vbn vbcm vcm
     let vf = v($node)[n]
@@ -66,12 +62,14 @@ while i < 2
     end
   end
   let tset = (tlast - t0) * 1e6
+  * the bias block's supply current: the mean of the last 5 us
   let t1 = ts - 5e-6
   meas tran ibd avg i(vib) from=$&t1 to=$&ts
   let ib = abs(ibd) * 1e6
   if i eq 0
     echo "t_bias_1us_us = $&tset"
     echo "ibias_ua = $&ib"
+    * the start-up pull-ups MS1 and MS4 once started
     let ist = (abs(@m.xbias.xms1a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xms4a.msky130_fd_pr__pfet_01v8[id])) * 1e9
     echo "istart_na = $&ist"
     foreach node vbp vcp vcn vbn vbcm vcm

@@ -1,6 +1,4 @@
 * Maucap transient-noise deck: the readout at C1 = C2 with the OTA's noise as seeded sources
-* the runner (benches/transient_noise.py) puts the supplies and the readout fixture before it
-* and sets sig and t_noise from this corner's .noise
 
 * the readout (spice/readout.spice) with the noise sources between each B and the core's input
 .subckt readout_noisy vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init
@@ -8,6 +6,7 @@ xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
 xphases ph1 ph1e ph2 ph2e chop init
 + s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
 xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
+* sig and t_noise from this corner's .noise (benches/transient_noise.py)
 vnp bp bpz trrandom(2 {t_noise} 2u {sig} 0)
 vnn bn bnz trrandom(2 {t_noise} 2u {sig} 0)
 * lets the sources' steps into the gates settle in 0.2 ns; no noise in a transient

@@ -1,15 +1,12 @@
-* Maucap readout: the whole analog circuit (Maucap architecture, Blocks and ports).
-* core (spice/core.spice) + ctn + bias + phases; the leaf blocks are xschem schematics, netlisted to
-* build/xschem/CELL.spice. Decks include spice/core.spice before this file.
-* Inputs ph1 ph1e ph2 ph2e chop init are the sequencer's logic outputs (0/vdd); the phase drivers
-* make the true and complement of each. The sensor (C1 from mass to senp, C2 from mass to senn),
-* its parasitics and the output loads are the bench's.
+* Maucap readout: core, ctn, bias and phases (include spice/core.spice first)
+* the sensor (C1 mass-senp, C2 mass-senn), its parasitics and the output loads are the bench's
 .subckt readout vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init
 xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
+* true and complement of the sequencer's logic outputs (0/vdd)
 xphases ph1 ph1e ph2 ph2e chop init
 + s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
 * ctn: senp/senn are the summing nodes A; bp/bn the OTA side of C_CDS; S_B closes each B to the
-* opposite output in ph1 (R3); S_A holds A at vcm in ph1e, opening first (R1)
+* opposite output in ph1; S_A holds A at vcm in ph1e, opening first
 xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
 xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 .ends readout

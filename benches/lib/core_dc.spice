@@ -1,7 +1,4 @@
-* Small-signal fixtures: the core and the ctn held in one phase, with DC paths behind inductors
-* (include spice/core.spice first). Nothing ideal is in the signal path: the switches are
-* transistors, their gates held through the drivers' resistance; ideal parts only set DC levels
-* behind 1e15 H, open above 1 Hz.
+* Small-signal fixtures: the core and the ctn held in one phase, DC paths behind 1e15 H (include spice/core.spice first)
 
 * hold: the phase drivers' outputs held at 0 or vdd behind rdrv, about the output resistance of the
 * phases block's 0.5/1 um inverters

@@ -1,14 +1,6 @@
-* Loop gain by Middlebrook's double injection, differential, in both chop states (the loop, ph1loop
-* benches). The deck has .param chop, used by its core, and names the feedback side xp/xn, the
-* core's input side yp/yn, its outputs outp/outn, the series sources vip/vin and the shunt sources
-* iip/iin (+ on side p, - on side n). Each chop state: alterparam, reset, run 1 with the voltage,
-* run 2 with the current:
-*   Tv = -vx/vy, Ti = ix/iy (ix = 2 - iy), T = (Tv*Ti - 1)/(Tv + Ti + 2)
-* T is the return ratio, positive real at DC for negative feedback; pm = 180 + arg T(f_u), with
-* arg T at 10 Hz put in (-270, 90] (the DC paths leave a degree or so there), so that a
-* loop positive at DC gets a negative margin. Names end with $lg (unset: nothing); prints each chop
-* state's pm_deg, ugf_mhz, dcgain_db, beta (T over the core's gain A = vout/vy) and the worse
-* pm, ugf, dcgain of the two, left in pm, ugf, dcg.
+* Loop gain by Middlebrook's double injection, differential, in both chop states
+* the deck's names: .param chop; feedback side xp/xn, core input yp/yn, outputs outp/outn, series
+* sources vip/vin, shunt sources iip/iin (+ on side p, - on side n); printed names end with $lg
 .control
 if $?lg = 0
   set lg = ""
@@ -22,6 +14,7 @@ while c < 2
   alter @vin[acmag] = 1
   alter @iip[acmag] = 0
   alter @iin[acmag] = 0
+  * Tv = -vx/vy
   ac dec 40 10 1e9
   let tv = -(v(xp) - v(xn))/(v(yp) - v(yn))
   let av = (v(outp) - v(outn))/(v(yp) - v(yn))
@@ -33,11 +26,14 @@ while c < 2
   ac dec 40 10 1e9
   * current into the core's inputs: -i(vi..) (ngspice: + to - inside the source)
   let iy = -(i(vip) - i(vin))
+  * Ti = ix/iy (ix = 2 - iy); T, the return ratio, positive real at DC for negative feedback
   let ti = (2 - iy)/iy
   let tv = {$lgv}.tv
   let t = (tv*ti - 1)/(tv + ti + 2)
   let mt = db(t)
   let pr = 180/pi*cph(t)
+  * arg T at 10 Hz put in (-270, 90] (the DC paths leave a degree or so there): a loop positive at
+  * DC gets a negative margin
   let p = pr - 360*(pr[0] gt 90) + 360*(pr[0] le -270)
   let a10 = p[0]
   let dcg = mt[0]
@@ -65,6 +61,7 @@ while c < 2
   setplot const
   let c = c + 1
 end
+* the worse of the two chop states, left in pm, ugf, dcg
 let pm = vector(2)
 let ugf = vector(2)
 let dcg = vector(2)

@@ -1,13 +1,11 @@
-* Open loop of the ota and headroom benches around their core (inp inn outp outn, in ph2, chop 0):
-* the bias block, vid around the output common mode (B follows the output in ph1), and the ph2 load
-* per output: 1 pF and C_A = 1 pF in series with C_0 (about 9 pF)
+* Open loop of the ota and headroom benches around their core (inp inn outp outn, in ph2, chop 0)
 * supplies through 10 ohm; the bias block on its own, so that i(vsup) is the core's alone
 vsup sup 0 {vdd}
 rsup sup vdd 10
 vsupb supb 0 {vdd}
 rsupb supb vddb 10
 xbias vbp vcp vcn vbn vbcm vcm vddb 0 bias
-* input CM: the output CM behind 1e15 H, held on 1 uF above 1 Hz
+* input CM: the output CM (B follows the output in ph1) behind 1e15 H, held on 1 uF above 1 Hz
 bicm icmd 0 v = (v(outp) + v(outn))/2
 licm icmd icm 1e15
 cicm icm 0 1u
@@ -17,12 +15,13 @@ ein in icm vid 0 -0.5
 * source resistance, noiseless: the noise is the core's own
 rsip ip inp 10 noisy=0
 rsin in inn 10 noisy=0
+* ph2 load per output: 1 pF and C_A = 1 pF in series with C_0 (about 9 pF)
 clp outp 0 1.9p
 cln outn 0 1.9p
 * vid for vod = 0, +0.6 and -0.6 V (+-0.3 V per output), by regula falsi (Illinois) on .op within
 * +-5 mV, to 10 uV of vod or 1 nV of vid: left in vid_at[0..2], vid left at 0. A target out of
 * reach leaves the bracket's end (secant gain 41.6 dB). Each op's vod goes through a variable into
-* the const plot, where the search's vectors live.
+* the const plot, where the search's vectors live
 .control
 set num_threads=1
 * a DC solution or none: no fallback to a transient operating point

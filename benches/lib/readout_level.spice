@@ -1,10 +1,5 @@
-* Static levels of C1 - C2 on the readout, for benches/readout_levels.py, offset.sp and power.sp:
-* v(nlev) levels in one transient, level j set by vdcs one chop period before sample 32 + 16 j
-* (samples counted from 0 at release). Per level: the mean differential output at the fall of ph2e
-* over samples 32 + 16 j to 39 + 16 j (one whole chop period from a chop-period boundary, after the
-* 32-sample warm-up), the output CM against vcm, vcm's largest dip in the first tick of ph1 over
-* them, and how far mass and refd have settled at the end of the last one's ph2. The including deck
-* sets the sensor, vnlev and cp; `level` is left holding the last level's output.
+* Static levels of C1 - C2 on the readout: v(nlev) levels in one transient
+* the including deck sets the sensor (level j one chop period before sample 32 + 16 j), vnlev and cp
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control
@@ -20,6 +15,8 @@ let j = 0
 while j < nlev
   let acc = 0
   let acm = 0
+  * samples 32 + 16 j to 39 + 16 j from release (fall 33 + 16 j of ph2e): one chop period after
+  * the 32-sample warm-up
   let k = 33 + 16 * j
   let klast = k + 7
   while k <= klast
@@ -32,9 +29,11 @@ while j < nlev
     unlet vsn
     let k = k + 1
   end
+  * the mean differential output; left holding the last level's for the including deck
   let level = acc / 8
   meas tran vcm_s find v(xdut.vcm) when v(ph2e)=$&vh fall=$&klast > /dev/null
   let cm_err = 1e3 * (acm / 8 - vcm_s)
+  * how far mass and refd have settled at the end of the last sample's ph2
   meas tran vmass find v(mass) when v(ph2)=$&vh fall=$&klast > /dev/null
   meas tran vrefd find v(xdut.xctn.refd) when v(ph2)=$&vh fall=$&klast > /dev/null
   * the first tick of ph1 of each of the eight samples

@@ -1,10 +1,9 @@
 * Readout fixture: the sequencer (d_cosim, Icarus), the sensor's parasitics and the output loads
-* the including deck sets the sensor's C1 and C2 (mass to senp and senn), cp, the supplies,
-* clk_a, rst_a and xdut
-* d_cosim runs its Verilog once per process: one transient a deck
+* the including deck sets C1 and C2 (mass to senp and senn), cp, the supplies, clk_a, rst_a and xdut
 
 a_in [clk_a rst_a] [clk_d rst_d] m_in
 .model m_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* d_cosim runs its Verilog once per process: one transient a deck
 a_seq [clk_d rst_d] [ph1_d ph1e_d ph2_d ph2e_d chop_d init_d valid_d] m_seq
 .model m_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 a_out [ph1_d ph1e_d ph2_d ph2e_d chop_d init_d valid_d] [ph1_o ph1e_o ph2_o ph2e_o chop_o init_o valid] m_out

@@ -1,9 +1,5 @@
-// Bench-side wrapper of the Maucap sequencer for ngspice's d_cosim (Icarus Verilog): one input
-// vector and one output vector, so the port order is fixed here and not by the simulator.
-// d_cosim gives the first node of a vector in the deck to the vector's most significant bit, so a
-// deck writes  a_seq [clk rst_n] [ph1 ph1e ph2 ph2e chop init valid] model
-//   din  = {clk, rst_n}
-//   dout = {ph1, ph1e, ph2, ph2e, chop, init, valid}
+// The Maucap sequencer for ngspice's d_cosim: one input and one output vector, port order fixed here.
+// d_cosim gives a vector's first node to its MSB: a_seq [clk rst_n] [ph1 ph1e ph2 ph2e chop init valid]
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
