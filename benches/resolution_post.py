@@ -1,19 +1,7 @@
 """Post script of the resolution bench: the bench's figures through the budget's own function.
 
-Runs from the repository root after benches/resolution.sp, with SIGNOFF_DIR (the run folder)
-and SIGNOFF_TEMP (C) set.  Reads in SIGNOFF_DIR:
-  noise_ph2.dat  the OTA's differential input-referred noise incl. chop_in (wrdata, V/rtHz)
-  run.log        exactly one line each `fc_hz = <number>` (ph2 closed-loop -3 dB),
-                 `bw1_hz = <number>` (ph1 unity loop, A floating, -3 dB) and
-                 `inv_beta_ph2 = <number>` (the ph2 loop's gain from the noise source's place
-                 to the output: the noise gain, which gives the C_in that the estimate uses),
-                 `c_a_pf = <number>` (one C_A unit of the kit's MIM at the corner, which
-                 scales C_A, C_R and C_CDS from their nominal values)
-Prints `name = number`: mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_pf,
-k_mim.
-budget_ratio = mdc_af / the budget's prediction at the same temperature and 5 pF (the sizing
-table's g_m, lambda, GBW), both through budget.resolution.mdc.
-Any missing file, missing or repeated line or unparsable figure exits non-zero.
+Reads SIGNOFF_DIR/noise_ph2.dat and SIGNOFF_DIR/run.log (fc_hz, bw1_hz, inv_beta_ph2, c_a_pf);
+prints mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_pf, k_mim.
 """
 
 import math
@@ -32,8 +20,8 @@ NOISE_FILE = "noise_ph2.dat"
 LOG_FILE = "run.log"
 # S_no's band: where the ph2 loop's input-referred density is flat, above the 1/f of the
 # OTA's NMOS sinks (it reaches about 1 MHz: 16.6 nV/rtHz at 1 MHz against a 16.0 floor at
-# 3-10 MHz in the first-cut resolution run at tt) and below the rise past 30 MHz. The deck's
-# .noise sweep must put >= 5 points in it (10 points a decade or more).
+# 3-10 MHz at tt) and below the rise past 30 MHz. The deck's .noise sweep must put >= 5 points
+# in it (10 points a decade or more).
 WHITE_BAND_HZ = (1e6, 1e7)
 
 
@@ -79,6 +67,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
         raise PostError(f"{log_path}: no such file") from None
     fc_hz = _figure(log_text, "fc_hz")
     bw1_hz = _figure(log_text, "bw1_hz")
+    # the ph2 loop's noise gain gives C_in; one C_A unit at the corner scales C_A, C_R and C_CDS
     inv_beta = _figure(log_text, "inv_beta_ph2")
     k_mim = _figure(log_text, "c_a_pf") * 1e-12 / design.C_A
     try:
@@ -93,6 +82,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
     if s_no <= 0.0:
         raise PostError(f"{NOISE_FILE}: white level is zero in {WHITE_BAND_HZ} Hz")
     got = design.measured(s_no, fc_hz, bw1_hz, temp_c, vex=vex, c_in=c_in, k_mim=k_mim)
+    # budget_ratio: over the budget's own prediction at this temperature and 5 pF
     want = design.predict(temp_c)
     return {
         "mdc_af": got["mdc_af"],
@@ -116,7 +106,7 @@ def main(environ=None, out=None, err=None):
             raise PostError("$SIGNOFF_DIR is not set")
         run_dir = environ["SIGNOFF_DIR"]
         temp_c = _env_number(environ, "SIGNOFF_TEMP")
-        # vex is 0.9 V at every corner (Maucap specification); a run that sets it is read.
+        # vex is 0.9 V at every corner; a run that sets it is read
         vex = _env_number(environ, "SIGNOFF_VEX") if "SIGNOFF_VEX" in environ else design.VEX
         result = figures(run_dir, temp_c, vex)
     except PostError as exc:

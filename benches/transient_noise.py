@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""The readout's seeded transient-noise run set against the closed form, both from this run.
+"""The readout's seeded transient noise against the closed form, both from this run.
 
     python3 benches/transient_noise.py
-
-1. The resolution deck (benches/resolution.sp) at this corner: the OTA's white input noise S_no
-   (incl. chop_in), f_c and bw1, read by the resolution post.
-2. The whole readout with the sequencer at C1 = C2 (benches/transient_noise.sp), the OTA's noise
-   injected as two seeded trrandom sources sized from that S_no; the spread of the differential
-   output at the fall of ph2e over 64 samples.
-3. tn_af = C_A / vex * spread * sqrt(2 BW T_s); est_ota_af, the closed form's OTA parts (ph2
-   sample and the held sample, no kT/C: a transient has none) with this run's S_no, f_c and bw1;
-   tn_ratio = tn_af / est_ota_af.
-Exits non-zero when a run fails or a figure is missing.
 """
 import math
 import os
@@ -33,6 +23,7 @@ def main():
     netlist = env("SIGNOFF_NETLIST")
     temp = float(env("SIGNOFF_TEMP"))
 
+    # S_no (incl. chop_in), f_c and bw1 at this corner: the resolution deck through its post
     run(work, "resolution", "Maucap resolution deck, for the transient-noise bench", header,
         netlist, [source("benches/resolution.sp").replace(".end\n", "\n")],
         ("fc_hz", "bw1_hz", "inv_beta_ph2", "c_a_pf"))
@@ -43,7 +34,8 @@ def main():
         raise BenchError(f"resolution run: {err}") from None
     s_no = (ac["sno_nv"] * 1e-9) ** 2
 
-    # one-sided density per side S_no / 2 = 2 sig^2 t_noise
+    # the readout at C1 = C2, the OTA's noise as two seeded sources; one-sided density per side
+    # S_no / 2 = 2 sig^2 t_noise; the spread of the output at the fall of ph2e over 64 samples
     sig = math.sqrt(s_no / (4.0 * T_NOISE))
     tn = run(work, "transient", "Maucap readout, seeded transient noise", header, netlist,
              [source("spice/core.spice"), source("spice/readout.spice"),
@@ -54,6 +46,8 @@ def main():
     if tn["tn_samples"] < 32 or not tn["tn_std_v"] > 0:
         raise BenchError(f"transient run: {tn['tn_samples']:g} samples, spread {tn['tn_std_v']:g}")
 
+    # tn_af = C_A / vex * spread * sqrt(2 BW T_s); est_ota_af: the closed form's OTA parts, ph2
+    # and held samples (no kT/C: a transient has none)
     tn_af = ac["k_mim"] * design.C_A / design.VEX * tn["tn_std_v"] * math.sqrt(2.0 * design.BW * design.T_S)
     parts = design.measured(s_no, ac["fc_mhz"] * 1e6, ac["bw1_mhz"] * 1e6, temp,
                             c_in=ac["c_in_pf"] * 1e-12, k_mim=ac["k_mim"])

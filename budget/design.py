@@ -1,8 +1,4 @@
-"""Maucap's numbers: the specification's, the architecture's and the sizes the budget fixes.
-
-Units are SI.  The OTA's own figures (g_m, lambda) are what the sizing table fixes for the OTA;
-the loads are first-cut estimates, named as such, until the drawn blocks replace them.
-"""
+"""Maucap's numbers and the sizes the budget fixes, in SI units."""
 
 import math
 
@@ -11,7 +7,7 @@ from .resolution import beta_ph2, mdc
 
 ZERO_C = 273.15
 
-# Specification and architecture (Maucap specification; Maucap architecture, Signal path)
+# signal path and operating point
 C_A = 1e-12          # amplification capacitor
 C_R = 2e-12          # reference capacitor
 C_1 = 2e-12          # sensor capacitor, each side at rest (C1 = C2)
@@ -20,29 +16,28 @@ VEX = 0.9            # excitation, V, at every corner
 T_S = 2e-6           # sampling period (500 kHz)
 F_CHOP = 62.5e3      # chopping frequency (every 4 samples)
 BW = 1e3             # detection band
-TEMP_WORST_C = 70.0  # the specification's hottest point
+TEMP_WORST_C = 70.0  # the hottest corner
 TEMP_TT_C = 27.0     # the typical corner
 C_LOAD = 1e-12       # the bench's load per output
 
-# Fixed by the budget (sizing table, `python -m budget.sizing`)
+# fixed by the budget (python -m budget.sizing)
 C_CDS = 18e-12       # 2 x C_0 at 5 pF: S_B's kT/C at 1.5 kT C_0; 27 pF would gain 2 aF only
 G_M = 0.55e-3        # per input device (ota bench at tt: 0.549 mS at 34 uA); sets GBW and the
                      # chopper's share, not the white noise
-LAM = 4.5            # excess-noise factor of eq. 13. First budget: 2.0. The kit's NMOS model has a
-                     # channel-noise factor of about 2.1 (against 2/3 for the lvt pair), so the
-                     # folded cascode's sinks bring lambda to 4.5: the ota bench at tt gives
-                     # 13.7 nV/rtHz (1-5 MHz, incl. chop_in) at g_m = 0.55 mS.
+LAM = 4.5            # excess-noise factor of eq. 13: the kit's NMOS channel-noise factor is about
+                     # 2.1 (2/3 for the lvt pair), so the folded cascode's sinks bring it to 4.5;
+                     # ota bench at tt: 13.7 nV/rtHz (1-5 MHz, incl. chop_in) at g_m = 0.55 mS
 R_CHOP_IN = 161.0    # chop_in's R_on per side at 0.65 V, tt (chopper: lvt gates 8/0.15 and 24/0.35);
-                     # 8 kT R_on in S_no. First budget: 500 ohm, the block's limit.
+                     # 8 kT R_on in S_no; block limit 500 ohm
 
-# First-cut load estimates (replace with the drawn OTA's and CMFB's figures)
+# first-cut load estimates
 C_IN = 0.3e-12       # OTA input capacitance per side (PMOS pair in weak inversion, plus chop_in)
 C_CMFB = 0.3e-12     # SC CMFB per output (its block limit)
 C_OWN = 0.3e-12      # OTA output and chop_out parasitics per output
 C_HOLD1 = 7.3e-12    # ph1 hold load per output (ctn: 4 x 30 x 30 um MIM switched on in ph1 only):
                      # lowers bw1, and with it the OTA's held noise
 
-# Targets: Maucap architecture, section Budgets (one split, each CDS sample counted once)
+# targets: one split, each CDS sample counted once
 TARGET_MDC_AF = 50.0
 TARGET_HELD_AF = 42.0
 TARGET_PH2_AF = 27.0

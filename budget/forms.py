@@ -1,38 +1,8 @@
-"""Closed forms and aliasing series for the OTA's white noise in a sampled readout.
+"""Closed forms and aliasing series for the OTA's white noise in a sampled readout."""
 
-Source: N. Ebrahimi Seraji and M. Yavari, "Minimum Detectable Capacitance in Capacitive Readout
-Circuits", section II (eqs. 1 to 11) and section III (eqs. 12, 13).
-
-Conventions used throughout this module
-- S_no is the OTA's differential input-referred white noise, a ONE-SIDED density in V^2/Hz
-  (eq. 13: S_no = 16 kT lambda / (3 g_m)).  S_in(f) = S_no / (1 + (f/f_c)^2) (eq. 5) is the same
-  one-sided density low-pass filtered by the closed loop, evaluated at any signed frequency.
-- Every series below sums n (and k) over all integers, negative and positive, of a one-sided
-  density: this gives the ONE-SIDED output density.  Check: a white sequence of variance
-  sigma^2 held for T_s has one-sided density 2 sigma^2 T_s at low frequency; for one sample of
-  S_in, sigma^2 = S_no pi f_c / 2, and sum_n S_in(n/T_s) = S_no pi f_c T_s coth(pi f_c T_s),
-  which tends to 2 sigma^2 T_s.
-- Every function returns INPUT-referred variance in V^2 inside the detection band BW
-  (one-sided density integrated from 0 to BW).  The paper's 1/beta^2 and C_A/V_dd are applied
-  once, by `mdc_from_variance`: Delta C_min = C_tot / vex * sqrt(variance), C_tot = C_A / beta
-  (eq. 2 with V_noise = sqrt(variance)/beta; Maucap architecture, section Budgets, Noise).
-
-Printed typos met (section II of the paper)
-- eqs. 8 and 10 print beta^2 as a factor; eq. 3 divides by beta^2, and the output noise of a
-  loop with feedback factor beta is the input noise over beta: it divides.  Here beta is
-  applied once, in `mdc_from_variance`.
-- eq. 10 opens its outer sum with index m but uses n inside; the outer index is n.
-- eq. 11 as printed carries 8 f_c T_s / pi where its own series (eq. 10) gives 2 pi f_c T_s:
-  the printed form is 4/pi^2 of the series in variance, 2/pi in rms (chopping white noise
-  leaves it white, so for white noise eq. 10 must equal the CDS result, eq. 7).
-  `combined_printed_var` keeps the printed form (for the test), `combined_var` is the form
-  that matches the series, and is the one the budget uses.
-
-The closed forms integrate the low-frequency output density over the band as the paper does
-(the sinc^2 of the hold is 1 to within (pi BW T_s)^2/3 = 1.3e-5 at BW T_s = 1/500).
-The series are summed directly to a truncation chosen so that a stated upper bound on the
-tail is below `TAIL` (0.1 %) of the partial sum, and integrated over [0, BW] by Gauss-Legendre.
-"""
+# eqs.: N. Ebrahimi Seraji and M. Yavari, "Minimum Detectable Capacitance in Capacitive Readout
+# Circuits", sections II (eqs. 1 to 11) and III (eqs. 12, 13).
+# Densities are one-sided, V^2/Hz; every function returns input-referred variance in V^2 over [0, BW].
 
 import math
 
@@ -46,7 +16,7 @@ K_B = 1.380649e-23   # Boltzmann constant, J/K
 
 # ---------------------------------------------------------------- input spectrum, eqs. 5, 12, 13
 def s_in(f, s_no, f_c):
-    """eq. 5: first-order low-pass white noise, one-sided V^2/Hz at frequency f (any sign)."""
+    """eq. 5: S_no low-pass filtered by the closed loop, one-sided V^2/Hz at frequency f (any sign)."""
     return s_no / (1.0 + (np.asarray(f, dtype=float) / f_c) ** 2)
 
 
@@ -64,6 +34,7 @@ def fc_eq12(c_a, c_s, c_p, f_gbw):
 
 
 # ---------------------------------------------------------------- closed forms (variance in BW)
+# the hold's sinc^2 taken as 1: within (pi BW T_s)^2/3 = 1.3e-5 at BW T_s = 1/500
 def _tanh_half(x):
     """(cosh x - 1) / sinh x = tanh(x/2), written stably."""
     return math.tanh(x / 2.0)
@@ -105,16 +76,23 @@ def combined_printed_var(s_no, f_c, t_s, f_chop, bw):
 def combined_var(s_no, f_c, t_s, f_chop, bw):
     """eq. 11 corrected to match its series, eq. 10: 2 pi f_c T_s S_no times the printed
     bracket.  The printed 8/pi lacks the factor sum over odd k of (2/(pi k))^2 ... times pi^2/4:
-    (8/pi) (pi^2/4) = 2 pi.  For white noise it equals eq. 7 (paper, section II.C)."""
+    (8/pi) (pi^2/4) = 2 pi.  For white noise it equals eq. 7 (chopping white noise leaves it
+    white).  The budget uses this form."""
     return 2.0 * math.pi * f_c * t_s * s_no * _combined_bracket(f_c, t_s, f_chop, bw)
 
 
 def mdc_from_variance(var_in, c_tot, vex):
-    """eq. 2: Delta C_min = C_tot / vex * sqrt(input-referred in-band variance), in F."""
+    """eq. 2: Delta C_min = C_tot / vex * sqrt(input-referred in-band variance), in F; C_tot =
+    C_A / beta.  beta is applied here, once: eqs. 8 and 10 print beta^2 as a factor, but the
+    output noise of a loop is its input noise over beta (eq. 3 divides)."""
     return c_tot / vex * math.sqrt(var_in)
 
 
 # ---------------------------------------------------------------- series (direct summation)
+# n and k run over all integers of a one-sided density: the one-sided output density (a white
+# sequence of variance sigma^2 held for T_s: 2 sigma^2 T_s; sum_n S_in(n/T_s) = S_no pi f_c T_s
+# coth(pi f_c T_s) -> 2 sigma^2 T_s with sigma^2 = S_no pi f_c / 2). Each sum is truncated where
+# a stated bound on its tail is below TAIL of the partial sum.
 def _band_nodes(bw):
     x, w = np.polynomial.legendre.leggauss(GAUSS_NODES)
     return 0.5 * bw * (x + 1.0), 0.5 * bw * w
@@ -161,7 +139,7 @@ def chs_series_var(s_no, f_c, f_chop, bw):
 
 
 def combined_series_var(s_no, f_c, t_s, f_chop, bw):
-    """eq. 10 with eq. 5 (outer index n, beta applied later), odd |k| <= K, |n| <= N,
+    """eq. 10 with eq. 5 (outer index n, printed m), beta applied later, odd |k| <= K, |n| <= N,
     integrated over [0, BW].
     Tail bounds, with eps = sin^2(pi BW T_s / 2) (the CDS gate of even n in the band):
     - k-tail: for one k, the whole n-sum is at most 4 (1 + eps) S_no (1 + pi f_c T_s / 2)

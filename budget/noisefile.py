@@ -1,13 +1,6 @@
-"""Reader of the .noise spectrum that the resolution bench writes with ngspice
-`wrdata noise_ph2.dat inoise_spectrum`.
+"""Reader of the .noise spectrum that the resolution bench writes (ngspice wrdata).
 
-Format: one point a line, whitespace-separated pairs "frequency value" (Hz, V/rtHz); with
-more vectors, more pairs on the line, whose frequency columns must equal the first.  An
-optional first line of vector names (ngspice `set wr_vecnames`) is accepted.  Anything else is
-refused with NoiseFileError: missing file, empty file, missing columns, text in numbers,
-NaN or inf, zero/negative/unsorted/duplicate frequencies, negative noise.
-
-    python -m budget.noisefile FILE      prints the points and the white level, exit 1 if refused
+    python -m budget.noisefile FILE [F_LO F_HI]    the points and the white level; exit 1 if refused
 """
 
 import math
@@ -45,7 +38,9 @@ def _number(token, path, lineno):
 
 
 def read(path):
-    """Returns (freq, noise): freq in Hz (n,), noise in V/rtHz (n, vectors)."""
+    """Returns (freq, noise): freq in Hz (n,), noise in V/rtHz (n, vectors).
+    One point a line, pairs "frequency value", one pair a vector, every frequency column equal to
+    the first; an optional first line of vector names (`set wr_vecnames`)."""
     try:
         with open(path, encoding="ascii", errors="strict") as fh:
             text = fh.read()

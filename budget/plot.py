@@ -1,11 +1,5 @@
 """Minimum detectable capacitance against parasitic capacitance, 0 to 5 pF at 70 C:
-`python -m budget.plot doc/mdc_vs_parasitics.png` (from the repository root).
-
-The paper's three techniques (eqs. 7, 9 and the combined form corrected to its series; the
-printed eq. 11 dashed) with this design's S_no, and f_c following eq. 12 as C_p changes (GBW
-held at the sizing table's value); then Maucap's own parts: the ph2 sample, the held part at
-S_B's opening (S_B's kT/C shown alone too) and the total the budget uses.
-"""
+`python -m budget.plot doc/mdc_vs_parasitics.png` (from the repository root)."""
 
 import math
 import sys
@@ -26,6 +20,7 @@ COMMAND = "python -m budget.plot doc/mdc_vs_parasitics.png"
 def curves(temp_c=d.TEMP_WORST_C, points=51):
     c_p = np.linspace(0.0, 5e-12, points)
     sno = d.s_no(temp_c)
+    # GBW held at the sizing table's value: f_c follows eq. 12 as C_p changes
     f_gbw = d.gbw()
     out = {k: [] for k in ("cds", "chs", "comb", "printed", "ph2", "held", "switch", "total")}
     for cp in c_p:

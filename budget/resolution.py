@@ -1,19 +1,4 @@
-"""Maucap's minimum detectable capacitance from the transistor figures.
-
-The one function `mdc` serves both sides of the resolution bench's budget_ratio: the bench's
-post script feeds it the .noise and .ac figures, the sizing table feeds it the budget's own
-(Maucap architecture, section Budgets, Noise).
-
-    mdc = sqrt(ph2^2 + held^2)
-
-- ph2: the OTA's white noise in the output sample, aliased through the ph2 loop (f_c), chopped.
-  The paper's combined form, corrected to match its series (budget.forms.combined_var), counts
-  two samples of the same loop: its CDS variance factor of two.  In Maucap the first of the two
-  is the ph1 sample, taken by the unity loop with its own bandwidth bw1 and referred by
-  C_tot - C_A (budget.held); counting the OTA's ph1 noise once (design review, R2), the ph2
-  part is the ph2 sample's half:  var_ph2 = combined_var / 2, referred by C_tot / vex.
-- held: budget.held, the unity loop's noise and S_B's kT/C frozen when S_B opens.
-"""
+"""Maucap's minimum detectable capacitance from the transistor figures."""
 
 import math
 
@@ -30,7 +15,7 @@ def beta_ph2(c_a, c_0, c_cds, c_in):
 
 
 def mdc(s_no, f_c, bw1, temp_k, c_a, c_0, c_cds, c_in, vex, t_s, f_chop, bw):
-    """Minimum detectable capacitance and its parts, in aF.
+    """Minimum detectable capacitance and its parts, in aF: the bench's post and the budget's own.
 
     s_no   OTA differential input-referred white noise incl. chop_in, one-sided, V^2/Hz
     f_c    ph2 closed-loop -3 dB bandwidth, Hz      bw1  ph1 unity loop's -3 dB bandwidth, Hz
@@ -46,6 +31,8 @@ def mdc(s_no, f_c, bw1, temp_k, c_a, c_0, c_cds, c_in, vex, t_s, f_chop, bw):
         raise ValueError(f"c_in must be a finite number >= 0, got {c_in!r}")
     beta = beta_ph2(c_a, c_0, c_cds, c_in)
     c_tot = c_a / beta
+    # the combined form counts two samples of one loop (its CDS factor of two); the first is the
+    # ph1 sample through the unity loop (held), so the ph2 part is the second's half
     var_ph2 = combined_var(s_no, f_c, t_s, f_chop, bw) / 2.0
     ph2 = c_tot / vex * math.sqrt(var_ph2)
     held, held_ota, held_switch = held_mdc(s_no, bw1, temp_k, c_0, c_a, c_cds, c_in,

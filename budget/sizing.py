@@ -1,9 +1,4 @@
-"""The sizing table of Maucap's noise budget: `python -m budget.sizing` (from the repository root).
-
-It fixes C_CDS, g_m, lambda and GBW for the resolution target at 5 pF and 70 C, prints the
-parts against their split, the first-cut OTA limits, the prediction at tt that the resolution
-bench's budget_ratio divides by, and the sweeps that show why the choice works.
-"""
+"""The sizing table of Maucap's noise budget: `python -m budget.sizing` (from the repository root)."""
 
 import math
 

@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
 """Writes the README's results section from the last sign-off run (generator of that section).
 
-    python3 doc/results_table.py [--run-name TEXT]
-
-Reads build/signoff/maucap/report.json (verdict, the time of each check) and
-build/signoff/maucap/spec/table.md (signoff's own table of the rows), and replaces the lines
-between the README's markers `<!-- results: ... -->` and `<!-- /results -->`. The run's wall time
-is the sum of its checks' times in report.json; the longest single bench run is measured here
-from its run folder (its command file to the last file written). Refuses, with a non-zero exit, a
-missing report or table, a check without its time, or a README without the markers.
+    python3 doc/results_table.py [--run-name TEXT] [--ci-minutes MINUTES]
 """
 import argparse
 import datetime
@@ -58,6 +51,7 @@ def main():
     checks = report.get("checks")
     if not isinstance(checks, dict) or not checks:
         fail("report.json has no checks")
+    # the run's wall time: the sum of its checks' times
     try:
         wall_s = sum(float(check["seconds"]) for check in checks.values() if check["status"] != "n/a")
     except (KeyError, TypeError, ValueError):

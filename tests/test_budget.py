@@ -1,8 +1,4 @@
-"""Known-answer tests of Maucap's noise budget (Maucap specification, budget tests; design
-review R2, R4).  Closed forms against their summed series over a grid where the paper's
-approximations hold: f_c T_s in {2, 4.5, 10} and f_s/f_chop in {2, 8, 32} (Maucap: f_c T_s ~ 6,
-f_s/f_chop = 8).  Below f_c T_s ~ 1 the combined form departs from its series by more than 1 %
-(1.4 % at f_c T_s = 1, f_s/f_chop = 8), outside the paper's approximations."""
+"""Known-answer tests of Maucap's noise budget."""
 
 import math
 
@@ -18,6 +14,8 @@ from budget.resolution import beta_ph2, mdc
 S_NO = 1.21e-16       # (11 nV/rtHz)^2
 T_S = 2e-6
 BW = 1e3
+# closed forms against their series where the paper's approximations hold (Maucap: f_c T_s ~ 6,
+# f_s/f_chop = 8); below f_c T_s ~ 1 the combined form departs by more than 1 % (1.4 % at 1, 8)
 GRID_A = (2.0, 4.5, 10.0)             # f_c T_s
 GRID_RATIO = (2, 8, 32)               # f_s / f_chop
 
@@ -106,14 +104,14 @@ def test_corrected_eq11_equals_its_series_and_printed_is_two_over_pi(a, ratio):
 
 
 def test_combined_equals_cds_for_white_noise():
-    # chopping white noise leaves it white (paper, section II.C; design review R4)
+    # chopping white noise leaves it white (paper, section II.C)
     f_c = 6.0 / T_S
     assert combined_series_var(S_NO, f_c, T_S, 62.5e3, BW) == pytest.approx(
         cds_series_var(S_NO, f_c, T_S, BW), rel=2e-3)
 
 
 def test_design_review_r4_figures():
-    # R4: 15 nV/rtHz, f_c = 2.25 MHz, beta = 0.09: eq. 11 as printed 19.8 aF, series 31.1 aF
+    # 15 nV/rtHz, f_c = 2.25 MHz, beta = 0.09: eq. 11 as printed 19.8 aF, series 31.1 aF
     s_no, f_c, c_tot, vex = (15e-9) ** 2, 2.25e6, 1e-12 / 0.09, 0.9
     printed = c_tot / vex * math.sqrt(combined_printed_var(s_no, f_c, T_S, 62.5e3, BW))
     series = c_tot / vex * math.sqrt(combined_series_var(s_no, f_c, T_S, 62.5e3, BW))
@@ -132,7 +130,7 @@ def test_beta_without_input_capacitance():
     assert beta_ph2(1e-12, 9e-12, 18e-12, 0.0) == pytest.approx(0.1)
 
 
-# ------------------------------------------------------------------ held noise (R2, R4)
+# ------------------------------------------------------------------ held noise
 def test_held_hand_case():
     # By hand: T = 300 K, kT = 4.141947e-21 J; C_0 = 9 pF, C_A = 1 pF (C_x = 10 pF),
     # C_CDS = 10 pF, C_in = 0; S_no = 1e-16 V^2/Hz, bw1 = 10 MHz.
@@ -150,7 +148,7 @@ def test_held_hand_case():
 
 
 def test_held_switch_architecture_form():
-    # C_A = C_in = 0: exactly kT C_0 (1 + C_0/C_CDS) per side (Maucap architecture, Noise)
+    # C_A = C_in = 0: exactly kT C_0 (1 + C_0/C_CDS) per side
     t, c0, ccds = 343.15, 9e-12, 18e-12
     _, switch = held_charge_var(0.0, 1e7, t, c0, 0.0, ccds, 0.0)
     assert switch / 2 == pytest.approx(K_B * t * c0 * (1 + c0 / ccds), rel=1e-12)
@@ -166,7 +164,7 @@ def test_held_switch_limit_large_cds():
 
 
 def test_reset_charge_of_a_cancels():
-    # R2: the held part has no S_A term: it does not depend on anything but S_B's sample
+    # the held part has no S_A term: it does not depend on anything but S_B's sample
     # and the unity loop; the OTA's share grows with bw1 as pi/2 bw1
     a = held_charge_var(1e-16, 1e7, 300.0, 9e-12, 1e-12, 18e-12, 0.3e-12)[0]
     b = held_charge_var(1e-16, 2e7, 300.0, 9e-12, 1e-12, 18e-12, 0.3e-12)[0]
@@ -180,7 +178,7 @@ def test_total_is_quadrature_sum():
 
 
 def test_ph2_part_is_one_sample():
-    # R2: the ph2 part is half of the combined (two-sample) variance, referred by C_tot
+    # the ph2 part is half of the combined (two-sample) variance, referred by C_tot
     s_no, f_c = S_NO, 3e6
     r = mdc(s_no, f_c, 1e7, 343.15, 1e-12, 9e-12, 18e-12, 0.0, 0.9, T_S, 62.5e3, BW)
     expect = 10e-12 / 0.9 * math.sqrt(combined_var(s_no, f_c, T_S, 62.5e3, BW) / 2)

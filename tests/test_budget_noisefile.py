@@ -1,5 +1,4 @@
-"""The .noise data reader: every case in tests/cases/noise/ (one good file per form, one file
-per fault), the white level, and the script's exit status."""
+"""The .noise data reader: every case in tests/cases/noise/, the white level, the exit status."""
 
 import pathlib
 import subprocess

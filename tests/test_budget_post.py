@@ -1,6 +1,4 @@
-"""The resolution bench's post script on synthetic run folders: a good folder gives the
-expected figures (assembled here from the closed forms, not through budget.resolution);
-missing or garbled inputs exit non-zero."""
+"""The resolution bench's post script on synthetic run folders."""
 
 import io
 import math
@@ -70,7 +68,8 @@ def test_good_run_gives_expected_figures(tmp_path):
     res = _post(_env(run))
     assert res.returncode == 0, res.stderr
     got = _figures(res.stdout)
-    # expected, assembled by hand from the design's capacitors and the noise gain:
+    # expected, assembled by hand from the design's capacitors and the noise gain (not through
+    # budget.resolution):
     t_k = TEMP_C + 273.15
     s_no = (SNO_NV * 1e-9) ** 2
     c_x = design.C_A + design.c_0()                        # 10 pF
