@@ -21,11 +21,11 @@ C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=ph2}
 C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=ph2b}
 C {devices/ipin.sym} -400 600 0 0 {name=p16 lab=vdd}
 C {devices/ipin.sym} -400 640 0 0 {name=p17 lab=vss}
-T {ctn: charge-transfer network of Maucap (Maucap architecture, Signal path; R1, R3, R6).} -400 -260 0 0 0.3 0.3 {}
-T {A = senp / senn (the sensor's sense electrode). refd is internal, one node for both sides.} -400 -220 0 0 0.2 0.2 {}
-T {Every MIM has its top plate (c0) on the summing node A: the top plate carries the least} -400 -190 0 0 0.2 0.2 {}
-T {parasitic, and A is the node where parasitic adds to C_0; bottom plates go to refd, outp/outn, bp/bn.} -400 -165 0 0 0.2 0.2 {}
-T {side p: A = senp, B = bp, feedback to outn (R3)} 0 850 0 0 0.25 0.25 {}
+T {ctn: charge-transfer network of Maucap} -400 -260 0 0 0.3 0.3 {}
+T {A = senp / senn (the sensor's sense electrode); refd is internal, one node for both sides} -400 -220 0 0 0.2 0.2 {}
+T {every MIM's top plate (c0) on A: the least parasitic, on the node where parasitic adds to C_0} -400 -190 0 0 0.2 0.2 {}
+T {bottom plates to refd, outp/outn, bp/bn} -400 -165 0 0 0.2 0.2 {}
+T {side p: A = senp, B = bp, feedback to outn} 0 850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CAp model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l1 lab=senp}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l2 lab=outn}
@@ -37,7 +37,7 @@ T {C_R 2 pF = 2 x 1 pF units (one MIM is at most 30 x 30 um, 1.82 pF): cancels t
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1200 0 0 {name=CRp2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 0 {name=l5 lab=senp}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l6 lab=refd}
-T {C_CDS 18 pF = 12 x 1.5 pF units (27.22 um square): 2 x C_0, held noise (R10)} 0 1300 0 0 0.15 0.15 {}
+T {C_CDS 18 pF = 12 x 1.5 pF units (27.22 um square): 2 x C_0, held noise} 0 1300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CCp1 model=cap_mim_m3_1 W=27.22 L=27.22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l7 lab=senp}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l8 lab=bp}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1620 970 0 0 {name=l31 lab=senp}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l32 lab=ph1e}
 C {devices/lab_pin.sym} 1620 1030 0 0 {name=l33 lab=vcm}
 C {devices/lab_pin.sym} 1620 1000 0 0 {name=l34 lab=vss}
-T {S_A n 4/0.15: R_on 1.4 kOhm (TG) at 0.65 V, ss_cold: A (about 28 pF) gets 12 tau in ph1e; its injection cancels (R2)} 1660 980 0 0 0.15 0.15 {}
+T {S_A n 4/0.15: R_on 1.4 kOhm (TG) at 0.65 V, ss_cold: A (about 28 pF) gets 12 tau in ph1e; its injection cancels} 1660 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1150 0 0 {name=MPAp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1180 0 0 {name=l35 lab=vcm}
 C {devices/lab_pin.sym} 1580 1150 0 0 {name=l36 lab=ph1eb}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l44 lab=ph1b}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l45 lab=bp}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l46 lab=vdd}
 T {S_B p 6/0.35 (lvt, minimum L): opposite charge to the NMOS, conducts at tt/ff; well on vdd} 1660 1480 0 0 0.15 0.15 {}
-T {side n: A = senn, B = bn, feedback to outp (R3)} 0 1850 0 0 0.25 0.25 {}
+T {side n: A = senn, B = bn, feedback to outp} 0 1850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CAn model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l47 lab=senn}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l48 lab=outp}
@@ -110,7 +110,7 @@ T {C_R 2 pF = 2 x 1 pF units (one MIM is at most 30 x 30 um, 1.82 pF): cancels t
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2200 0 0 {name=CRn2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2170 0 0 {name=l51 lab=senn}
 C {devices/lab_pin.sym} 120 2230 0 0 {name=l52 lab=refd}
-T {C_CDS 18 pF = 12 x 1.5 pF units (27.22 um square): 2 x C_0, held noise (R10)} 0 2300 0 0 0.15 0.15 {}
+T {C_CDS 18 pF = 12 x 1.5 pF units (27.22 um square): 2 x C_0, held noise} 0 2300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CCn1 model=cap_mim_m3_1 W=27.22 L=27.22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 0 0 {name=l53 lab=senn}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l54 lab=bn}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1620 1970 0 0 {name=l77 lab=senn}
 C {devices/lab_pin.sym} 1580 2000 0 0 {name=l78 lab=ph1e}
 C {devices/lab_pin.sym} 1620 2030 0 0 {name=l79 lab=vcm}
 C {devices/lab_pin.sym} 1620 2000 0 0 {name=l80 lab=vss}
-T {S_A n 4/0.15: R_on 1.4 kOhm (TG) at 0.65 V, ss_cold: A (about 28 pF) gets 12 tau in ph1e; its injection cancels (R2)} 1660 1980 0 0 0.15 0.15 {}
+T {S_A n 4/0.15: R_on 1.4 kOhm (TG) at 0.65 V, ss_cold: A (about 28 pF) gets 12 tau in ph1e; its injection cancels} 1660 1980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2150 0 0 {name=MPAn L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2180 0 0 {name=l81 lab=vcm}
 C {devices/lab_pin.sym} 1580 2150 0 0 {name=l82 lab=ph1eb}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1580 2500 0 0 {name=l90 lab=ph1b}
 C {devices/lab_pin.sym} 1620 2470 0 0 {name=l91 lab=bn}
 C {devices/lab_pin.sym} 1620 2500 0 0 {name=l92 lab=vdd}
 T {S_B p 6/0.35 (lvt, minimum L): opposite charge to the NMOS, conducts at tt/ff; well on vdd} 1660 2480 0 0 0.15 0.15 {}
-T {Drives (R6): vex side pfet_01v8_lvt with its n-well on vex (cannot forward-bias if vex comes first), vss side NMOS.} 0 2850 0 0 0.25 0.25 {}
+T {Drives: vex side pfet_01v8_lvt with its n-well on vex (cannot forward-bias if vex comes first), vss side NMOS.} 0 2850 0 0 0.25 0.25 {}
 T {Loads: mass drives C1 + C2 = 4 pF, refd drives the two C_R = 4 pF. Limit tau <= 95 ns at ss_cold.} 0 2890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNM L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 0 {name=l93 lab=mass}
@@ -197,13 +197,13 @@ C {devices/lab_pin.sym} 1180 3200 0 0 {name=l106 lab=ph2}
 C {devices/lab_pin.sym} 1220 3230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1220 3200 0 0 {name=l108 lab=vss}
 T {refd to vss in ph2, 2/0.15: Vgs = vdd, tau about 2 ns, ph2 (ahead of ph2b): refd's fall leads mass's rise} 1260 3180 0 0 0.15 0.15 {}
-T {ph1 hold load (attempt 2 on the mdc row): C_H, 4 x 30 x 30 um MIM (7.3 pF) on each output in ph1 only. It lowers the ph1 unity loop's bandwidth bw1 (held OTA noise ~ S_no bw1) from 11.5 to about 6 MHz; in ph2 it is off the output. Precharged to the reset level each ph1, so it also helps the output back from its ph2 level.} 2600 1900 0 0 0.2 0.2 {}
+T {ph1 hold load: C_H, 4 x 30 x 30 um MIM (7.3 pF) on each output in ph1 only: bw1 (held OTA noise ~ S_no bw1) about 6 MHz against 11.5 without; off the output in ph2; precharged to the reset level each ph1} 2600 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2100 0 0 {name=MNHp L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 2070 0 0 {name=lh1 lab=outp}
 C {devices/lab_pin.sym} 2580 2100 0 0 {name=lh2 lab=ph1}
 C {devices/lab_pin.sym} 2620 2130 0 0 {name=lh3 lab=hp}
 C {devices/lab_pin.sym} 2620 2100 0 0 {name=lh4 lab=vss}
-T {S_H n 12/0.15: keeps C_H on the output past the ph1 loop's unity gain at ss, -20 C, 1.62 V (at 4/0.15 it came off there above about 3 MHz and bw1 read 12 MHz); its kT/C stays on C_H, off the signal} 2660 2080 0 0 0.15 0.15 {}
+T {S_H n 12/0.15: keeps C_H on the output past the ph1 loop's unity gain at ss, -20 C, 1.62 V (4/0.15 lets it off above about 3 MHz: bw1 12 MHz); its kT/C stays on C_H, off the signal} 2660 2080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2250 0 0 {name=MPHp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 2220 0 0 {name=lh5 lab=outp}
 C {devices/lab_pin.sym} 2580 2250 0 0 {name=lh6 lab=ph1b}

@@ -29,14 +29,14 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l6 sig_type=std_logic lab=pdn}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=tail}
 T {M1: pfet_01v8_lvt W/L 360/1 nf=36} 90 -240 0 0 0.15 0.15 {}
-T {input 35 uA: gm/Id 16, gm 0.55 mS; L=1 for ro and 1/f; own n-well tied to tail (R9)} 90 -220 0 0 0.15 0.15 {}
+T {input 35 uA: gm/Id 16, gm 0.55 mS; L=1 for ro and 1/f; own n-well tied to tail} 90 -220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M2 L=1 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l10 sig_type=std_logic lab=pdp}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {M2: pfet_01v8_lvt W/L 360/1 nf=36} 790 -240 0 0 0.15 0.15 {}
-T {matches M1 (separate instance, common centroid later)} 790 -220 0 0 0.15 0.15 {}
+T {matches M1 (separate instance)} 790 -220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=pdn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l14 sig_type=std_logic lab=foldn}

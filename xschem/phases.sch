@@ -24,10 +24,10 @@ C {devices/opin.sym} -300 400 0 0 {name=p17 lab=init}
 C {devices/opin.sym} -300 440 0 0 {name=p18 lab=initb}
 C {devices/ipin.sym} -400 300 0 0 {name=p19 lab=vdd}
 C {devices/ipin.sym} -400 340 0 0 {name=p20 lab=vss}
-T {phases: drivers for Maucap's switch phases (Maucap architecture, Phases; Blocks and ports).} -400 -300 0 0 0.3 0.3 {}
-T {Each channel: INVa squares the sequencer's edge; true = INVt(TG(n1)), complement = INVc(INVb(n1)).} -400 -260 0 0 0.2 0.2 {}
-T {The always-on transmission gate matches INVb's delay, so both outputs switch on one edge (skew < 1 ns).} -400 -230 0 0 0.2 0.2 {}
-T {Budget <= 10 uA at 500 kHz: about 11 pF switched per sample; the loads are about 0.1-0.3 pF each.} -400 -200 0 0 0.2 0.2 {}
+T {phases: drivers for Maucap's switch phases} -400 -300 0 0 0.3 0.3 {}
+T {each channel: true = INVt(TG(INVa)), complement = INVc(INVb(INVa))} -400 -260 0 0 0.2 0.2 {}
+T {TG always on, INVb's delay: both outputs on one edge (skew < 1 ns)} -400 -230 0 0 0.2 0.2 {}
+T {<= 10 uA at 500 kHz: about 11 pF switched per sample; loads about 0.1-0.3 pF each} -400 -200 0 0 0.2 0.2 {}
 T {channel ph1/ph1b: ph1: S_B n 10/0.15 x2, MNM, CMFB ph1 switches (about 80 fF); ph1b: S_B p 6/0.35 x2, MPR 8/0.35 (about 90 fF); weaker than ph1e: S_B after S_A} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=MPA_ph1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l1 lab=ph1_n1}
