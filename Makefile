@@ -1,8 +1,4 @@
-# Maucap build: netlists, budget plot, sequencer, tests.
-#   make            netlist every leaf block, compile the sequencer, draw the budget plot and the core
-#   make layout     draw the core in Magic (build/layout/core.gds; layout/Makefile.inc)
-#   make readout    the main job: simulate the readout at tt over C1-C2, print gain, offset, resolution
-#   make test       pytest, the core's sign-off, then the whole sign-off (SIGNOFF PASS is the only sign-off)
+# Maucap build: netlists, sequencer, budget plot, layout, tests.
 SHELL := /bin/bash
 # the venv that .ci/run makes (numpy, scipy, matplotlib, pytest), first on PATH when it exists
 VENV := $(CURDIR)/build/venv/bin
@@ -12,30 +8,28 @@ endif
 PYTHON ?= python3
 BLOCKS := ota cmfb chopper ctn bias phases
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
-# xschem wants a writable home with a .xschem folder; give it one inside build/ so that
-# an empty HOME (CI) works the same as a developer's.
+# xschem wants a writable home with a .xschem folder: one inside build/ (HOME may be empty)
 XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp datasheet-plots clean
+# every leaf block's netlist, the sequencer, the budget plot and the core's layout
 all: netlist rtl plot layout
 
-# The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
+# the budget's plot of minimum detectable capacitance against parasitics (committed)
 plot: doc/mdc_vs_parasitics.png
 doc/mdc_vs_parasitics.png: $(wildcard budget/*.py)
 	$(PYTHON) -m budget.plot $@
 
-# The main job: the readout at tt, 1.8 V, 27 C over C1 - C2 (gain), at C1 = C2 without mismatch
-# (offset), and its resolution (a few minutes on one core).
+# the readout at tt, 1.8 V, 27 C: gain over C1 - C2, offset at C1 = C2 without mismatch, resolution
 readout: netlist rtl layout
 	signoff sim signoff/maucap.toml gain --corner tt --at vdd=1.8 --at temp=27
 	signoff sim signoff/maucap.toml offset --corner tt --samples 0
 	signoff sim signoff/maucap.toml resolution --corner tt
 
-# The tests: the budget's known-answer tests, the drawn core's sign-off, then the whole sign-off. Its
-# last line is the verdict; only SIGNOFF PASS is signed off. The pending list is printed first, so the
-# verdict stays last.
+# the budget's tests, the drawn core's sign-off, then the whole sign-off, whose verdict is the last
+# line (only SIGNOFF PASS is signed off); the pending list before it
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending: figures not yet met and parts not yet built =="
@@ -50,12 +44,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
-# The drawn core's schematic (its LVS, and the core cell's schematic): spice/core.spice over the
-# netlists of its blocks.
+# the drawn core's schematic, for its LVS: spice/core.spice over its blocks' netlists
 build/xschem/core.spice: spice/core.spice build/xschem/ota.spice build/xschem/chopper.spice build/xschem/cmfb.spice
 	cat $^ > $@
 
-# The sequencer: a synthesis check (Yosys, read_slang) and the d_cosim image the benches load.
+# the sequencer: a synthesis check (Yosys, read_slang) and the d_cosim image the benches load
 rtl: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_synth.log
 
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
@@ -69,7 +62,7 @@ build/rtl/sequencer_synth.log: rtl/sequencer.sv
 comma := ,
 space := $(empty) $(empty)
 
-# Crossings, outside CI: each block's shortest bench at three crossing corners (doc/crossings.md).
+# crossings, outside CI: each block's shortest bench at three crossing corners, into doc/crossings.md
 CROSS_BENCHES := startup ota headroom cmloop drives loop ph1loop power
 CROSS_CORNERS := ss_cold_lowrc,ff_hot_lowvdd_highrc,ff_cold_highrc
 crossings: netlist rtl layout
@@ -80,22 +73,22 @@ crossings: netlist rtl layout
 	  "of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
 	  && exit $$status
 
-# Staircase check, outside CI: inl's nine levels in one transient and in nine runs, at tt.
+# staircase check, outside CI: inl's nine levels in one transient and in nine runs, at tt
 staircase: netlist rtl layout
 	signoff sim signoff/staircase.toml inl inl_separate --corner tt -j 2 --out build/staircase
 
-# The readout's start-up from a 1 ms vdd ramp, outside CI (a 1.1 ms transient at tt).
+# the readout's start-up from a 1 ms vdd ramp, outside CI (a 1.1 ms transient at tt)
 slow-ramp: netlist rtl layout
 	signoff sim signoff/slow_ramp.toml readout_startup_slow --corner tt --out build/slow_ramp
 
-# The datasheet's curves (doc/ds_*.png, committed) from a sign-off run's folder:
+# the datasheet's curves (doc/ds_*.png, committed) from a sign-off run's folder:
 #   make datasheet-plots RUN=build/signoff/maucap RUN_NAME="the .ci/run of ... on ..."
 RUN ?= build/signoff/maucap
 datasheet-plots:
 	@test -n "$(RUN_NAME)" || { echo "datasheet-plots: give RUN_NAME, the run's name for the plots"; exit 1; }
 	$(PYTHON) doc/datasheet_plots.py --run $(RUN) --run-name "$(RUN_NAME)"
 
-# The README's results section, regenerated from the last sign-off run's report.
+# the README's results section from the last sign-off run's report
 results:
 	$(PYTHON) doc/results_table.py
 

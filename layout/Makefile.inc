@@ -1,10 +1,9 @@
 # The drawn core: layout/core.tcl in Magic with the kit's device generators, and its picture.
-#   make layout                 build/layout/core.gds (and the .mag cells beside it)
-#   make doc/core_layout.png    the picture for the README (committed)
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
+# build/layout/core.gds and the .mag cells beside it
 layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl
@@ -39,5 +38,6 @@ view.save_image(sys.argv[2], 640, int(640 * (box.height() + 4) / (box.width() + 
 endef
 export CORE_PNG
 
+# the picture for the README (committed)
 doc/core_layout.png: build/layout/core.gds
 	$(KLAYOUT_PYTHON) -c "$$CORE_PNG" $< $@
