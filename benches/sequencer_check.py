@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer bench of Maucap: compiles rtl/sequencer.sv with its bench (benches/sequencer_tb.sv) in
-Icarus Verilog, runs it, and prints the bench's figures as `name = number` lines.
-
-Runs from the repository root; works in $SIGNOFF_DIR when that is set (sign-off), else in
-build/rtl/sequencer_bench. Exits non-zero when the compiler or the simulation fails, or when any
-figure is missing or unparsable: a check that can't run is never a pass.
-"""
+"""Sequencer bench: rtl/sequencer.sv with benches/sequencer_tb.sv in Icarus; prints its figures."""
 import os
 import re
 import subprocess
