@@ -82,7 +82,7 @@ module sequencer_tb;
   int pattern_errors = 0;
   int valid_errors = 0;
 
-  // phases at tick k of a sample
+  // {ph1e, ph1, ph2, ph2e} at tick k
   function automatic logic [3:0] expected(input int k);
     expected = {k <= 3, k <= 4, (k >= 6 && k <= 14), (k >= 6 && k <= 13)};
   endfunction
