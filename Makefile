@@ -1,6 +1,7 @@
 # Maucap build: netlists, budget plot, sequencer, tests.
 #   make            netlist every leaf block, compile the sequencer, draw the budget plot and the core
 #   make layout     draw the core in Magic (build/layout/core.gds; layout/Makefile.inc)
+#   make flow       the sequencer's stock OpenROAD flow, timed, DRC and LVS checked (build/flow)
 #   make readout    the main job: simulate the readout at tt over C1-C2, print gain, offset, resolution
 #   make test       pytest, the core's sign-off, then the whole sign-off (SIGNOFF PASS is the only sign-off)
 SHELL := /bin/bash
@@ -18,7 +19,7 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp clean
+.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp flow clean
 all: netlist rtl plot layout
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
@@ -65,6 +66,11 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
 build/rtl/sequencer_synth.log: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	yosys -q -l $@ -p 'read_slang $<; synth -top sequencer; check -assert; stat' > /dev/null
+
+# The sequencer's stock ORFS flow on sky130hd, then its routed design timed at the slow and fast
+# corners, the kit's KLayout DRC and Magic and Netgen LVS (flow bench; about 2 minutes on one core).
+flow:
+	$(PYTHON) benches/flow.py
 
 comma := ,
 space := $(empty) $(empty)

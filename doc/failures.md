@@ -279,6 +279,21 @@ corner that printed them.
 - **The crossed-chopper fault no longer reached any bench.** Cause: it patched spice/core.spice,
   which the extracted core replaces. Fix: the fault patches the layout script instead.
 
+## The sequencer's flow
+
+- **check_setup was not clean: rst_n had no input delay.** Cause: the asynchronous reset had only
+  its set_max_delay. Fix: an input delay of 0 on clk gives it a start; the max delay of 10 ns
+  bounds it, with hold false.
+- **rst_n's max delay reached the outputs.** Cause: rst_n clears the release flops, whose Q feeds
+  ph2, ph2e, valid and the ph1 muxes, so the 10 ns bound met the outputs' 115 ns output delay and
+  left a negative requirement. Fix: rst_n to the outputs is a false path (the forced fall of the
+  phases is asynchronous; the sequencer's bench checks it); rst_n to the flops' clears keeps its
+  bound.
+- **The flow bench stopped on Netgen's report.** Cause: its JSON lists each device class's pins in
+  entries with no name, nets or devices. Fix: those entries are checked for their pins alone.
+- **The flow's make lvs fails as installed.** Fix: Magic extracts 6_final.gds and Netgen compares
+  it with the final netlist written with its supply pins (row flow_lvs).
+
 ## Choices that differ from the architecture
 
 - **vcm is 0.75 V, not 0.65 V.** The second step raised it as far as the tail's margin at
