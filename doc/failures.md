@@ -291,8 +291,10 @@ corner that printed them.
   bound.
 - **The flow bench stopped on Netgen's report.** Cause: its JSON lists each device class's pins in
   entries with no name, nets or devices. Fix: those entries are checked for their pins alone.
-- **The flow's make lvs fails as installed.** Fix: Magic extracts 6_final.gds and Netgen compares
-  it with the final netlist written with its supply pins (row flow_lvs).
+- **The flow's make lvs fails as installed.** Cause: KLayout stops reading the platform's
+  sky130hd.cdl ("Can't find a value for a R, C or L device"; `make lvs` of 2026-12-24 02:57 UTC).
+  Fix: Magic extracts 6_final.gds and Netgen compares it with the final netlist written with its
+  supply pins (row flow_lvs).
 
 ## Choices that differ from the architecture
 
