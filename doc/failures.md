@@ -292,7 +292,8 @@ corner that printed them.
 - **The flow bench stopped on Netgen's report.** Cause: its JSON lists each device class's pins in
   entries with no name, nets or devices. Fix: those entries are checked for their pins alone.
 - **The flow's make lvs fails as installed.** Cause: KLayout stops reading the platform's
-  sky130hd.cdl ("Can't find a value for a R, C or L device"; `make lvs` of 2026-12-24 02:57 UTC).
+  sky130hd.cdl at conb_1's resistor line `rI12 VGND LO short` ("Can't find a value for a R, C or L
+  device"; `make lvs` of 2026-12-24 02:55 UTC on 0b9816e).
   Fix: Magic extracts 6_final.gds and Netgen compares it with the final netlist written with its
   supply pins (row flow_lvs).
 
