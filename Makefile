@@ -13,7 +13,7 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp datasheet clean
+.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp datasheet flow clean
 # every leaf block's netlist, the sequencer, the budget plot and the core's layout
 all: netlist rtl plot layout
 
@@ -58,6 +58,11 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
 build/rtl/sequencer_synth.log: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	yosys -q -l $@ -p 'read_slang $<; synth -top sequencer; check -assert; stat' > /dev/null
+
+# The sequencer's stock ORFS flow on sky130hd, then its routed design timed at the slow and fast
+# corners, the kit's KLayout DRC and Magic and Netgen LVS (flow bench; about 2 minutes on one core).
+flow:
+	$(PYTHON) benches/flow.py
 
 comma := ,
 space := $(empty) $(empty)
