@@ -58,8 +58,8 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        tt outside CI (``make slow-ramp``, row readout_cm_settles_slow in
        ``signoff/slow_ramp.toml``): 5 samples (at most 31) in the run of 2026-12-24 00:22 UTC
        on the benches of commit 7ef55a2.
-     - Covered (the 1 ms readout case by that run outside CI); the rst_n release rule goes in the
-       datasheet (not written yet).
+     - Covered (the 1 ms readout case by that run outside CI); the rst_n release rule is in the
+       Maucap datasheet, Start-up and reset.
    * - R8 entering reset mid-sample
      - The sequencer bench asserts rst_n in each of the 16 ticks at three places in the tick
        (rows phase_overlap, chop_inside_ph1e, phase_gap, phase_table: every phase low at once
@@ -128,8 +128,9 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - The readout decks' parameter is ``delta_c``.
      - Done.
    * - Lesser: absolute gain follows the MIM corner
-     - To be stated in the datasheet.
-     - Not yet: the datasheet comes with the next step.
+     - Maucap datasheet, Binding rows: the gain at each corner from the inl bench's line, made by
+       ``make datasheet`` from the sign-off run that it names, and the text below it.
+     - Covered.
    * - Lesser: vex and vdd with no source impedance
      - ``benches/lib/readout_supplies.spice``: vdd through 10 ohm, vex through 50 ohm, the
        sequencer's outputs through 2 kohm; at tt, 1.8 V, 27 C the gain is 0.899386 mV/fF with
