@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 FIGURES = ["overlap_ticks", "ticks_checked", "chop_outside_ph1e", "min_gap_ticks",
-           "pattern_errors", "valid_errors", "unknown_ticks"]
+           "pattern_errors", "valid_errors", "unknown_ticks", "model_samples", "model_errors"]
 LINE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
 
@@ -20,7 +20,8 @@ def main():
     work = os.environ.get("SIGNOFF_DIR") or os.path.join(root, "build", "rtl", "sequencer_bench")
     os.makedirs(work, exist_ok=True)
     vvp = os.path.join(work, "sequencer_tb.vvp")
-    sources = [os.path.join(root, "rtl", "sequencer.sv"), os.path.join(root, "benches", "sequencer_tb.sv")]
+    sources = [os.path.join(root, "rtl", "sequencer.sv"), os.path.join(root, "model", "maucap.sv"),
+               os.path.join(root, "benches", "sequencer_tb.sv")]
     for source in sources:
         if not os.path.isfile(source):
             fail(f"missing source {source}")

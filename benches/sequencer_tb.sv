@@ -9,6 +9,10 @@
 //                      states other than every phase low, chop low and init high
 //   valid_errors       valid pulses in the warm-up or missing after it
 //   unknown_ticks      ticks with an output at x or z at any instant, from power-up with rst_n low
+//   model_samples      valid samples of the readout's model (model/maucap.sv, nominal parameters,
+//                      noise on) that the sequencer drove, checked against C1 - C2's known sequence
+//   model_errors       of those, samples off the expected output by more than six sigma of the
+//                      model's noise plus 0.1 %
 
 `timescale 1ns / 1ps
 
@@ -20,6 +24,37 @@ module sequencer_tb;
   wire ph1, ph1e, ph2, ph2e, chop, init, valid;
 
   sequencer dut (.clk, .rst_n, .ph1, .ph1e, .ph2, .ph2e, .chop, .init, .valid);
+
+  // the readout's model on the sequencer's phases; C1 - C2 steps at each ph1e rise
+  real dc = 0.0, vout;
+  maucap_model m (.ph1, .ph1e, .ph2, .ph2e, .chop, .init, .dc, .vout);
+
+  int  lfsr = 1;
+  always @(posedge ph1e) begin
+    lfsr = {lfsr[30:0], lfsr[30] ^ lfsr[27]};
+    dc   = ((lfsr % 17) - 8) * 0.0625e-12;  // -0.5 to +0.5 pF
+  end
+
+  int  model_samples = 0, model_errors = 0;
+  bit  valid_seen = 1'b0;
+  real dc_valid;                       // C1 - C2 of the sample that valid marks
+  always @(posedge valid) begin
+    valid_seen = 1'b1;
+    dc_valid   = dc;
+  end
+  always @(negedge ph2e) begin : model_check
+    real want, sigma;
+    #0.001;
+    if (valid_seen) begin
+      want  = dc_valid * m.VEX / m.C_A;
+      sigma = $sqrt((m.C_TOT * m.SIGMA_W) ** 2 + m.SIGMA_QH ** 2) / m.C_A;
+      model_samples++;
+      if ((vout - want > 6.0 * sigma + 1e-3 * (want < 0 ? -want : want))
+          || (want - vout > 6.0 * sigma + 1e-3 * (want < 0 ? -want : want)))
+        model_errors++;
+    end
+    valid_seen = 1'b0;
+  end
 
   always #(TICK / 2) clk = ~clk;
 
@@ -117,9 +152,9 @@ module sequencer_tb;
     #1;
     if (!reset_state_ok()) pattern_errors++;
 
-    // release, warm-up of 32 samples, then two whole chop periods (16 samples)
+    // release, warm-up of 32 samples, then six whole chop periods
     release_reset;
-    for (int s = 0; s < 48; s++) check_sample(s);
+    for (int s = 0; s < 80; s++) check_sample(s);
 
     // rst_n asserted in each of the 16 ticks of a sample, at three places in the tick
     for (int place = 0; place < 3; place++) begin
@@ -148,6 +183,8 @@ module sequencer_tb;
     $display("pattern_errors = %0d", pattern_errors);
     $display("valid_errors = %0d", valid_errors);
     $display("unknown_ticks = %0d", unknown_ticks);
+    $display("model_samples = %0d", model_samples);
+    $display("model_errors = %0d", model_errors);
     $finish;
   end
 endmodule

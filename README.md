@@ -6,11 +6,12 @@ is a fully differential switched-capacitor charge amplifier with chopper-stabili
 double sampling: 500 kHz sampling, 62.5 kHz chopping with chop edges only in reset, 0.9 mV/fF of
 C1 - C2, and a target of 60 aF rms in 1 kHz with 5 pF of parasitics per side.
 
-This is the second step, not finished: the blocks run on the real bias and CMFB at every corner,
-the core (chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in
-every bench that instantiates it, and its own sign-off passes; what is still missed or not built
-(the OTA's DC gain at ff_cold and noise at ss_hot, the architecture's 50 aF noise budget at the
-hot corners, the model, the sequencer's reset test and flow, the datasheet) is listed in
+This is the third step: the blocks run on the real bias and CMFB at every corner, the core
+(chop_in, ota, chop_out, cmfb) is drawn in Magic Tcl and its extraction is simulated in every
+bench that instantiates it, a real-number SystemVerilog model (`model/maucap.sv`) carries gain,
+static nonlinearity, offset and noise from block simulations at each corner, the sequencer is
+checked in Icarus (reset test and the model driven by it) and placed and routed by the stock
+OpenROAD flow, and `doc/datasheet.md` is the datasheet. What is still missed is listed in
 `signoff/pending`. The results below are from the `.ci/run` that the results section names.
 
 ## Block diagram
@@ -43,15 +44,17 @@ hot corners, the model, the sequencer's reset test and flow, the datasheet) is l
 | phases | `xschem/phases.sch` | true and complement drivers of ph1, ph1e, ph2, ph2e, chop, init |
 | core | `spice/core.spice`, `layout/core.tcl` | chop_in + ota + chop_out + cmfb; drawn in Magic Tcl (common-centroid input pair with dummies, interdigitated cascodes, sinks and sources, mirrored choppers and CMFB, guard rings), 62.5 x 147 um |
 | readout | `spice/readout.spice` | core + ctn + bias + phases: the whole analog circuit |
-| sequencer | `rtl/sequencer.sv` | the phase sequencer, synthesisable SystemVerilog |
+| sequencer | `rtl/sequencer.sv`, `flow/` | the phase sequencer, synthesisable SystemVerilog; the stock ORFS flow on sky130hd (`flow/run.sh`) |
+| model | `model/maucap.sv` | the readout as a real-number model, one output a sample from the sequencer's phases |
 | budget | `budget/` | the noise budget (closed forms and their series), sizing table, plot |
 
 ## Set-up and use
 
 The project needs the tools of this machine's image: ngspice 45, xschem, Icarus Verilog, Yosys,
-Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and **`signoff`, the project's sign-off
+OpenROAD with ORFS under `$FLOW_HOME`, Magic, Netgen, KLayout (and `$PYTHON_EXE`, a Python with
+its klayout module), the SKY130 kit under `$PDK_ROOT`, and **`signoff`, the project's sign-off
 command**. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every
-failure is on the pending list (`signoff/pending`), which this step still has.
+failure is on the pending list (`signoff/pending`).
 
 Two commands do all the set-up on a fresh machine:
 
