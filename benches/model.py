@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+"""The model bench: characterise the readout's blocks at the corner, run the real-number model
+(model/maucap.sv) in Icarus, and set its gain against the transistors' (a command bench).
+
+Block simulations, each one ngspice run on sign-off's header and the cells' netlists, in
+$SIGNOFF_DIR:
+  caps       every cap_mim_m3_1 size of the ctn netlist at the corner's MIM model (.ac at 1 kHz):
+             C_A, C_R, C_CDS per side; C_0 = the bench's 2 pF sensor + C_R + 5 pF parasitics
+  ota        the OTA's static transfer in ph2 (benches/lib/ota_open.spice and model_ota.spice):
+             its input error against the differential output, fitted by a fifth-order polynomial
+  noise      the resolution bench's deck (benches/resolution.sp) and post: S_no, f_c, bw1 and the
+             OTA's input capacitance, through the budget's own resolution function (budget.mdc)
+             into one ph2 sample's noise and the charge held when S_B opens, per sample
+  injection  the readout at C1 = C2 for one chop period (benches/lib/model_injection.spice): the
+             offset left after CDS, its mean and its part that follows the chop state
+The parameters go into $SIGNOFF_DIR/maucap_params.svh, which model/maucap_tb.sv includes. Model
+records, one sample a line: two static levels of C1 - C2 (-0.5 and +0.5 pF, noise off, the mean
+of one chop period each), a +-0.45 pF and a +-0.5 pF sine and no signal (noise on, seed 1),
+65536 samples each. The transistors' gain comes from a readout staircase of the same two levels
+(benches/readout_levels.py, run_levels), the gain bench's definition.
+
+Spectra: 4-term Blackman-Harris window, coherent sine of 29 cycles in the record (221.25 Hz), in
+band 0 to 1 kHz; the signal is its bin +-4, DC bins 0 to 3 are left out, and the in-band noise
+(and distortion) is the mean of the other in-band bins over the whole band.
+
+Prints `name = number`: sndr_db, dr_db, gain_match_pct (100 (model gain / transistor gain - 1)),
+gain_model_mv_per_ff, gain_readout_mv_per_ff, mdc_model_af (the no-signal record's in-band noise
+over the model's gain), mdc_af (the resolution estimate it was drawn from), c_a_pf, c_r_pf,
+c_cds_pf, c_in_pf, ota_a0_db, ota_fit_uv, offset_uv, offset_chop_uv.
+Writes model_spectrum.dat (the +-0.45 pF record's spectrum) for `make model-plot`.
+Exits non-zero when a simulation fails or leaves a figure out.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicerun import ROOT, BenchError, env, run, source  # noqa: E402
+from readout_levels import run_levels  # noqa: E402
+
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from budget import design  # noqa: E402
+from budget.resolution import mdc  # noqa: E402
+import resolution_post  # noqa: E402
+
+C_SENSOR = 2e-12        # the bench's C1, C2 at rest
+C_P = 5e-12             # parasitics per side
+T_S, BW, F_CHOP = design.T_S, design.BW, design.F_CHOP
+FS = 1.0 / T_S
+N_REC = 65536           # samples in a spectral record
+CYCLES = 29             # sine cycles in it: 221.25 Hz
+SIG_BINS = 4            # the window's main lobe, each side
+DC_BINS = 4             # bins 0 to 3
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# ctn's MIM by the nodes they join: (side p, side n)
+ROLES = {"c_a": (("senp", "outn"), ("senn", "outp")),
+         "c_r": (("senp", "refd"), ("senn", "refd")),
+         "c_cds": (("senp", "bp"), ("senn", "bn"))}
+
+
+def body_of(rel):
+    """A deck's lines without its title and .end, for a command bench's own run."""
+    lines = source(rel).splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{rel} does not end with .end")
+    return lines[1:-1]
+
+
+# ---------------------------------------------------------------- capacitors
+def ctn_mims(netlist):
+    """The ctn's cap_mim_m3_1 instances: list of (node a, node b, w, l, count)."""
+    with open(netlist) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    m = re.search(r"^\.subckt ctn\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"{netlist} has no .subckt ctn")
+    out = []
+    for line in m.group(0).splitlines():
+        tok = line.split()
+        if len(tok) < 4 or not tok[0].lower().startswith("x") or tok[3] != MIM:
+            continue
+        par = dict(t.lower().split("=", 1) for t in tok[4:] if "=" in t)
+        try:
+            w, l = float(par["w"]), float(par["l"])
+            count = float(par.get("mf", 1)) * float(par.get("m", 1))
+        except (KeyError, ValueError):
+            raise BenchError(f"ctn: cannot read the size of '{line.strip()}'") from None
+        out.append((tok[1].lower(), tok[2].lower(), w, l, count))
+    if not out:
+        raise BenchError(f"{netlist}: the ctn has no {MIM}")
+    return out
+
+
+def mim_caps(work, header, netlist):
+    """C_A, C_R, C_CDS (F, the mean of the two sides) at the corner's MIM model."""
+    mims = ctn_mims(netlist)
+    sizes = sorted({(w, l) for _, _, w, l, _ in mims})
+    body = []
+    for i, (w, l) in enumerate(sizes):
+        body += [f"xk{i} k{i} 0 {MIM} W={w:g} L={l:g} MF=1 m=1", f"vk{i} k{i} 0 dc 0 ac 1"]
+    body += [".control", "set num_threads=1", "set numdgt=9", "ac lin 1 1k 1k"]
+    for i in range(len(sizes)):
+        body += [f"let c{i} = mean(mag(i(vk{i})) / (2*pi*frequency))",
+                 f'echo "c_unit_{i} = $&c{i}"']
+    body += [".endc"]
+    got = run(work, "model_caps", "Maucap model: the ctn's MIM sizes at the corner", header,
+              netlist, body, [f"c_unit_{i}" for i in range(len(sizes))])
+    unit = {s: got[f"c_unit_{i}"] for i, s in enumerate(sizes)}
+    caps = {}
+    for role, sides in ROLES.items():
+        per_side = []
+        for a, b in sides:
+            c = sum(n * unit[(w, l)] for x, y, w, l, n in mims if {x, y} == {a, b})
+            if c <= 0.0:
+                raise BenchError(f"ctn: no MIM between {a} and {b} ({role})")
+            per_side.append(c)
+        if abs(per_side[0] - per_side[1]) > 1e-3 * per_side[0]:
+            raise BenchError(f"ctn: {role} differs between the sides: {per_side}")
+        caps[role] = sum(per_side) / 2.0
+    return caps
+
+
+# ---------------------------------------------------------------- OTA
+def ota_curve(work, header, netlist):
+    """The OTA's input error e(v) = vid(v) - vid(0) for differential outputs v within +-0.75 V:
+    returns the coefficients E1..E5 of e(v) = E1 v + ... + E5 v^5 and the fit's worst residual."""
+    body = ([source("spice/core.spice"), source("benches/lib/core_dc.spice"),
+             source("benches/lib/ota_open.spice"),
+             "xdut inp inn outp outn vcm vbp vcp vcn vbn vbcm vdd 0 core_dc phase=2 chop=0",
+             source("benches/lib/model_ota.spice")])
+    n = 25
+    wanted = [f"ota_{k}_{i}" for i in range(n) for k in ("vid", "vod")]
+    got = run(work, "model_ota", "Maucap model: the OTA's static transfer in ph2", header,
+              netlist, body, wanted)
+    vid = np.array([got[f"ota_vid_{i}"] for i in range(n)])
+    vod = np.array([got[f"ota_vod_{i}"] for i in range(n)])
+    if np.any(np.diff(vod) <= 0.0):
+        raise BenchError("model_ota: the OTA's output does not rise with its input")
+    if vod[0] > -0.6 or vod[-1] < 0.6:
+        raise BenchError(f"model_ota: the sweep reached only {vod[0]:.3f} to {vod[-1]:.3f} V")
+    vid0 = float(np.interp(0.0, vod, vid))
+    use = np.abs(vod) <= 0.75
+    if use.sum() < 10:
+        raise BenchError("model_ota: fewer than 10 points within +-0.75 V")
+    x, e = vod[use], vid[use] - vid0
+    basis = np.vstack([x ** k for k in range(1, 6)]).T
+    coef, *_ = np.linalg.lstsq(basis, e, rcond=None)
+    resid = float(np.max(np.abs(basis @ coef - e)))
+    if coef[0] <= 0.0:
+        raise BenchError(f"model_ota: the fitted small-signal error {coef[0]!r} is not positive")
+    return list(coef), resid
+
+
+# ---------------------------------------------------------------- noise
+def noise(work, header, netlist, temp_c, vex, caps):
+    """Per-sample noise: the ph2 sample at the OTA's input (V rms) and the held charge (C rms),
+    from the resolution deck and post through budget.mdc with this corner's capacitors."""
+    rdir = os.path.join(work, "resolution")
+    os.makedirs(rdir, exist_ok=True)
+    got = run(rdir, "run", "Maucap model: the resolution bench's .op, .ac and .noise", header,
+              netlist, body_of("benches/resolution.sp"),
+              ["fc_hz", "bw1_hz", "inv_beta_ph2", "c_a_pf"])
+    try:
+        fig = resolution_post.figures(rdir, temp_c, vex)
+    except resolution_post.PostError as err:
+        raise BenchError(f"resolution post: {err}") from None
+    c_in = fig["c_in_pf"] * 1e-12
+    c_0 = C_SENSOR + caps["c_r"] + C_P
+    r = mdc((fig["sno_nv"] * 1e-9) ** 2, got["fc_hz"], got["bw1_hz"], temp_c + design.ZERO_C,
+            caps["c_a"], c_0, caps["c_cds"], c_in, vex, T_S, F_CHOP, BW)
+    share = 2.0 * BW * T_S          # in-band share of a sequence white from sample to sample
+    c_tot = r["c_tot_pf"] * 1e-12
+    sigma_w = r["ph2_af"] * 1e-18 * vex / c_tot / math.sqrt(share)
+    sigma_qh = r["held_af"] * 1e-18 * vex / math.sqrt(share)
+    return {"c_in": c_in, "sigma_w": sigma_w, "sigma_qh": sigma_qh, "mdc_af": r["mdc_af"],
+            "mdc_res_af": fig["mdc_af"]}
+
+
+# ---------------------------------------------------------------- offset
+def injection(work, header, netlist):
+    """The offset left after CDS at C1 = C2: (mean over a chop period, the part that follows
+    the chop state, + in chop state 0), V at the output."""
+    body = [source("spice/core.spice"), source("spice/readout.spice"),
+            source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
+            "xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout",
+            source("benches/lib/model_injection.spice")]
+    wanted = [f"inj_{k}_{i}" for i in range(8) for k in ("v", "chop")]
+    got = run(work, "model_injection", "Maucap model: injection, the readout at C1 = C2",
+              header, netlist, body, wanted)
+    v = np.array([got[f"inj_v_{i}"] for i in range(8)])
+    s = np.array([1.0 if got[f"inj_chop_{i}"] < 0.5 else -1.0 for i in range(8)])
+    if s.sum() != 0.0:
+        raise BenchError(f"model_injection: the samples are not one whole chop period ({s})")
+    return float(v.mean()), float(np.mean(v * s))
+
+
+# ---------------------------------------------------------------- the model in Icarus
+def write_params(path, corner, caps, coef, nz, v_os, v_os_chop, vex):
+    vals = [("P_C_A", caps["c_a"]), ("P_C_R", caps["c_r"]), ("P_C_CDS", caps["c_cds"]),
+            ("P_C_S", C_SENSOR), ("P_C_P", C_P), ("P_C_IN", nz["c_in"]), ("P_VEX", vex)]
+    vals += [(f"P_E{k + 1}", c) for k, c in enumerate(coef)]
+    vals += [("P_V_OS", v_os), ("P_V_OS_CHOP", v_os_chop), ("P_SIGMA_W", nz["sigma_w"]),
+             ("P_SIGMA_QH", nz["sigma_qh"])]
+    with open(path, "w") as f:
+        f.write(f"// Maucap model at {corner}, from the model bench's block simulations\n")
+        for name, value in vals:
+            if not math.isfinite(value):
+                raise BenchError(f"parameter {name} is {value!r}")
+            f.write(f"localparam real {name} = {value:.12e};\n")
+
+
+def compile_model(work):
+    """Two images of the model's bench: noise on (seed 1) and off."""
+    srcs = [os.path.join(ROOT, p) for p in ("model/maucap.sv", "rtl/sequencer.sv",
+                                            "model/maucap_tb.sv")]
+    images = {}
+    for name, noise_on in (("noisy", 1), ("quiet", 0)):
+        image = os.path.join(work, f"maucap_{name}.vvp")
+        cmd = ["iverilog", "-g2012", "-Wall", "-I", work, "-s", "maucap_tb",
+               f"-Pmaucap_tb.NOISE={noise_on}", "-Pmaucap_tb.SEED=1", "-o", image, *srcs]
+        done = subprocess.run(cmd, capture_output=True, text=True)
+        if done.returncode != 0 or done.stderr.strip():
+            raise BenchError(f"iverilog failed (exit {done.returncode}): {done.stderr.strip()}")
+        images[name] = image
+    return images
+
+
+def record(work, image, name, dc_f, amp_f, freq_hz, samples):
+    """Runs the model's bench; returns (vout, chop) arrays of SAMPLES samples."""
+    out = os.path.join(work, f"model_{name}.txt")
+    cmd = ["vvp", "-n", image, f"+dc_f={dc_f!r}", f"+amp_f={amp_f!r}", f"+freq_hz={freq_hz!r}",
+           f"+samples={samples}", f"+out={out}"]
+    log = os.path.join(work, f"model_{name}.log")
+    with open(log, "w") as f:
+        done = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=work)
+    with open(log) as f:
+        text = f.read()
+    if done.returncode != 0 or "error" in text.lower() or "$finish called" not in text:
+        raise BenchError(f"model run {name} failed (exit {done.returncode}); see {log}")
+    try:
+        data = np.loadtxt(out, ndmin=2)
+    except ValueError as err:
+        raise BenchError(f"{out}: {err}") from None
+    if data.shape != (samples, 2) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{out}: expected {samples} finite lines of 'vout chop'")
+    return data[:, 0], data[:, 1]
+
+
+def bin_powers(x):
+    """Mean-square power in each one-sided bin under a 4-term Blackman-Harris window."""
+    n = len(x)
+    t = np.arange(n) / n
+    w = (0.35875 - 0.48829 * np.cos(2 * np.pi * t) + 0.14128 * np.cos(4 * np.pi * t)
+         - 0.01168 * np.cos(6 * np.pi * t))
+    spec = np.fft.rfft(x * w)
+    return 2.0 * np.abs(spec) ** 2 / (n * np.sum(w ** 2))
+
+
+def band_split(p, sig_bin=None):
+    """(signal power, in-band noise and distortion power) of bin powers P."""
+    n_band = int(BW * N_REC / FS)            # bins 1 .. n_band lie within 0 to BW
+    keep = np.zeros(len(p), bool)
+    keep[DC_BINS:n_band + 1] = True
+    sig = 0.0
+    if sig_bin is not None:
+        lobe = slice(sig_bin - SIG_BINS, sig_bin + SIG_BINS + 1)
+        sig = float(np.sum(p[lobe]))
+        keep[lobe] = False
+    noise = float(np.mean(p[keep])) * n_band
+    return sig, noise
+
+
+def main():
+    work = env("SIGNOFF_DIR")
+    corner = env("SIGNOFF_CORNER")
+    with open(env("SIGNOFF_HEADER")) as f:
+        header = f.read()
+    netlist = env("SIGNOFF_NETLIST")
+    temp_c = float(env("SIGNOFF_TEMP"))
+    vex = float(env("SIGNOFF_VEX"))
+
+    caps = mim_caps(work, header, netlist)
+    coef, fit = ota_curve(work, header, netlist)
+    nz = noise(work, header, netlist, temp_c, vex, caps)
+    v_os, v_os_chop = injection(work, header, netlist)
+    write_params(os.path.join(work, "maucap_params.svh"), corner, caps, coef, nz, v_os,
+                 v_os_chop, vex)
+    images = compile_model(work)
+
+    # gain: the mean of one chop period at each level, as the gain bench takes it
+    levels = [float(np.mean(record(work, images["quiet"], f"level{i}", x, 0.0, 0.0, 8)[0]))
+              for i, x in enumerate((-0.5e-12, 0.5e-12))]
+    gain_model = levels[1] - levels[0]          # V over 1000 fF, in mV/fF
+    f_in = CYCLES * FS / N_REC
+    v_sine, _ = record(work, images["noisy"], "sine", 0.0, 0.45e-12, f_in, N_REC)
+    v_full, _ = record(work, images["noisy"], "full", 0.0, 0.5e-12, f_in, N_REC)
+    v_idle, _ = record(work, images["noisy"], "idle", 0.0, 0.0, 0.0, N_REC)
+    p_sine = bin_powers(v_sine)
+    sig, nd = band_split(p_sine, CYCLES)
+    fs_sig, _ = band_split(bin_powers(v_full), CYCLES)
+    _, idle = band_split(bin_powers(v_idle))
+    with open(os.path.join(work, "model_spectrum.dat"), "w") as f:
+        f.write(f"# Maucap model at {corner}: +-0.45 pF sine at {f_in:.6g} Hz, {N_REC} samples"
+                f" at {FS:g} Hz, 4-term Blackman-Harris; frequency (Hz), bin power (V^2)\n")
+        for k in range(1, len(p_sine)):
+            f.write(f"{k * FS / N_REC:.6g} {p_sine[k]:.6e}\n")
+
+    here = run_levels(work, "readout", header, netlist, [-0.5e-12, 0.5e-12])
+    gain_tr = here[1]["level_v"] - here[0]["level_v"]
+
+    figures = {
+        "sndr_db": 10.0 * math.log10(sig / nd),
+        "dr_db": 10.0 * math.log10(fs_sig / idle),
+        "gain_match_pct": 100.0 * (gain_model / gain_tr - 1.0),
+        "gain_model_mv_per_ff": gain_model,
+        "gain_readout_mv_per_ff": gain_tr,
+        "mdc_model_af": math.sqrt(idle) / (gain_model * 1e12) * 1e18,
+        "mdc_af": nz["mdc_af"],
+        "c_a_pf": caps["c_a"] * 1e12,
+        "c_r_pf": caps["c_r"] * 1e12,
+        "c_cds_pf": caps["c_cds"] * 1e12,
+        "c_in_pf": nz["c_in"] * 1e12,
+        "ota_a0_db": -20.0 * math.log10(coef[0]),
+        "ota_fit_uv": fit * 1e6,
+        "offset_uv": v_os * 1e6,
+        "offset_chop_uv": v_os_chop * 1e6,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value!r}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 1:
+        print("usage: model.py (run by signoff as the model bench)", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main()
+    except (BenchError, OSError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        sys.exit(1)
