@@ -18,7 +18,8 @@ XHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp clean
+.PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp clean \
+        model-run model-plot model-long model-sine
 all: netlist rtl plot layout
 
 # The budget's plot of minimum detectable capacitance against parasitics (generated, committed).
@@ -87,6 +88,29 @@ staircase: netlist rtl layout
 # The readout's start-up from a 1 ms vdd ramp, outside CI (a 1.1 ms transient at tt).
 slow-ramp: netlist rtl layout
 	signoff sim signoff/slow_ramp.toml readout_startup_slow --corner tt --out build/slow_ramp
+
+# The model, outside CI: the model bench at tt into build/model (its run folder and the run's
+# date and commit in build/model/stamp), the datasheet's spectrum from it, the model's spectra over
+# 2^20 samples from its parameters, and a one-cycle sine of 512 samples on the transistors against
+# the model (signoff/model_sine.toml, about half an hour on one core). doc/model.md holds the results.
+MODEL_RUN := build/model
+MODEL_TT := $(MODEL_RUN)/spec/model/tt
+model-run: netlist rtl layout
+	signoff sim signoff/maucap.toml model --corner tt --out $(MODEL_RUN)
+	@echo "signoff sim of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(MODEL_RUN)/stamp
+
+model-plot:
+	@test -f $(MODEL_TT)/model_spectrum.dat -a -f $(MODEL_RUN)/stamp || \
+	  { echo "model-plot: no model run in $(MODEL_RUN): make model-run first"; exit 1; }
+	$(PYTHON) model/spectrum_plot.py $(MODEL_TT)/model_spectrum.dat "$$(cat $(MODEL_RUN)/stamp)" doc/model_spectrum.png
+
+model-long:
+	@test -f $(MODEL_TT)/maucap_params.svh || \
+	  { echo "model-long: no model run in $(MODEL_RUN): make model-run first"; exit 1; }
+	$(PYTHON) benches/model.py long $(MODEL_TT) 1048576
+
+model-sine: netlist rtl layout
+	signoff sim signoff/model_sine.toml model_sine --corner tt --out build/model_sine
 
 # The README's results section, regenerated from the last sign-off run's report.
 results:

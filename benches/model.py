@@ -135,12 +135,18 @@ def ota_curve(work, header, netlist):
              source("benches/lib/ota_open.spice"),
              "xdut inp inn outp outn vcm vbp vcp vcn vbn vbcm vdd 0 core_dc phase=2 chop=0",
              source("benches/lib/model_ota.spice")])
-    n = 25
-    wanted = [f"ota_{k}_{i}" for i in range(n) for k in ("vid", "vod")]
-    got = run(work, "model_ota", "Maucap model: the OTA's static transfer in ph2", header,
-              netlist, body, wanted)
-    vid = np.array([got[f"ota_vid_{i}"] for i in range(n)])
-    vod = np.array([got[f"ota_vod_{i}"] for i in range(n)])
+    run(work, "model_ota", "Maucap model: the OTA's static transfer in ph2", header, netlist,
+        body, [])
+    path = os.path.join(work, "model_ota_points.txt")
+    try:
+        with open(path) as f:
+            rows = [line.split() for line in f if not line.startswith("*")]
+        pts = np.array([[float(a), float(b)] for a, b in rows])
+    except (OSError, ValueError):
+        raise BenchError(f"{path}: not lines of 'vid vod'") from None
+    if pts.shape != (25, 2) or not np.all(np.isfinite(pts)):
+        raise BenchError(f"{path}: expected 25 finite points, got {len(pts)}")
+    vid, vod = pts[:, 0], pts[:, 1]
     if np.any(np.diff(vod) <= 0.0):
         raise BenchError("model_ota: the OTA's output does not rise with its input")
     if vod[0] > -0.6 or vod[-1] < 0.6:
@@ -264,8 +270,8 @@ def bin_powers(x):
 
 
 def band_split(p, sig_bin=None):
-    """(signal power, in-band noise and distortion power) of bin powers P."""
-    n_band = int(BW * N_REC / FS)            # bins 1 .. n_band lie within 0 to BW
+    """(signal power, in-band noise and distortion power) of the bin powers P of a record."""
+    n_band = int(BW * 2 * (len(p) - 1) / FS)     # bins 1 .. n_band lie within 0 to BW
     keep = np.zeros(len(p), bool)
     keep[DC_BINS:n_band + 1] = True
     sig = 0.0
@@ -277,51 +283,42 @@ def band_split(p, sig_bin=None):
     return sig, noise
 
 
-def main():
-    work = env("SIGNOFF_DIR")
-    corner = env("SIGNOFF_CORNER")
-    with open(env("SIGNOFF_HEADER")) as f:
-        header = f.read()
-    netlist = env("SIGNOFF_NETLIST")
-    temp_c = float(env("SIGNOFF_TEMP"))
-    vex = float(env("SIGNOFF_VEX"))
+def model_figures(work, images, n_rec, corner, spectrum_file=None):
+    """The model's gain (mV/fF, noise off), SNDR and DR (dB) and its mdc (aF) from records of
+    N_REC samples; a coherent sine of an odd number of cycles near 221 Hz."""
+    levels = [float(np.mean(record(work, images["quiet"], f"level{i}", x, 0.0, 0.0, 8)[0]))
+              for i, x in enumerate((-0.5e-12, 0.5e-12))]
+    gain = levels[1] - levels[0]          # V over 1000 fF, in mV/fF
+    cycles = 2 * int(CYCLES * n_rec / N_REC / 2) + 1
+    f_in = cycles * FS / n_rec
+    v_sine, _ = record(work, images["noisy"], "sine", 0.0, 0.45e-12, f_in, n_rec)
+    v_full, _ = record(work, images["noisy"], "full", 0.0, 0.5e-12, f_in, n_rec)
+    v_idle, _ = record(work, images["noisy"], "idle", 0.0, 0.0, 0.0, n_rec)
+    p_sine = bin_powers(v_sine)
+    sig, nd = band_split(p_sine, cycles)
+    fs_sig, _ = band_split(bin_powers(v_full), cycles)
+    _, idle = band_split(bin_powers(v_idle))
+    if spectrum_file:
+        with open(spectrum_file, "w") as f:
+            f.write(f"# Maucap model at {corner}: +-0.45 pF sine at {f_in:.6g} Hz, {n_rec} "
+                    f"samples at {FS:g} Hz, 4-term Blackman-Harris; frequency (Hz), "
+                    "bin power (V^2)\n")
+            for k in range(1, len(p_sine)):
+                f.write(f"{k * FS / n_rec:.6g} {p_sine[k]:.6e}\n")
+    return {"gain": gain, "sndr_db": 10.0 * math.log10(sig / nd),
+            "dr_db": 10.0 * math.log10(fs_sig / idle),
+            "mdc_model_af": math.sqrt(idle) / (gain * 1e12) * 1e18}
 
+
+def characterise(work, header, netlist, corner, temp_c, vex):
+    """The block simulations, the parameter file and the model's two images."""
     caps = mim_caps(work, header, netlist)
     coef, fit = ota_curve(work, header, netlist)
     nz = noise(work, header, netlist, temp_c, vex, caps)
     v_os, v_os_chop = injection(work, header, netlist)
     write_params(os.path.join(work, "maucap_params.svh"), corner, caps, coef, nz, v_os,
                  v_os_chop, vex)
-    images = compile_model(work)
-
-    # gain: the mean of one chop period at each level, as the gain bench takes it
-    levels = [float(np.mean(record(work, images["quiet"], f"level{i}", x, 0.0, 0.0, 8)[0]))
-              for i, x in enumerate((-0.5e-12, 0.5e-12))]
-    gain_model = levels[1] - levels[0]          # V over 1000 fF, in mV/fF
-    f_in = CYCLES * FS / N_REC
-    v_sine, _ = record(work, images["noisy"], "sine", 0.0, 0.45e-12, f_in, N_REC)
-    v_full, _ = record(work, images["noisy"], "full", 0.0, 0.5e-12, f_in, N_REC)
-    v_idle, _ = record(work, images["noisy"], "idle", 0.0, 0.0, 0.0, N_REC)
-    p_sine = bin_powers(v_sine)
-    sig, nd = band_split(p_sine, CYCLES)
-    fs_sig, _ = band_split(bin_powers(v_full), CYCLES)
-    _, idle = band_split(bin_powers(v_idle))
-    with open(os.path.join(work, "model_spectrum.dat"), "w") as f:
-        f.write(f"# Maucap model at {corner}: +-0.45 pF sine at {f_in:.6g} Hz, {N_REC} samples"
-                f" at {FS:g} Hz, 4-term Blackman-Harris; frequency (Hz), bin power (V^2)\n")
-        for k in range(1, len(p_sine)):
-            f.write(f"{k * FS / N_REC:.6g} {p_sine[k]:.6e}\n")
-
-    here = run_levels(work, "readout", header, netlist, [-0.5e-12, 0.5e-12])
-    gain_tr = here[1]["level_v"] - here[0]["level_v"]
-
     figures = {
-        "sndr_db": 10.0 * math.log10(sig / nd),
-        "dr_db": 10.0 * math.log10(fs_sig / idle),
-        "gain_match_pct": 100.0 * (gain_model / gain_tr - 1.0),
-        "gain_model_mv_per_ff": gain_model,
-        "gain_readout_mv_per_ff": gain_tr,
-        "mdc_model_af": math.sqrt(idle) / (gain_model * 1e12) * 1e18,
         "mdc_af": nz["mdc_af"],
         "c_a_pf": caps["c_a"] * 1e12,
         "c_r_pf": caps["c_r"] * 1e12,
@@ -332,18 +329,130 @@ def main():
         "offset_uv": v_os * 1e6,
         "offset_chop_uv": v_os_chop * 1e6,
     }
+    return compile_model(work), figures
+
+
+def sine_fit(v, cycles):
+    """Least-squares sine of CYCLES cycles over the record: (amplitude, residual rms)."""
+    k = np.arange(len(v))
+    ph = 2 * np.pi * cycles * k / len(v)
+    basis = np.vstack([np.sin(ph), np.cos(ph), np.ones(len(v))]).T
+    coef, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return float(np.hypot(coef[0], coef[1])), float(np.std(v - basis @ coef))
+
+
+def thd_db(v):
+    """Harmonics 2 to 5 over the fundamental of a one-cycle coherent record (no window)."""
+    p = np.abs(np.fft.rfft(v)) ** 2
+    return 10.0 * math.log10(float(np.sum(p[2:6])) / float(p[1]))
+
+
+def print_figures(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is {value!r}")
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 1:
-        print("usage: model.py (run by signoff as the model bench)", file=sys.stderr)
-        sys.exit(2)
+def signoff_env():
+    with open(env("SIGNOFF_HEADER")) as f:
+        header = f.read()
+    return (env("SIGNOFF_DIR"), header, env("SIGNOFF_NETLIST"), env("SIGNOFF_CORNER"),
+            float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VEX")))
+
+
+def bench():
+    """The model bench (sign-off's rows sndr, model_gain, dynamic_range)."""
+    work, header, netlist, corner, temp_c, vex = signoff_env()
+    images, figures = characterise(work, header, netlist, corner, temp_c, vex)
+    m = model_figures(work, images, N_REC, corner, os.path.join(work, "model_spectrum.dat"))
+    here = run_levels(work, "readout", header, netlist, [-0.5e-12, 0.5e-12])
+    gain_tr = here[1]["level_v"] - here[0]["level_v"]
+    print_figures({"sndr_db": m["sndr_db"], "dr_db": m["dr_db"],
+                   "gain_match_pct": 100.0 * (m["gain"] / gain_tr - 1.0),
+                   "gain_model_mv_per_ff": m["gain"], "gain_readout_mv_per_ff": gain_tr,
+                   "mdc_model_af": m["mdc_model_af"], **figures})
+
+
+def sine(n_rec):
+    """A one-cycle +-0.45 pF sine of N_REC samples on the transistors (a moving sensor in charge
+    form) and on the model without noise, sample against sample."""
+    work, header, netlist, corner, temp_c, vex = signoff_env()
+    images, figures = characterise(work, header, netlist, corner, temp_c, vex)
+    amp, f_in = 0.45e-12, FS / n_rec
+    v_model, _ = record(work, images["quiet"], "sine1", 0.0, amp, f_in, n_rec)
+    body = [source("spice/core.spice"), source("spice/readout.spice"),
+            f".param sine_amp={amp!r} sine_f={f_in!r}", f"vnsamp nsamp 0 {n_rec}",
+            source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
+            "xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout",
+            source("benches/lib/model_sine.spice")]
+    run(work, "readout_sine", "Maucap model: a sine on the readout's transistors", header,
+        netlist, body, [])
+    path = os.path.join(work, "model_sine_tr.txt")
     try:
-        main()
+        with open(path) as f:
+            v_tr = np.array([float(line) for line in f if not line.startswith("*")])
+    except (OSError, ValueError):
+        raise BenchError(f"{path}: not lines of one number") from None
+    if v_tr.shape != (n_rec,) or not np.all(np.isfinite(v_tr)):
+        raise BenchError(f"{path}: expected {n_rec} finite samples, got {len(v_tr)}")
+    a_tr, r_tr = sine_fit(v_tr, 1)
+    a_mo, r_mo = sine_fit(v_model, 1)
+    diff = v_model - v_tr
+    print_figures({"sine_gain_match_pct": 100.0 * (a_mo / a_tr - 1.0),
+                   "amp_readout_v": a_tr, "amp_model_v": a_mo,
+                   "resid_readout_uv": r_tr * 1e6, "resid_model_uv": r_mo * 1e6,
+                   "thd_readout_db": thd_db(v_tr), "thd_model_db": thd_db(v_model),
+                   "diff_rms_uv": float(np.sqrt(np.mean(diff ** 2))) * 1e6,
+                   "diff_max_uv": float(np.max(np.abs(diff))) * 1e6, **figures})
+
+
+def long_records(run_dir, n_rec):
+    """The model's spectra over N_REC samples, from a model bench run's parameter file."""
+    params = os.path.join(run_dir, "maucap_params.svh")
+    with open(params) as f:
+        text = f.read()
+    m = re.match(r"// Maucap model at (\w+),", text)
+    if not m:
+        raise BenchError(f"{params}: not a model bench's parameter file")
+    work = os.path.join(run_dir, f"long_{n_rec}")
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "maucap_params.svh"), "w") as f:
+        f.write(text)
+    images = compile_model(work)
+    fig = model_figures(work, images, n_rec, m.group(1),
+                        os.path.join(work, "model_spectrum.dat"))
+    print_figures({"samples": n_rec, "sndr_db": fig["sndr_db"], "dr_db": fig["dr_db"],
+                   "mdc_model_af": fig["mdc_model_af"], "gain_model_mv_per_ff": fig["gain"]})
+
+
+USAGE = """usage: model.py                  the model bench (run by signoff)
+       model.py sine N           N samples of a one-cycle sine on transistors and model (signoff)
+       model.py long RUN_DIR N   the model's spectra over N samples, from RUN_DIR's parameters"""
+
+
+def samples_arg(text):
+    try:
+        n = int(text)
+    except ValueError:
+        raise BenchError(f"'{text}' is not a number of samples") from None
+    if n < 64 or n % 2:
+        raise BenchError(f"{n} samples: at least 64, and even")
+    return n
+
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    try:
+        if not args:
+            bench()
+        elif args[0] == "sine" and len(args) == 2:
+            sine(samples_arg(args[1]))
+        elif args[0] == "long" and len(args) == 3:
+            long_records(args[1], samples_arg(args[2]))
+        else:
+            print(USAGE, file=sys.stderr)
+            sys.exit(2)
     except (BenchError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 // Maucap readout as a real-number model: one output sample per ph2e fall, from the sequencer's phases.
 `timescale 1ns / 1ps
 
+// benches/model.py sets the parameters at a corner through maucap_params.svh in its run folder
 module maucap_model #(
     // capacitors (F): the ctn's MIM and the bench's sensor and parasitics
     parameter real C_A   = 1.0e-12,   // amplification, A to the opposite output
@@ -8,7 +9,7 @@ module maucap_model #(
     parameter real C_CDS = 18.0e-12,  // A to B
     parameter real C_S   = 2.0e-12,   // sensor at rest, (C1 + C2) / 2
     parameter real C_P   = 5.0e-12,   // parasitic on A
-    parameter real C_IN  = 1.0e-12,   // OTA input, per side
+    parameter real C_IN  = 0.0,       // OTA input, per side, as the ph2 loop's noise gain sees it
     parameter real VEX   = 0.9,       // excitation (V)
     // OTA: input error for a differential output v, e(v) = E1 v + E2 v^2 + ... + E5 v^5 (V),
     // in chop state 0, its offset at v = 0 taken out (CDS holds it); E1 = 1 / A_0
@@ -21,9 +22,9 @@ module maucap_model #(
     parameter real V_OS      = 0.0,
     parameter real V_OS_CHOP = 0.0,
     // noise, one draw per sample: the ph2 sample (OTA input, V rms) and the charge held when S_B
-    // opens (output side, C rms, both sides)
-    parameter real SIGMA_W  = 11.5e-6,
-    parameter real SIGMA_QH = 37.0e-15,
+    // opens (output side, C rms, both sides); the resolution bench's figures at tt
+    parameter real SIGMA_W  = 36.1e-6,
+    parameter real SIGMA_QH = 0.567e-15,
     parameter int  NOISE    = 1,        // 0: no noise
     parameter int  SEED     = 1
 ) (
@@ -70,9 +71,11 @@ module maucap_model #(
 
   initial vout = 0.0;
 
-  // reset: S_B opens with ph1, freezing the unity loop's noise and S_B's kT/C
+  // reset: chop moves only while ph1e is high; S_B opens with ph1, freezing the unity loop's
+  // noise and S_B's kT/C
+  always @(negedge ph1e) s = chop ? -1.0 : 1.0;
+
   always @(negedge ph1) begin
-    s          = chop ? -1.0 : 1.0;
     q_held     = 0.0;
     if (NOISE) q_held = normal(SIGMA_QH);
     reset_done = !init;

@@ -22,7 +22,7 @@ while k < 8
   meas tran vch find v(chop) when v(ph2e)=$&vh fall=$&fall > /dev/null
   * a failed meas leaves its name undefined here, which stops the deck with an error
   let d = vsp - vsn
-  let state = vch > vh
+  let state = vch gt vh
   echo "inj_v_$&k = $&d"
   echo "inj_chop_$&k = $&state"
   unlet vsp
