@@ -96,8 +96,9 @@ slow-ramp: netlist rtl layout
 MODEL_RUN := build/model
 MODEL_TT := $(MODEL_RUN)/spec/model/tt
 model-run: netlist rtl layout
-	signoff sim signoff/maucap.toml model --corner tt --out $(MODEL_RUN)
-	@echo "signoff sim of $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(MODEL_RUN)/stamp
+	start="$$(date -u '+%Y-%m-%d %H:%M')"; \
+	signoff sim signoff/maucap.toml model --corner tt --out $(MODEL_RUN) && \
+	echo "signoff sim of $$start UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(MODEL_RUN)/stamp
 
 model-plot:
 	@test -f $(MODEL_TT)/model_spectrum.dat -a -f $(MODEL_RUN)/stamp || \

@@ -1,7 +1,9 @@
-"""The model's output spectrum from a model bench run (model_spectrum.dat), as a PNG for the datasheet.
+"""The model's output spectrum from a model bench run (model_spectrum.dat, and the SNDR and DR in
+command.log beside it), as a PNG for the datasheet.
 
     python3 model/spectrum_plot.py RUN/model_spectrum.dat "run of ... UTC on commit ..." OUT.png
 """
+import os
 import re
 import sys
 
@@ -35,15 +37,30 @@ def read(path):
     return first[2:].strip(), data[:, 0], data[:, 1]
 
 
+def figure(log, name):
+    """One 'name = number' line of the run's command.log."""
+    try:
+        with open(log) as f:
+            found = re.findall(rf"^{name} = (\S+)$", f.read(), re.M)
+        if len(found) != 1:
+            raise PlotError(f"{log}: {len(found)} lines '{name} = ...'; expected one")
+        return float(found[0])
+    except (OSError, ValueError) as err:
+        raise PlotError(f"{log}: {err}") from None
+
+
 def draw(path, stamp, out):
     what, f, p = read(path)
+    log = os.path.join(os.path.dirname(path), "command.log")
+    sndr, dr = figure(log, "sndr_db"), figure(log, "dr_db")
     m = re.search(r"at (\w+):", what)
     corner = m.group(1) if m else "?"
     dbfs = 10.0 * np.log10(np.maximum(p, 1e-30) / (FULL_SCALE_V ** 2 / 2.0))
     fig, ax = plt.subplots(figsize=(7.0, 3.6), dpi=100)
     ax.semilogx(f, dbfs, lw=0.6, color="tab:blue")
     ax.axvspan(f[0], BW, color="0.9", zorder=0)
-    ax.text(BW * 0.95, -25, "1 kHz band", ha="right", fontsize=7, color="0.3")
+    ax.text(BW * 0.95, -25, f"1 kHz band\nSNDR {sndr:.1f} dB\nDR {dr:.1f} dB", ha="right",
+            va="top", fontsize=7, color="0.3")
     ax.set_xlim(f[0], f[-1])
     ax.set_ylim(-140, 5)
     ax.set_xlabel("frequency (Hz)")
