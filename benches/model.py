@@ -409,6 +409,7 @@ def sine(n_rec):
 
 def long_records(run_dir, n_rec):
     """The model's spectra over N_REC samples, from a model bench run's parameter file."""
+    run_dir = os.path.abspath(run_dir)
     params = os.path.join(run_dir, "maucap_params.svh")
     with open(params) as f:
         text = f.read()
@@ -422,7 +423,8 @@ def long_records(run_dir, n_rec):
     images = compile_model(work)
     fig = model_figures(work, images, n_rec, m.group(1),
                         os.path.join(work, "model_spectrum.dat"))
-    print_figures({"samples": n_rec, "sndr_db": fig["sndr_db"], "dr_db": fig["dr_db"],
+    print(f"samples = {n_rec}")
+    print_figures({"sndr_db": fig["sndr_db"], "dr_db": fig["dr_db"],
                    "mdc_model_af": fig["mdc_model_af"], "gain_model_mv_per_ff": fig["gain"]})
 
 
