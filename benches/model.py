@@ -366,6 +366,11 @@ def bench():
     work, header, netlist, corner, temp_c, vex = signoff_env()
     images, figures = characterise(work, header, netlist, corner, temp_c, vex)
     m = model_figures(work, images, N_REC, corner, os.path.join(work, "model_spectrum.dat"))
+    # the model's in-band noise against the estimate it was drawn from: one record's spread is
+    # about 6 % rms, so a quarter off means the model's noise path is broken
+    if abs(m["mdc_model_af"] / figures["mdc_af"] - 1.0) > 0.25:
+        raise BenchError(f"the model's mdc, {m['mdc_model_af']:.4g} aF, is not the "
+                         f"{figures['mdc_af']:.4g} aF it was drawn from")
     here = run_levels(work, "readout", header, netlist, [-0.5e-12, 0.5e-12])
     gain_tr = here[1]["level_v"] - here[0]["level_v"]
     print_figures({"sndr_db": m["sndr_db"], "dr_db": m["dr_db"],

@@ -279,6 +279,26 @@ corner that printed them.
 - **The crossed-chopper fault no longer reached any bench.** Cause: it patched spice/core.spice,
   which the extracted core replaces. Fix: the fault patches the layout script instead.
 
+## The model
+
+- **vvp stopped with a segmentation fault at the model's first sample** (Icarus 13). Cause: a call
+  of an automatic function (the normal draw) as an operand of `?:` inside a real expression.
+  Fix: each draw is made in an `if` statement of its own.
+- **The capacitor run of the model bench stopped on "indexing a scalar".** Cause: an `.ac` of one
+  point leaves scalars, which ngspice will not index. Fix: `mean()` over the vector.
+- **The injection run wrote a file named `vh` and gave the chop pin's voltage as its state.**
+  Cause: `>` in a control line is ngspice's output redirection (`let state = vch > vh`). Fix:
+  `gt`.
+- **The OTA curve lost a point at ff_hot** ("printed no ota_vod_23", signoff sim of 2026-12-24
+  02:54 UTC). Cause: ngspice's "Starting dynamic gmin stepping" note on the standard error landed
+  inside a line of the standard output, both in one log. Fix: the 25 points go to a file of
+  their own (`echo ... >> model_ota_points.txt`).
+- **A model without the C_R term would miss the transistors' gain by -2.3 % at ss_cold and
+  +2.5 % at ff_hot** (0.06 % with it; `doc/model.md`, The C_R term). Cause: the MIM corners move
+  C_R by about 12 % against the sensor's fixed 2 pF; the common charge (C_S - C_R) vex moves the
+  summing nodes' common mode in ph2, and C1 - C2 sees that step. Fix: the model carries
+  dV_A = (C_S - C_R) vex / C_sigma from the corner's C_R, from its first cut.
+
 ## Choices that differ from the architecture
 
 - **vcm is 0.75 V, not 0.65 V.** The second step raised it as far as the tail's margin at
