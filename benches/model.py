@@ -28,6 +28,11 @@ gain_model_mv_per_ff, gain_readout_mv_per_ff, mdc_model_af (the no-signal record
 over the model's gain), mdc_af (the resolution estimate it was drawn from), c_a_pf, c_r_pf,
 c_cds_pf, c_in_pf, ota_a0_db, ota_fit_uv, offset_uv, offset_chop_uv.
 Writes model_spectrum.dat (the +-0.45 pF record's spectrum) for `make model-plot`.
+
+Outside CI: `model.py sine N` (signoff/model_sine.toml) runs a one-cycle +-0.45 pF sine of N
+samples on the readout's transistors (benches/lib/model_sine.spice, the sensor in charge form)
+and on the model without noise, sample against sample; `model.py long RUN_DIR N` runs the model's
+records over N samples from a model bench run's parameter file.
 Exits non-zero when a simulation fails or leaves a figure out.
 """
 import math
