@@ -10,7 +10,8 @@ $SIGNOFF_DIR:
              its input error against the differential output, fitted by a fifth-order polynomial
   noise      the resolution bench's deck (benches/resolution.sp) and post: S_no, f_c, bw1 and the
              OTA's input capacitance, through the budget's own resolution function (budget.mdc)
-             into one ph2 sample's noise and the charge held when S_B opens, per sample
+             into one ph2 sample's noise and the charge held when S_B opens, per sample; and A's
+             level in reset (its .op, a_cm_v)
   injection  the readout at C1 = C2 for one chop period (benches/lib/model_injection.spice): the
              offset left after CDS, its mean and its part that follows the chop state
 The parameters go into $SIGNOFF_DIR/maucap_params.svh, which model/maucap_tb.sv includes. Model
@@ -177,7 +178,7 @@ def noise(work, header, netlist, temp_c, vex, caps):
     os.makedirs(rdir, exist_ok=True)
     got = run(rdir, "run", "Maucap model: the resolution bench's .op, .ac and .noise", header,
               netlist, body_of("benches/resolution.sp"),
-              ["fc_hz", "bw1_hz", "inv_beta_ph2", "c_a_pf"])
+              ["fc_hz", "bw1_hz", "inv_beta_ph2", "c_a_pf", "a_cm_v"])
     try:
         fig = resolution_post.figures(rdir, temp_c, vex)
     except resolution_post.PostError as err:
@@ -191,7 +192,7 @@ def noise(work, header, netlist, temp_c, vex, caps):
     sigma_w = r["ph2_af"] * 1e-18 * vex / c_tot / math.sqrt(share)
     sigma_qh = r["held_af"] * 1e-18 * vex / math.sqrt(share)
     return {"c_in": c_in, "sigma_w": sigma_w, "sigma_qh": sigma_qh, "mdc_af": r["mdc_af"],
-            "mdc_res_af": fig["mdc_af"]}
+            "mdc_res_af": fig["mdc_af"], "vcm": got["a_cm_v"]}
 
 
 # ---------------------------------------------------------------- offset
@@ -215,7 +216,8 @@ def injection(work, header, netlist):
 # ---------------------------------------------------------------- the model in Icarus
 def write_params(path, corner, caps, coef, nz, v_os, v_os_chop, vex):
     vals = [("P_C_A", caps["c_a"]), ("P_C_R", caps["c_r"]), ("P_C_CDS", caps["c_cds"]),
-            ("P_C_S", C_SENSOR), ("P_C_P", C_P), ("P_C_IN", nz["c_in"]), ("P_VEX", vex)]
+            ("P_C_S", C_SENSOR), ("P_C_P", C_P), ("P_C_IN", nz["c_in"]), ("P_VEX", vex),
+            ("P_VCM", nz["vcm"])]
     vals += [(f"P_E{k + 1}", c) for k, c in enumerate(coef)]
     vals += [("P_V_OS", v_os), ("P_V_OS_CHOP", v_os_chop), ("P_SIGMA_W", nz["sigma_w"]),
              ("P_SIGMA_QH", nz["sigma_qh"])]

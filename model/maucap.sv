@@ -11,6 +11,7 @@ module maucap_model #(
     parameter real C_P   = 5.0e-12,   // parasitic on A
     parameter real C_IN  = 0.0,       // OTA input, per side, as the ph2 loop's noise gain sees it
     parameter real VEX   = 0.9,       // excitation (V)
+    parameter real VCM   = 0.75,      // A in reset (V)
     // OTA: input error for a differential output v, e(v) = E1 v + E2 v^2 + ... + E5 v^5 (V),
     // in chop state 0, its offset at v = 0 taken out (CDS holds it); E1 = 1 / A_0
     parameter real E1 = 1.0e-5,
@@ -62,6 +63,7 @@ module maucap_model #(
   endfunction
 
   real    s;         // chop state: +1 straight, -1 crossed
+  real    dc_reset;  // C1 - C2 when S_A opens: A's charge is fixed from then on
   real    q_held;    // charge frozen when S_B opens
   real    dva;       // A's common-mode step in ph2
   real    q;         // deflection charge into C_A
@@ -71,9 +73,12 @@ module maucap_model #(
 
   initial vout = 0.0;
 
-  // reset: chop moves only while ph1e is high; S_B opens with ph1, freezing the unity loop's
-  // noise and S_B's kT/C
-  always @(negedge ph1e) s = chop ? -1.0 : 1.0;
+  // reset: chop moves only while ph1e is high, and A floats from S_A's opening; S_B opens with
+  // ph1, freezing the unity loop's noise and S_B's kT/C
+  always @(negedge ph1e) begin
+    s        = chop ? -1.0 : 1.0;
+    dc_reset = dc;
+  end
 
   always @(negedge ph1) begin
     q_held     = 0.0;
@@ -91,7 +96,9 @@ module maucap_model #(
     // the common charge (C_S - C_R) vex has nowhere to go but A's common mode (the CMFB holds
     // the outputs'), and C1 - C2 sees that step too
     dva = (C_S - C_R) * VEX / C_SIGMA;
-    q   = dc * (VEX - dva);
+    // the sensor's charge with mass at vex and A at VCM + dva, less its charge at S_A's opening
+    // with mass at vss and A at VCM
+    q   = dc * (VEX - VCM - dva) + dc_reset * VCM;
     // closed loop: v = q / C_A - e(v) / beta, the OTA's error seen through the chop state
     v   = q / C_A;
     repeat (6) v = q / C_A - s * ota_error(s * v) / BETA;

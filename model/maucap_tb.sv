@@ -1,4 +1,4 @@
-// Bench of the Maucap model: the sequencer from an 8 MHz clock, C1 - C2 = DC_F + AMP_F sin(2 pi FREQ_HZ t),
+// Bench of the Maucap model: the sequencer from an 8 MHz clock, C1 - C2 = DC_F + AMP_F sin(2 pi FREQ_HZ t) at every clock edge,
 // and one line "vout chop" per sample after the warm-up (valid), SAMPLES of them, into OUT.
 //   vvp maucap_tb.vvp +dc_f=0 +amp_f=0.45e-12 +freq_hz=221.25 +samples=65536 +out=sine.txt
 `timescale 1ns / 1ps
@@ -22,7 +22,7 @@ module maucap_tb #(
 
   maucap_model #(
       .C_A(P_C_A), .C_R(P_C_R), .C_CDS(P_C_CDS), .C_S(P_C_S), .C_P(P_C_P), .C_IN(P_C_IN),
-      .VEX(P_VEX), .E1(P_E1), .E2(P_E2), .E3(P_E3), .E4(P_E4), .E5(P_E5),
+      .VEX(P_VEX), .VCM(P_VCM), .E1(P_E1), .E2(P_E2), .E3(P_E3), .E4(P_E4), .E5(P_E5),
       .V_OS(P_V_OS), .V_OS_CHOP(P_V_OS_CHOP), .SIGMA_W(P_SIGMA_W), .SIGMA_QH(P_SIGMA_QH),
       .NOISE(NOISE), .SEED(SEED)
   ) u_model (.ph1, .ph1e, .ph2, .ph2e, .chop, .init, .dc, .vout);
@@ -34,8 +34,8 @@ module maucap_tb #(
 
   always #(TICK / 2) clk = ~clk;
 
-  // the sensor moves between clock edges, away from the phases' edges
-  always @(negedge clk) dc = dc_f + amp_f * $sin(2.0 * 3.14159265358979 * freq_hz * $realtime * 1.0e-9);
+  // the sensor at every clock edge, ahead of the phases that the edge moves (flops)
+  always @(clk) dc = dc_f + amp_f * $sin(2.0 * 3.14159265358979 * freq_hz * $realtime * 1.0e-9);
 
   always @(posedge valid) in_record = 1'b1;
 
