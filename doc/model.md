@@ -14,8 +14,9 @@ specification, How each row is checked).
 | dc | in | real | C1 - C2 in farads |
 | vout | out | real | V(outp) - V(outn), updated at the fall of ph2e |
 
-The chop state is taken at the fall of ph1e (chop moves only while ph1e is high), the charge held
-by S_B at the fall of ph1, and the output at the fall of ph2e, for a sample whose reset ended with
+The chop state and C1 - C2 are taken at the fall of ph1e (chop moves only while ph1e is high, and
+A floats from S_A's opening), the charge held by S_B at the fall of ph1, and the output at the
+fall of ph2e, for a sample whose reset ended with
 init low; `init` high clears the output. Parameters (defaults: the design's nominal capacitors,
 vex = 0.9 V, an OTA of 100 dB, no offset, the resolution bench's noise at tt, noise on, seed 1):
 
@@ -25,6 +26,7 @@ vex = 0.9 V, an OTA of 100 dB, no offset, the resolution bench's noise at tt, no
 | C_S, C_P | 2, 5 pF | the sensor at rest and the parasitic on A (the bench's) |
 | C_IN | 0 | the OTA's input capacitance per side, as the ph2 loop's noise gain sees it |
 | VEX | 0.9 V | excitation |
+| VCM | 0.75 V | A's level in reset |
 | E1 .. E5 | 1e-5, 0 ... | the OTA's input error e(v) = E1 v + ... + E5 v^5 for a differential output v, chop state 0, its offset at v = 0 taken out |
 | V_OS, V_OS_CHOP | 0 | the offset left after CDS at the output: its mean, and the part that follows the chop state |
 | SIGMA_W | 36.1 uV | one ph2 sample of the OTA's noise, at its input |
@@ -32,7 +34,7 @@ vex = 0.9 V, an OTA of 100 dB, no offset, the resolution bench's noise at tt, no
 | NOISE, SEED | 1, 1 | 0 turns the noise off; the seed of `$random` |
 
 `model/maucap_tb.sv` is the model bench's testbench: the RTL sequencer on an 8 MHz clock, rst_n
-released at 1 us, C1 - C2 = dc_f + amp_f sin(2 pi f t) updated at every falling clock edge, and
+released at 1 us, C1 - C2 = dc_f + amp_f sin(2 pi f t) updated at every clock edge, and
 one line "vout chop" per sample from the first `valid` on. It includes `maucap_params.svh`, which
 the bench writes into its run folder; its own parameters NOISE and SEED are set with
 `iverilog -P`.
@@ -44,12 +46,15 @@ Per sample, with s = +1 in chop state 0 and -1 in chop state 1:
     C_0 = C_S + C_R + C_P          C_X = C_0 + C_A
     C_tot = C_X + C_IN (1 + C_X / C_CDS)        beta = C_A / C_tot
     dV_A = (C_S - C_R) vex / C_sigma            C_sigma = C_X + C_CDS C_IN / (C_CDS + C_IN)
-    q = (C1 - C2) (vex - dV_A)
+    q = (C1 - C2)|ph2e (vex - VCM - dV_A) + (C1 - C2)|ph1e VCM
     v = q / C_A - s e(s v) / beta              (six fixed-point steps)
     vout = v + V_OS + s V_OS_CHOP + (C_tot w + q_h) / C_A
     w ~ N(0, SIGMA_W) drawn at the fall of ph2e,  q_h ~ N(0, SIGMA_QH) drawn at the fall of ph1
 
-dV_A is the step of the summing nodes' common mode in ph2. Each side receives (C_side - C_R) vex;
+q is the sensor's charge in ph2 (mass at vex, A at VCM + dV_A) less its charge when S_A opens
+(mass at vss, A at VCM), with C1 - C2 at the fall of ph2e and of ph1e; for a still sensor it is
+(C1 - C2) (vex - dV_A), and for a moving one the readout's sample leans about 1 us towards S_A's
+opening. dV_A is the step of the summing nodes' common mode in ph2. Each side receives (C_side - C_R) vex;
 the common part, (C_S - C_R) vex, cannot reach the outputs, whose common mode the CMFB holds, and
 B floats, so it moves both A nodes by dV_A. C1 and C2 then see vex - dV_A instead of vex. With
 the nominal 2 pF C_R the term is zero; the MIM corners move C_R by about 12 % against the sensor's
@@ -68,6 +73,7 @@ folder; none comes from the readout run that gives the transistors' gain.
 | C_S, C_P | | the bench's 2 pF and 5 pF |
 | E1 .. E5 | model_ota | benches/lib/ota_open.spice (the OTA in ph2 on the bias block and the SC CMFB, with its ph2 load) finds vid for vod = 0 and +-0.6 V; benches/lib/model_ota.spice takes 25 .op points over 1.3 times that span; a least-squares fifth-order fit of vid(vod) - vid(0) within +-0.75 V |
 | SIGMA_W, SIGMA_QH, C_IN | resolution/run | the resolution bench's deck (benches/resolution.sp) and post (S_no, f_c, bw1, C_in) through the budget's `budget.resolution.mdc` with the corner's capacitors: one sample's share of the ph2 part and of the held part (in-band share 2 BW T_s) |
+| VCM | resolution/run | A's level in the same deck's .op (a_cm_v) |
 | V_OS, V_OS_CHOP | model_injection | the readout at C1 = C2 = 2 pF, 5 pF parasitics, samples 8 to 15 after release (one whole chop period): their mean and the part that follows the chop state |
 
 The resolution post derives C_in from the ph2 loop's noise gain; it reads 0 to 0.002 pF at the
@@ -88,8 +94,9 @@ five corners (noise gain within 0.1 % of C_X / C_A), so the model's beta is C_A 
   resolution estimate it was drawn from, the capacitors, the OTA's A_0 and fit residual, the
   offsets. `model_spectrum.dat` is the +-0.45 pF record's spectrum (`make model-plot`).
 
-The bench takes about 5 minutes a corner on one core: the readout staircase about 3, the
-injection run about 1, the Icarus records about 20 s.
+The bench takes about 5 minutes a corner on one core; at tt (2026-12-24 04:01 UTC): the OTA's 25
+operating points 46 s, the resolution deck 7 s, the injection run 55 s, the model's five records
+in Icarus 18 s, the readout staircase 2.9 minutes.
 
 ## Results
 
