@@ -1,25 +1,9 @@
 #!/usr/bin/env python3
-"""Static levels of C1 - C2 on the Maucap readout: the gain and INL benches (command benches).
+"""Static levels of C1 - C2 on the readout, one staircase transient a run (gain and inl benches).
 
-    python3 benches/readout_levels.py gain   # dC = -0.5 and +0.5 pF here, and at 1.8 V, 27 C
+    python3 benches/readout_levels.py gain   # -0.5 and +0.5 pF here, and at 1.8 V, 27 C
     python3 benches/readout_levels.py inl    # nine levels, -0.5 to +0.5 pF in 0.125 pF steps
-
-The levels of a bench share one ngspice run of the whole readout with the sequencer (d_cosim runs
-its Verilog once per process, so one transient a run) as a staircase of C1 - C2 in the bench's
-sensor: benches/lib/readout_level.spice, each level set one whole chop period before its eight
-samples, the mean differential output at the fall of ph2e over them, with 5 pF of parasitics.
-`--separate` runs each level alone instead (the staircase's check, outside sign-off). The runs use
-sign-off's header ($SIGNOFF_HEADER: models, corner, .temp, vdd) and the cells' netlists
-($SIGNOFF_NETLIST); for gain_drift the same process corner is run again with the header's
-temperature and vdd set to 27 C and 1.8 V. The runs go one after another, one thread each.
-
-Prints `name = number`:
-  gain: gain_mv_per_ff (slope between -0.5 and +0.5 pF), drift_pct (100 (gain / gain at 1.8 V,
-        27 C of this corner - 1)), gain_ref_mv_per_ff, mass_err_pct and refd_err_pct (how far the
-        drives have settled at the end of ph2, worse of the two levels)
-  inl:  inl_pct (largest distance of the nine levels from their least-squares line, in % of the
-        output over the 1 pF span), gain_mv_per_ff (the line's slope), level<i>_v
-Exits non-zero when a run fails, prints an ngspice error, or leaves a figure out.
+    python3 benches/readout_levels.py inl --separate   # one run a level (the staircase's check)
 """
 import re
 import sys
