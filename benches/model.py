@@ -1,40 +1,10 @@
 #!/usr/bin/env python3
-"""The model bench: characterise the readout's blocks at the corner, run the real-number model
-(model/maucap.sv) in Icarus, and set its gain against the transistors' (a command bench).
+"""The model bench: block simulations at the corner, the real-number model in Icarus, its gain
+against the transistors'.
 
-Block simulations, each one ngspice run on sign-off's header and the cells' netlists, in
-$SIGNOFF_DIR:
-  caps       every cap_mim_m3_1 size of the ctn netlist at the corner's MIM model (.ac at 1 kHz):
-             C_A, C_R, C_CDS per side; C_0 = the bench's 2 pF sensor + C_R + 5 pF parasitics
-  ota        the OTA's static transfer in ph2 (benches/lib/ota_open.spice and model_ota.spice):
-             its input error against the differential output, fitted by a fifth-order polynomial
-  noise      the resolution bench's deck (benches/resolution.sp) and post: S_no, f_c, bw1 and the
-             OTA's input capacitance, through the budget's own resolution function (budget.mdc)
-             into one ph2 sample's noise and the charge held when S_B opens, per sample; and A's
-             level in reset (its .op, a_cm_v)
-  injection  the readout at C1 = C2 for one chop period (benches/lib/model_injection.spice): the
-             offset left after CDS, its mean and its part that follows the chop state
-The parameters go into $SIGNOFF_DIR/maucap_params.svh, which model/maucap_tb.sv includes. Model
-records, one sample a line: two static levels of C1 - C2 (-0.5 and +0.5 pF, noise off, the mean
-of one chop period each), a +-0.45 pF and a +-0.5 pF sine and no signal (noise on, seed 1),
-65536 samples each. The transistors' gain comes from a readout staircase of the same two levels
-(benches/readout_levels.py, run_levels), the gain bench's definition.
-
-Spectra: 4-term Blackman-Harris window, coherent sine of 29 cycles in the record (221.25 Hz), in
-band 0 to 1 kHz; the signal is its bin +-4, DC bins 0 to 3 are left out, and the in-band noise
-(and distortion) is the mean of the other in-band bins over the whole band.
-
-Prints `name = number`: sndr_db, dr_db, gain_match_pct (100 (model gain / transistor gain - 1)),
-gain_model_mv_per_ff, gain_readout_mv_per_ff, mdc_model_af (the no-signal record's in-band noise
-over the model's gain), mdc_af (the resolution estimate it was drawn from), c_a_pf, c_r_pf,
-c_cds_pf, c_in_pf, ota_a0_db, ota_fit_uv, offset_uv, offset_chop_uv.
-Writes model_spectrum.dat (the +-0.45 pF record's spectrum) for `make model-plot`.
-
-Outside CI: `model.py sine N` (signoff/model_sine.toml) runs a one-cycle +-0.45 pF sine of N
-samples on the readout's transistors (benches/lib/model_sine.spice, the sensor in charge form)
-and on the model without noise, sample against sample; `model.py long RUN_DIR N` runs the model's
-records over N samples from a model bench run's parameter file.
-Exits non-zero when a simulation fails or leaves a figure out.
+    python3 benches/model.py                # a command bench (signoff)
+    python3 benches/model.py sine N         # outside CI: a one-cycle sine of N samples, transistors against the model
+    python3 benches/model.py long RUN_DIR N # outside CI: the model's records over N samples from a run's parameters
 """
 import math
 import os

@@ -1,7 +1,4 @@
-* Injection run for the model: the readout at C1 = C2 = 2 pF, 5 pF parasitics, after a warm-up of
-* 8 samples from the operating point, one whole chop period (samples 8 to 15 from release): each
-* sample's differential output and chop state at the fall of ph2e, as inj_v_<k> and inj_chop_<k>.
-* The including deck sets the supplies, the fixture and xdut.
+* Injection run for the model: the readout at C1 = C2, samples 8 to 15 after release (inj_v_<k>, inj_chop_<k>)
 .param cp=5p
 c1 mass senp 2p
 c2 mass senn 2p

@@ -1,7 +1,4 @@
-* The OTA's static transfer for the model, after benches/lib/ota_open.spice (which leaves vid_at[0..2]
-* for vod = 0, +0.6 and -0.6 V): .op at 25 inputs from 1.3 times vid_at[2] to 1.3 times vid_at[1]
-* about vid_at[0], written as lines "vid vod" (V) to model_ota_points.txt: a file of its own, since
-* the solver's notes on the standard error can cut a line of the log
+* The OTA's static transfer for the model: 25 .op points about vid_at[0], "vid vod" lines in model_ota_points.txt
 .control
 setplot const
 let nstep = 24

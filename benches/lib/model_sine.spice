@@ -1,9 +1,4 @@
-* Sine record of the readout for the model's comparison: a moving sensor, C1 and C2 = 2 pF +- sine_amp/2
-* sin(2 pi sine_f t), in charge form (q = C(t) v(mass, A) as a voltage in pC, dq/dt through 1 pF
-* into a 0 V source, a B current source from mass to A), 5 pF parasitics; from sample 32 on (after
-* the warm-up), nsamp samples of the differential output at the fall of ph2e, one a line, into
-* model_sine_tr.txt. The including deck sets sine_amp (F), sine_f (Hz), vnsamp, the supplies, the
-* fixture and xdut.
+* Sine record of the readout for the model's comparison, moving sensor in charge form, into model_sine_tr.txt
 .param cp=5p
 bq1 q1 0 v = 1e12 * (2p + 0.5 * sine_amp * sin(6.28318530717959 * sine_f * time)) * v(mass, senp)
 cq1 q1 q1d 1p
