@@ -16,8 +16,7 @@ specification, How each row is checked).
 
 The chop state and C1 - C2 are taken at the fall of ph1e (chop moves only while ph1e is high, and
 A floats from S_A's opening), the charge held by S_B at the fall of ph1, and the output at the
-fall of ph2e, for a sample whose reset ended with
-init low; `init` high clears the output. Parameters (defaults: the design's nominal capacitors,
+fall of ph2e, for a sample whose reset ended with init low; `init` high clears the output. Parameters (defaults: the design's nominal capacitors,
 vex = 0.9 V, an OTA of 100 dB, no offset, the resolution bench's noise at tt, noise on, seed 1):
 
 | Parameter | Default | What |
@@ -54,7 +53,9 @@ Per sample, with s = +1 in chop state 0 and -1 in chop state 1:
 q is the sensor's charge in ph2 (mass at vex, A at VCM + dV_A) less its charge when S_A opens
 (mass at vss, A at VCM), with C1 - C2 at the fall of ph2e and of ph1e; for a still sensor it is
 (C1 - C2) (vex - dV_A), and for a moving one the readout's sample leans about 1 us towards S_A's
-opening. dV_A is the step of the summing nodes' common mode in ph2. Each side receives (C_side - C_R) vex;
+opening.
+
+dV_A is the step of the summing nodes' common mode in ph2. Each side receives (C_side - C_R) vex;
 the common part, (C_S - C_R) vex, cannot reach the outputs, whose common mode the CMFB holds, and
 B floats, so it moves both A nodes by dV_A. C1 and C2 then see vex - dV_A instead of vex. With
 the nominal 2 pF C_R the term is zero; the MIM corners move C_R by about 12 % against the sensor's
@@ -101,9 +102,11 @@ in Icarus 18 s, the readout staircase 2.9 minutes.
 ## Results
 
 `signoff sim signoff/maucap.toml model --corner CORNER`, one corner a run beside one other
-ngspice run, on 2026-12-24: tt by `make model-run` at 03:20 UTC on commit f3de2e8 (about 5 minutes),
-ss_cold at 03:27 UTC on f3de2e8 (5.5 minutes), ss_hot at 03:33, ff_cold at 03:38 and ff_hot at
-03:43 UTC on b1c195e (5.0, 4.9 and 5.7 minutes); the bench's code is the same in both commits.
+ngspice run, on 2026-12-24, all on commit 8081f45: tt by `make model-run` at 04:01 UTC
+(5.0 minutes), ss_cold at 04:06 (6.2), ss_hot at 04:12 (5.2), ff_cold at 04:17 (5.5) and ff_hot
+at 04:23 UTC (5.6 minutes). The runs of 03:20 to 03:43 UTC on f3de2e8 and b1c195e, before the
+model took the sensor at two instants, gave the same figures (sndr at ff_hot 76.102 against
+76.101 dB; a still sensor's output is the same).
 
 | Corner | sndr_db | dr_db | gain_match_pct | model mV/fF | transistors mV/fF | mdc model aF | mdc resolution aF | A_0 dB | offset uV (chop part) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -136,20 +139,29 @@ at most.
 ## Records outside CI
 
 - `make model-long` (from the tt run of `make model-run`): the model's records over 2^20
-  samples (a sine of 465 cycles, 221.7 Hz). Run of 2026-12-24 03:29 UTC on the parameters of the
-  tt run above (4.2 minutes): sndr_db 76.68, dr_db 77.58, mdc 46.70 aF against the resolution
-  estimate's 47.22 aF (-1.1 %), gain 0.899335 mV/fF.
+  samples (a sine of 465 cycles, 221.7 Hz). Run of 2026-12-24 04:06 UTC on the parameters of
+  the tt run of 04:01 UTC on 8081f45 (5.5 minutes): sndr_db 76.68, dr_db 77.58, mdc 46.70 aF
+  against the resolution estimate's 47.22 aF (-1.1 %), gain 0.899335 mV/fF.
 - `make model-sine` (signoff/model_sine.toml): a one-cycle +-0.45 pF sine of 512 samples
   (976.6 Hz) on the readout's transistors, the sensor moving in charge form, against the model
-  without noise on the same input, sample for sample. SINE_RESULTS
+  without noise on the same input, sample for sample. Run of 2026-12-24 03:57 UTC on 8081f45
+  (32 minutes on one core): amplitude 0.40472 V on the transistors and 0.40470 V on the model
+  (-0.005 %); THD (harmonics 2 to 5) -99.7 and -106.1 dB; the residual after a fitted sine
+  3.5 and 2.7 uV rms. Sample against sample the records differ by 152 uV rms (217 uV at most):
+  the model's sine leads by 0.53 mrad, about 86 ns at 976.6 Hz, less than a tick. Before the
+  model took C1 - C2 at S_A's opening as well (run of 03:20 UTC on f3de2e8, which took it at the
+  fall of ph2e only), the lag was about 0.9 us and the difference 1573 uV rms: the readout's
+  sample holds the sensor's reset charge at vcm, so it leans towards S_A's opening.
 
 ## Fault
 
 `tests/faults/refd_gate_polarity.patch` puts ph1 on the gate of the refd drive's PMOS instead of
 ph1b: refd floats in ph1 and is fought over by both drives in ph2, so C_R cancels only part of
 the sensor's common charge. The model, built from the ctn's capacitors as drawn, keeps its gain;
-the readout's falls. In a patched copy (`make netlist`, then the model bench; 2026-12-24
-03:16 UTC on f3de2e8's benches): gain_match_pct +9.57 % at tt (transistors 0.82081 mV/fF) and
-+7.71 % at ss_cold (0.76057 mV/fF); the row model_gain fails. sndr is unchanged (76.83 dB at
-tt): the blocks' noise does not see the drive. Sign-off reruns the model bench at every corner
+the readout's falls. In a patched copy (`make netlist`, then the model bench; on 2026-12-24 at tt
+and ss_cold from 03:14 UTC on the benches of 42133fa, at ff_hot and ss_hot from 03:50 UTC on
+those of 982e944), gain_match_pct reads +9.57 % at tt (transistors 0.82081 mV/fF), +7.71 % at
+ss_cold (0.76057), +9.91 % at ss_hot (0.74542) and +9.95 % at ff_hot (0.90384): the row
+model_gain fails. sndr is unchanged (76.83 dB at tt): the blocks' noise does not see the drive.
+Sign-off reruns the model bench at every corner
 for it.
