@@ -299,6 +299,14 @@ corner that printed them.
   summing nodes' common mode in ph2, and C1 - C2 sees that step. Fix: the model carries
   dV_A = (C_S - C_R) vex / C_sigma from the corner's C_R, from its first cut.
 
+- **On a moving sensor the model's samples lagged the readout's by about 0.9 us** (a one-cycle
+  sine of 512 samples, `make model-sine` of 2026-12-24 03:20 UTC on f3de2e8: 1573 uV rms between
+  the records, amplitudes within 0.005 %). Cause: the readout's output is the sensor's charge in
+  ph2 less its charge when S_A opens (A at vcm, mass at vss), so its sample leans towards S_A's
+  opening; the model took C1 - C2 at the fall of ph2e only. Fix: the model takes C1 - C2 at the
+  fall of ph1e too and weights it by VCM (A's level, from the resolution deck's .op): 152 uV rms,
+  a lead of about 86 ns (run of 03:57 UTC on 8081f45).
+
 ## Choices that differ from the architecture
 
 - **vcm is 0.75 V, not 0.65 V.** The second step raised it as far as the tail's margin at
