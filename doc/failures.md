@@ -279,6 +279,16 @@ corner that printed them.
 - **The crossed-chopper fault no longer reached any bench.** Cause: it patched spice/core.spice,
   which the extracted core replaces. Fix: the fault patches the layout script instead.
 
+## OTA (third step)
+
+- **DC gain 74.3 dB at ff_cold (75 dB asked).** Cause: the bias's triode device under the NMOS
+  cascode replica (0.45/8) set vcn so low that the OTA's sinks sat at their saturation knee at
+  ff, -20 C: the output side's margin was 59 mV, and an ideal +30 mV on vcn in a side run gave
+  78.0 dB there and 25 mV more margin at every corner. Fix: 0.45/10: DC gain 77.97 to 81.15 dB,
+  output-side margin 83 to 126 mV, noise at ss_hot 16.01 to 16.12 nV/rtHz (`signoff sim
+  signoff/maucap.toml headroom startup cmloop ph1loop loop ota drives`, five corners, 2026-12-24
+  04:45 UTC, every other row of those benches met).
+
 ## Sequencer (third step)
 
 - **Outputs unknown after power-up (unknown_ticks = 3 with the monitors armed at the third edge,
