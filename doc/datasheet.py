@@ -17,6 +17,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from budget.plot import curves  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+import spectrum_plot  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple",
            "ff_cold": "tab:green", "ff_hot": "tab:red"}
@@ -211,6 +214,10 @@ def main():
     transfer(spec, out, a.run_name)
     mdc(spec, out, a.run_name)
     startup(spec, out, a.run_name)
+    dat = spec / "model" / "tt" / "model_spectrum.dat"
+    if not dat.is_file():
+        fail(f"missing {dat}")
+    spectrum_plot.draw(str(dat), f"{a.run_name}; made by: make datasheet", str(out / "ds_spectrum.png"))
     write_rows(run, a.run_name)
 
 
