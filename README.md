@@ -73,8 +73,9 @@ Outside CI: `make crossings` runs each block's shortest bench at three crossing 
 runs at tt; `make slow-ramp` runs the readout's start-up from a 1 ms vdd ramp at tt (row
 readout_cm_settles_slow, `signoff/slow_ramp.toml`), a 1.1 ms transient of 19 minutes on one core
 kept out of CI's time (5 samples to settle in its run of 2026-12-24 00:22 UTC on the benches of
-commit 7ef55a2). While designing, one bench at one corner:
-`signoff sim signoff/maucap.toml BENCH --corner tt`.
+commit 7ef55a2). `make flow` runs the sequencer's flow bench alone (about 2 minutes); `make model-run`,
+`model-plot`, `model-long` and `model-sine` are the model's records outside CI (`doc/model.md`).
+While designing, one bench at one corner: `signoff sim signoff/maucap.toml BENCH --corner tt`.
 
 ## Results
 
@@ -146,15 +147,12 @@ bench are in the results section above (for its first 19 minutes it shared the m
 
 ## What is open
 
-`signoff/pending` is the one list of what is not met or not built (CI prints it), each row with
-its reason and best figure: the model (rows sndr and model_gain), the sequencer's reset test
-(row sequencer_unknowns) and its OpenROAD flow (rows flow_setup_slack, flow_hold_slack,
-flow_violations), the datasheet, and the project's own figures still missed: the OTA's DC gain
-at ff_cold and its noise at ss_hot (block budgets of the architecture; the specification's rows
-that they serve are met where the results say so), and the architecture's noise budget of 50 aF
-at ss_hot and ff_hot (53.2 and 50.1 aF on the transistors; the specification's 60 aF is met).
-`doc/crossings.md` holds the crossings and what missed there, on the circuit of commit 1f0e376:
-the hold load's switch has been widened since (ctn), and the crossings were not run again.
+`signoff/pending` is the one list of what is not met (CI prints it), each row with its reason,
+best figure and records: the OTA's noise at ss_hot (a block budget of the architecture; the
+specification's mdc row, which counts that noise, is met at every corner) and the architecture's
+noise budget of 50 aF at the hot corners (the specification's 60 aF is met). `doc/crossings.md`
+holds the crossings and what missed there, on the circuit of commit 1f0e376: the hold load's
+switch and the bias's vcn have changed since, and the crossings were not run again.
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
@@ -172,6 +170,10 @@ of this one. The row is printed and gates nothing.
   (made by `make plot`).
 - `doc/crossings.md`: each block's shortest bench at the crossing corners (made by
   `make crossings`).
+- `doc/datasheet.md`: the datasheet; its rows table and curves (`doc/ds_*.png`) are made by
+  `make datasheet RUN=... RUN_NAME=...` from a sign-off run's folder.
+- `doc/model.md`: the real-number model, its parameters' block simulations, its records outside
+  CI (`make model-run`, `model-plot`, `model-long`, `model-sine`) and its fault.
 - `doc/core_layout.png`: the drawn core (made by `make doc/core_layout.png`).
 
 ![core layout](doc/core_layout.png)
