@@ -79,8 +79,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        under test; ideal parts only as DC paths behind 1e15 H.
      - Covered.
    * - R12 full scale on the cascodes' knee
-     - ``xschem/bias.sch``: vcm from a current-mode reference, flat across corners, 0.75 V;
-       ``ota`` prints the secant gain at +-0.3 V per output (row ota_swing_gain, every corner).
+     - ``xschem/bias.sch``: vcm from a current-mode reference, flat across corners, 0.75 V, and
+       vcn set so that the sinks keep their margin (triode device 0.45/10); ``ota`` prints the
+       secant gain at +-0.3 V per output (row ota_swing_gain, every corner); ``headroom`` prints
+       the output side's margin at rest and at +-0.3 V (row headroom_out, every corner).
      - Covered.
    * - R13 output CM below vcm
      - ``xschem/bias.sch``: vbcm from a replica of one OTA half; the readout's own transient
