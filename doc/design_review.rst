@@ -56,8 +56,8 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        bias_startup_fast, bias_startup_slow, every bias voltage, and vcm_level, every corner);
        ``readout_startup`` (row readout_cm_settles, 1 us ramp at every corner); the 1 ms ramp at
        tt outside CI (``make slow-ramp``, row readout_cm_settles_slow in
-       ``signoff/slow_ramp.toml``): 5 samples (at most 31) in the run of 2026-12-24 00:22 UTC
-       on the benches of commit 7ef55a2.
+       ``signoff/slow_ramp.toml``): 5 samples (at most 31) in the run of 2026-12-24 04:51 UTC
+       on the circuit of commit 80ca2e1.
      - Covered (the 1 ms readout case by that run outside CI); the rst_n release rule is in the
        Maucap datasheet, Start-up and reset.
    * - R8 entering reset mid-sample

@@ -71,9 +71,9 @@ extraction, and a layout fault), then `signoff run signoff/maucap.toml` over eve
 Outside CI: `make crossings` runs each block's shortest bench at three crossing corners
 (`doc/crossings.md`); `make staircase` runs inl's nine levels as one staircase and as nine separate
 runs at tt; `make slow-ramp` runs the readout's start-up from a 1 ms vdd ramp at tt (row
-readout_cm_settles_slow, `signoff/slow_ramp.toml`), a 1.1 ms transient of 19 minutes on one core
-kept out of CI's time (5 samples to settle in its run of 2026-12-24 00:22 UTC on the benches of
-commit 7ef55a2). `make flow` runs the sequencer's flow bench alone (about 2 minutes); `make model-run`,
+readout_cm_settles_slow, `signoff/slow_ramp.toml`), a 1.1 ms transient of about 20 minutes on one core
+kept out of CI's time (5 samples to settle in its run of 2026-12-24 04:51 to 05:15 UTC on the
+circuit of commit 80ca2e1, beside the `.ci/run` of that commit). `make flow` runs the sequencer's flow bench alone (about 2 minutes); `make model-run`,
 `model-plot`, `model-long` and `model-sine` are the model's records outside CI (`doc/model.md`).
 While designing, one bench at one corner: `signoff sim signoff/maucap.toml BENCH --corner tt`.
 
