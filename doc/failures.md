@@ -370,8 +370,9 @@ corner that printed them.
   control node at vbcm; S_A, S_B and the drives are open, the summing nodes float on the sensor
   and parasitics, and the first sample after release (two edges after rst_n rises) closes the
   unity loop from outputs at vcm. The readout's start-up settles its common mode by sample 6 at
-  tt and 7 at ff_cold (`signoff sim signoff/maucap.toml readout_startup --corner tt,ff_cold --at
-  tramp=1e-6` on commit 6000de9, 2026-12-24 02:42 UTC), inside the 32-sample warm-up.
+  tt, 14 at ss_cold (0.61 V off at the first sample; 7 samples with ph1 held in reset), 4 at
+  ss_hot, 6 at ff_cold and 2 at ff_hot, inside the 32-sample warm-up (row readout_cm_settles,
+  `.ci/run` of 2026-12-24 04:50 to 06:32 UTC on commit 80ca2e1).
 - **ph2 counts one sample, not two.** The paper's CDS form counts two samples of the ph2 loop;
   in Maucap the other sample is the one held when S_B opens, which the held-noise term counts
   with the ph1 loop's own bandwidth (R2: the OTA's ph1 noise is counted once). So the ph2 part
