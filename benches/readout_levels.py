@@ -13,7 +13,7 @@ from spicerun import BenchError, env, run, source
 REF_VDD, REF_TEMP = 1.8, 27.0
 C_P = 5e-12
 TICK, SAMPLE = 125e-9, 2e-6
-FIGURES = ("level_v", "cm_err_mv", "vcm_dip_mv", "mass_err_pct", "refd_err_pct")
+FIGURES = ("level_v", "level_a_v", "level_b_v", "cm_err_mv", "vcm_dip_mv", "mass_err_pct", "refd_err_pct")
 
 
 def header_at(header, vdd, temp):
@@ -26,11 +26,11 @@ def header_at(header, vdd, temp):
 
 
 def stair(levels):
-    """vdcs for LEVELS (F): level j from half a tick before the ph1 of sample 16 j + 24 (from 0 at
-    release), 10 ns edges, in pF."""
+    """vdcs for LEVELS (F): level j from half a tick before the ph1 of sample 32 + 8 j (from 0 at
+    release), its first measured sample, 10 ns edges, in pF."""
     pts = [f"0 {levels[0] * 1e12:g}"]
     for j in range(1, len(levels)):
-        t = 1e-6 + 1.5 * TICK + (16 * j + 24) * SAMPLE - TICK / 2
+        t = 1e-6 + 1.5 * TICK + (8 * j + 32) * SAMPLE - TICK / 2
         pts += [f"{t:.9g} {levels[j - 1] * 1e12:g}", f"{t + 10e-9:.9g} {levels[j] * 1e12:g}"]
     return f"vdcs dcs 0 pwl({' '.join(pts)})"
 

@@ -1,5 +1,5 @@
 * Static levels of C1 - C2 on the readout: v(nlev) levels in one transient
-* the including deck sets the sensor (level j one chop period before sample 32 + 16 j), vnlev and cp
+* the including deck sets the sensor (level j from the start of sample 32 + 8 j), vnlev and cp
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control
@@ -9,21 +9,25 @@ optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
 let vex_v = @vex[dc]
 let nlev = @vnlev[dc]
-let tend = 82u + (nlev - 1) * 32u
+let tend = 82u + (nlev - 1) * 16u
 tran 5n $&tend 0 10n
 let j = 0
 while j < nlev
   let acc = 0
+  let acc_a = 0
   let acm = 0
-  * samples 32 + 16 j to 39 + 16 j from release (fall 33 + 16 j of ph2e): one chop period after
-  * the 32-sample warm-up
-  let k = 33 + 16 * j
+  * samples 32 + 8 j to 39 + 8 j from release (fall 33 + 8 j of ph2e): one chop period after
+  * the 32-sample warm-up, chop state 0 in its first four samples
+  let k = 33 + 8 * j
   let klast = k + 7
   while k <= klast
     meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
     meas tran vsn find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
     * a failed meas leaves its name undefined here, which stops the deck with an error
     let acc = acc + vsp - vsn
+    if k < klast - 3
+      let acc_a = acc_a + vsp - vsn
+    end
     let acm = acm + (vsp + vsn) / 2
     unlet vsp
     unlet vsn
@@ -31,6 +35,8 @@ while j < nlev
   end
   * the mean differential output; left holding the last level's for the including deck
   let level = acc / 8
+  let level_a = acc_a / 4
+  let level_b = (acc - acc_a) / 4
   meas tran vcm_s find v(xdut.vcm) when v(ph2e)=$&vh fall=$&klast > /dev/null
   let cm_err = 1e3 * (acm / 8 - vcm_s)
   * how far mass and refd have settled at the end of the last sample's ph2
@@ -59,6 +65,8 @@ while j < nlev
   let mass_err = 100 * (vex_v - vmass) / vex_v
   let refd_err = 100 * vrefd / vex_v
   echo "level_v_$&j = $&level"
+  echo "level_a_v_$&j = $&level_a"
+  echo "level_b_v_$&j = $&level_b"
   echo "cm_err_mv_$&j = $&cm_err"
   echo "vcm_dip_mv_$&j = $&vcm_dip"
   echo "mass_err_pct_$&j = $&mass_err"
