@@ -115,6 +115,14 @@ corner that printed them.
 - **d_cosim gave constant outputs.** Cause: it gives the first node of a vector to the most
   significant bit, so clk and rst_n were swapped. Fix: the wrapper's vectors are ordered for it
   and say so.
+- **A digital clock into the sequencer printed "time reversal" errors and moved the offset.**
+  Trial: the power deck at tt with the 8 MHz clock from XSPICE's d_osc into d_cosim in place of
+  the analog pulse and its bridge took about 76 s of CPU against 160 s, but Icarus's shim printed
+  "Error: time reversal (1.75e-06->1.747e-06)" three times in the first 2 us (ngspice rolled a
+  rejected analog step back behind the time that the shim had already reached), the C1 = C2 level
+  moved 1.3625 -> 1.4625 uV (0.11 fF) and vcm's dip 25.19 -> 26.75 mV (decks run by hand on
+  2026-12-24 at 14:24 UTC, commit 7b837ae). Not used: the shim applies an input that arrives
+  behind its time late, and the offset moved more than the 0.05 fF that a speed change may.
 - **The sequencer bench counted every tick as unknown.** Cause: `$isunknown` on a concatenation
   of nets read back 1 in Icarus after an assignment in a monitor. Fix: a reduction xor compared
   with x.
