@@ -1,7 +1,7 @@
 Maucap design review: where each finding is tested
 ===================================================
 
-Each finding of the Maucap design review, R1 to R18, with the test or run that covers it in this
+Each finding of the Maucap design review, R1 to R30, with the test or run that covers it in this
 project, or "not yet" with the reason. Benches run in ``signoff run signoff/maucap.toml`` (the
 drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); tests in
 ``python -m pytest tests``. Figures are in the README's results table, from the run it names.
@@ -119,6 +119,51 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        entry is left out of chop_inside_ph1e, which counts running and release.
      - Covered; the reset state differs from the architecture's (every phase low, init high:
        Maucap design failures, Choices that differ from the architecture).
+   * - R19 the summing nodes leak away in a long reset
+     - @R19@
+   * - R20 the model's noise check cannot catch a lost noise term
+     - @R20@
+   * - R21 the model's offset taken inside the warm-up
+     - @R21@
+   * - R22 the OTA's gate nodes are long coupled routes
+     - Not yet: the core is redrawn compact in the step after the trims (its own issue).
+     - Not yet.
+   * - R23 clock lines and chopper rows break the core's symmetry
+     - Not yet: with the redrawn core (see R22).
+     - Not yet.
+   * - R24 nothing checks the common centroid
+     - Not yet: the centroid check comes with the redrawn core's script (see R22).
+     - Not yet.
+   * - R25 the sign-off costs three times the plan
+     - The levels of a gain or inl run follow each other with no idle chop period (inl's
+       transient 338 to 210 us, each gain transient 114 to 98 us): ``make staircase`` at tt
+       (2026-12-24 14:15 to 14:44 UTC, commit 7b837ae) gave every level of the one-transient
+       staircase within 0.0005 % of its own separate run (the zero level 1.4125 against
+       1.375 uV) and INL 0.000906 against 0.000909 %; transient_noise, the longest single run,
+       starts first. @R25@
+     - Not yet: no whole ``make test`` has been timed since; the budget's row
+       budget:signoff_cost is in ``signoff/pending`` with its records.
+   * - R26 the resolution post's c_in figure
+     - Not yet renamed: the post still prints ``c_in_pf``, the noise gain's fit (about 0 at every
+       corner, since the .noise source sits outside the OTA's input capacitance), which the
+       model and transient-noise benches read; the mdc estimate takes its noise gain from the same
+       .ac and misses no term by it (design review R26).
+     - Settled for mdc; the name stays open (find:resolution_c_in in ``signoff/pending``).
+   * - R27 unequal parasitics turn the reference charge into offset
+     - Not yet: the trims and their search are the next step (their own issue).
+     - Not yet.
+   * - R28 the model misses the transistors' third harmonic
+     - Not yet: with the trims (see R27).
+     - Not yet.
+   * - R29 trim units that do not follow their capacitors' corner
+     - Not yet: with the trims (see R27).
+     - Not yet.
+   * - R30 the cost budget out of reach with the listed levers
+     - The digital clock was tried on the power deck at tt: half the CPU, but three "time
+       reversal" errors from Icarus's shim and the offset moved 0.11 fF (Maucap design failures,
+       Benches); not used. The supply step inside one transient, a shorter warm-up and a leaner
+       bias are not yet tried.
+     - Not yet.
    * - Lesser: start-up branch current
      - ``startup`` prints ``istart_na`` (row bias_start_branch, every corner).
      - Covered.
