@@ -13,7 +13,7 @@ module maucap_tb #(
   localparam real TICK = 125.0;   // ns
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   wire  ph1, ph1e, ph2, ph2e, chop, init, valid;
   real  dc = 0.0;
   real  vout;
@@ -50,6 +50,7 @@ module maucap_tb #(
   end
 
   initial begin
+    rst_n = 1'b0;
     if (!$value$plusargs("dc_f=%f", dc_f) || !$value$plusargs("amp_f=%f", amp_f)
         || !$value$plusargs("freq_hz=%f", freq_hz) || !$value$plusargs("samples=%d", samples)
         || !$value$plusargs("out=%s", out) || samples < 1) begin
