@@ -165,22 +165,20 @@ def noise(work, header, netlist, temp_c, vex, caps):
             "mdc_res_af": fig["mdc_af"], "vcm": got["a_cm_v"]}
 
 
-# ---------------------------------------------------------------- offset
-def injection(work, header, netlist):
-    """The offset left after CDS at C1 = C2: (mean over a chop period, the part that follows
-    the chop state, + in chop state 0), V at the output."""
-    body = [source("spice/core.spice"), source("spice/readout.spice"),
-            source("benches/lib/readout_supplies.spice"), source("benches/lib/readout_tb.spice"),
-            "xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout",
-            source("benches/lib/model_injection.spice")]
-    wanted = [f"inj_{k}_{i}" for i in range(8) for k in ("v", "chop")]
-    got = run(work, "model_injection", "Maucap model: injection, the readout at C1 = C2",
-              header, netlist, body, wanted)
-    v = np.array([got[f"inj_v_{i}"] for i in range(8)])
-    s = np.array([1.0 if got[f"inj_chop_{i}"] < 0.5 else -1.0 for i in range(8)])
-    if s.sum() != 0.0:
-        raise BenchError(f"model_injection: the samples are not one whole chop period ({s})")
-    return float(v.mean()), float(np.mean(v * s))
+# ---------------------------------------------------------------- offset and the transistors' gain
+def readout(work, header, netlist):
+    """One readout staircase of 0, -0.5 and +0.5 pF: the offset left after CDS at C1 = C2 from
+    level 0 (mean over its chop period, the part that follows the chop state, + in chop state 0),
+    V at the output, and the transistors' gain from levels 1 and 2 (mV/fF)."""
+    here = run_levels(work, "readout", header, netlist, [0.0, -0.5e-12, 0.5e-12])
+    zero = here[0]
+    v_os = zero["level_v"]
+    v_os_chop = (zero["level_a_v"] - zero["level_b_v"]) / 2.0
+    if abs((zero["level_a_v"] + zero["level_b_v"]) / 2.0 - v_os) > 1e-6:
+        raise BenchError(f"readout: level 0's chop-state means {zero['level_a_v']!r} and "
+                         f"{zero['level_b_v']!r} are not halves of its mean {v_os!r}")
+    gain = here[2]["level_v"] - here[1]["level_v"]      # V over 1000 fF, in mV/fF
+    return v_os, v_os_chop, gain
 
 
 # ---------------------------------------------------------------- the model in Icarus
@@ -197,6 +195,7 @@ def write_params(path, corner, caps, coef, nz, v_os, v_os_chop, vex):
             if not math.isfinite(value):
                 raise BenchError(f"parameter {name} is {value!r}")
             f.write(f"localparam real {name} = {value:.12e};\n")
+    return {name: float(f"{value:.12e}") for name, value in vals}
 
 
 def compile_model(work):
@@ -263,14 +262,19 @@ def band_split(p, sig_bin=None):
 def model_figures(work, images, n_rec, corner, spectrum_file=None):
     """The model's gain (mV/fF, noise off), SNDR and DR (dB) and its mdc (aF) from records of
     N_REC samples; a coherent sine of an odd number of cycles near 221 Hz."""
-    levels = [float(np.mean(record(work, images["quiet"], f"level{i}", x, 0.0, 0.0, 8)[0]))
-              for i, x in enumerate((-0.5e-12, 0.5e-12))]
+    levels = []
+    for i, x in enumerate((-0.5e-12, 0.5e-12)):
+        v, chop = record(work, images["quiet"], f"level{i}", x, 0.0, 0.0, 8)
+        # the readout's level takes chop state 0 in its first four samples, 1 in its last four
+        if list(chop) != [0, 0, 0, 0, 1, 1, 1, 1]:
+            raise BenchError(f"model level {i}: chop states {list(chop)}, not 0 0 0 0 1 1 1 1")
+        levels.append(float(np.mean(v)))
     gain = levels[1] - levels[0]          # V over 1000 fF, in mV/fF
     cycles = 2 * int(CYCLES * n_rec / N_REC / 2) + 1
     f_in = cycles * FS / n_rec
     v_sine, _ = record(work, images["noisy"], "sine", 0.0, 0.45e-12, f_in, n_rec)
     v_full, _ = record(work, images["noisy"], "full", 0.0, 0.5e-12, f_in, n_rec)
-    v_idle, _ = record(work, images["noisy"], "idle", 0.0, 0.0, 0.0, n_rec)
+    v_idle, chop_idle = record(work, images["noisy"], "idle", 0.0, 0.0, 0.0, n_rec)
     p_sine = bin_powers(v_sine)
     sig, nd = band_split(p_sine, cycles)
     fs_sig, _ = band_split(bin_powers(v_full), cycles)
@@ -284,7 +288,29 @@ def model_figures(work, images, n_rec, corner, spectrum_file=None):
                 f.write(f"{k * FS / n_rec:.6g} {p_sine[k]:.6e}\n")
     return {"gain": gain, "sndr_db": 10.0 * math.log10(sig / nd),
             "dr_db": 10.0 * math.log10(fs_sig / idle),
-            "mdc_model_af": math.sqrt(idle) / (gain * 1e12) * 1e18}
+            "mdc_model_af": math.sqrt(idle) / (gain * 1e12) * 1e18,
+            "var_idle": idle_variance(v_idle, chop_idle)}
+
+
+def idle_variance(v, chop):
+    """The sample variance of a record with no signal about each chop state's own mean (the
+    offset's chop part is not noise)."""
+    dev = np.empty_like(v)
+    for state in (0, 1):
+        part = chop == state
+        if part.sum() < 2:
+            raise BenchError(f"the idle record has {part.sum()} samples in chop state {state}")
+        dev[part] = v[part] - v[part].mean()
+    return float(np.sum(dev ** 2) / (len(v) - 2))
+
+
+def model_variance(params):
+    """The output's variance per sample from the model's own noise terms:
+    ((C_TOT SIGMA_W)^2 + SIGMA_QH^2) / C_A^2."""
+    c_0 = params["P_C_S"] + params["P_C_R"] + params["P_C_P"]
+    c_x = c_0 + params["P_C_A"]
+    c_tot = c_x + params["P_C_IN"] * (1.0 + c_x / params["P_C_CDS"])
+    return ((c_tot * params["P_SIGMA_W"]) ** 2 + params["P_SIGMA_QH"] ** 2) / params["P_C_A"] ** 2
 
 
 def characterise(work, header, netlist, corner, temp_c, vex):
@@ -292,11 +318,12 @@ def characterise(work, header, netlist, corner, temp_c, vex):
     caps = mim_caps(work, header, netlist)
     coef, fit = ota_curve(work, header, netlist)
     nz = noise(work, header, netlist, temp_c, vex, caps)
-    v_os, v_os_chop = injection(work, header, netlist)
-    write_params(os.path.join(work, "maucap_params.svh"), corner, caps, coef, nz, v_os,
-                 v_os_chop, vex)
+    v_os, v_os_chop, gain_tr = readout(work, header, netlist)
+    params = write_params(os.path.join(work, "maucap_params.svh"), corner, caps, coef, nz, v_os,
+                          v_os_chop, vex)
     figures = {
         "mdc_af": nz["mdc_af"],
+        "mdc_resolution_af": nz["mdc_res_af"],
         "c_a_pf": caps["c_a"] * 1e12,
         "c_r_pf": caps["c_r"] * 1e12,
         "c_cds_pf": caps["c_cds"] * 1e12,
@@ -306,7 +333,7 @@ def characterise(work, header, netlist, corner, temp_c, vex):
         "offset_uv": v_os * 1e6,
         "offset_chop_uv": v_os_chop * 1e6,
     }
-    return compile_model(work), figures
+    return compile_model(work), figures, params, gain_tr
 
 
 def sine_fit(v, cycles):
@@ -339,19 +366,16 @@ def signoff_env():
 
 
 def bench():
-    """The model bench (sign-off's rows sndr, model_gain, dynamic_range)."""
+    """The model bench (sign-off's rows sndr, model_gain, dynamic_range, model_noise)."""
     work, header, netlist, corner, temp_c, vex = signoff_env()
-    images, figures = characterise(work, header, netlist, corner, temp_c, vex)
+    images, figures, params, gain_tr = characterise(work, header, netlist, corner, temp_c, vex)
     m = model_figures(work, images, N_REC, corner, os.path.join(work, "model_spectrum.dat"))
-    # the model's in-band noise against the estimate it was drawn from: one record's spread is
-    # about 6 % rms, so a quarter off means the model's noise path is broken
-    if abs(m["mdc_model_af"] / figures["mdc_af"] - 1.0) > 0.25:
-        raise BenchError(f"the model's mdc, {m['mdc_model_af']:.4g} aF, is not the "
-                         f"{figures['mdc_af']:.4g} aF it was drawn from")
-    here = run_levels(work, "readout", header, netlist, [-0.5e-12, 0.5e-12])
-    gain_tr = here[1]["level_v"] - here[0]["level_v"]
+    var_model = model_variance(params)
     print_figures({"sndr_db": m["sndr_db"], "dr_db": m["dr_db"],
                    "gain_match_pct": 100.0 * (m["gain"] / gain_tr - 1.0),
+                   "noise_var_dev_pct": 100.0 * (m["var_idle"] / var_model - 1.0),
+                   "noise_idle_uv": math.sqrt(m["var_idle"]) * 1e6,
+                   "noise_model_uv": math.sqrt(var_model) * 1e6,
                    "gain_model_mv_per_ff": m["gain"], "gain_readout_mv_per_ff": gain_tr,
                    "mdc_model_af": m["mdc_model_af"], **figures})
 
@@ -360,7 +384,7 @@ def sine(n_rec):
     """A one-cycle +-0.45 pF sine of N_REC samples on the transistors (a moving sensor in charge
     form) and on the model without noise, sample against sample."""
     work, header, netlist, corner, temp_c, vex = signoff_env()
-    images, figures = characterise(work, header, netlist, corner, temp_c, vex)
+    images, figures, _, _ = characterise(work, header, netlist, corner, temp_c, vex)
     amp, f_in = 0.45e-12, FS / n_rec
     v_model, _ = record(work, images["quiet"], "sine1", 0.0, amp, f_in, n_rec)
     body = [source("spice/core.spice"), source("spice/readout.spice"),
