@@ -271,6 +271,8 @@ def model_figures(work, images, n_rec, corner, spectrum_file=None):
         levels.append(float(np.mean(v)))
     gain = levels[1] - levels[0]          # V over 1000 fF, in mV/fF
     cycles = 2 * int(CYCLES * n_rec / N_REC / 2) + 1
+    if cycles - SIG_BINS < DC_BINS:
+        raise BenchError(f"{n_rec} samples: the sine's {cycles} cycles would fall into the DC bins")
     f_in = cycles * FS / n_rec
     v_sine, _ = record(work, images["noisy"], "sine", 0.0, 0.45e-12, f_in, n_rec)
     v_full, _ = record(work, images["noisy"], "full", 0.0, 0.5e-12, f_in, n_rec)
