@@ -4,7 +4,7 @@
 Icarus 13, `iverilog -g2012`). The command bench `model` (`benches/model.py`) characterises the
 readout's blocks at a corner, runs the model in Icarus with those parameters, and sets the model's
 gain against the transistors'. It prints the rows sndr, model_gain and dynamic_range (Maucap
-specification, How each row is checked).
+specification, How each row is checked) and the project's row model_noise.
 
 ## Interface
 
@@ -33,7 +33,8 @@ vex = 0.9 V, an OTA of 100 dB, no offset, the resolution bench's noise at tt, no
 | NOISE, SEED | 1, 1 | 0 turns the noise off; the seed of `$random` |
 
 `model/maucap_tb.sv` is the model bench's testbench: the RTL sequencer on an 8 MHz clock, rst_n
-released at 1 us, C1 - C2 = dc_f + amp_f sin(2 pi f t) updated at every clock edge, and
+low from time 0 (set in its initial block, so the sequencer's flops reset at once) and released
+at 1 us, C1 - C2 = dc_f + amp_f sin(2 pi f t) updated at every clock edge, and
 one line "vout chop" per sample from the first `valid` on. It includes `maucap_params.svh`, which
 the bench writes into its run folder; its own parameters NOISE and SEED are set with
 `iverilog -P`.
@@ -66,7 +67,8 @@ changes sign with the chop state, so it averages over a chop period as the trans
 ## Parameters from block simulations
 
 Each is one ngspice run on sign-off's header and the cells' netlists at the corner, in the run
-folder; none comes from the readout run that gives the transistors' gain.
+folder. The offset comes from the zero level of the readout staircase that also gives the
+transistors' gain; the model's gain does not depend on it.
 
 | Parameter | Run | How |
 |---|---|---|
@@ -75,7 +77,7 @@ folder; none comes from the readout run that gives the transistors' gain.
 | E1 .. E5 | model_ota | benches/lib/ota_open.spice (the OTA in ph2 on the bias block and the SC CMFB, with its ph2 load) finds vid for vod = 0 and +-0.6 V; benches/lib/model_ota.spice takes 25 .op points over 1.3 times that span; a least-squares fifth-order fit of vid(vod) - vid(0) within +-0.75 V |
 | SIGMA_W, SIGMA_QH, C_IN | resolution/run | the resolution bench's deck (benches/resolution.sp) and post (S_no, f_c, bw1, C_in) through the budget's `budget.resolution.mdc` with the corner's capacitors: one sample's share of the ph2 part and of the held part (in-band share 2 BW T_s) |
 | VCM | resolution/run | A's level in the same deck's .op (a_cm_v) |
-| V_OS, V_OS_CHOP | model_injection | the readout at C1 = C2 = 2 pF, 5 pF parasitics, samples 8 to 15 after release (one whole chop period): their mean and the part that follows the chop state |
+| V_OS, V_OS_CHOP | readout | level 0 (C1 = C2 = 2 pF, 5 pF parasitics) of the staircase 0, -0.5, +0.5 pF from `run_levels()` of benches/readout_levels.py: samples 32 to 39 after release, the window the gain uses; V_OS is their mean (level_v), V_OS_CHOP half the difference of the means of the first four (chop state 0, level_a_v) and the last four (chop state 1, level_b_v) |
 
 The resolution post derives C_in from the ph2 loop's noise gain; it reads 0 to 0.002 pF at the
 five corners (noise gain within 0.1 % of C_X / C_A), so the model's beta is C_A / C_X.
@@ -83,49 +85,74 @@ five corners (noise gain within 0.1 % of C_X / C_A), so the model's beta is C_A 
 ## The bench's records and figures
 
 - Gain: the model without noise at -0.5 and +0.5 pF, each level the mean of the 8 samples of the
-  first chop period after the warm-up (the gain bench's definition); the transistors' gain from
-  `run_levels()` of benches/readout_levels.py, the same staircase of two levels as the gain bench,
-  in the same run folder at the same corner. gain_match_pct = 100 (model / transistors - 1).
+  first chop period after the warm-up (the gain bench's definition; the bench checks that the
+  model's record has chop state 0 in the first four and 1 in the last four, as the readout's
+  level has); the transistors' gain from levels 1 and 2 of the readout staircase 0, -0.5,
+  +0.5 pF (`run_levels()` of benches/readout_levels.py, 8 samples a level from sample 32 after
+  release, as the gain bench's), in the same run folder at the same corner.
+  gain_match_pct = 100 (model / transistors - 1).
 - SNDR: a +-0.45 pF sine of 29 cycles in 65536 samples (221.25 Hz, coherent), noise on, 4-term
   Blackman-Harris window; the signal is its bin +-4, bins 0 to 3 are left out, and the noise and
   distortion in 0 to 1 kHz is the mean of the other in-band bins over the 131 bins of the band.
 - DR: the same for a +-0.5 pF sine's signal bins over the in-band noise of a record with no
   signal (dc = 0), both with noise on.
+- Noise (row model_noise): the no-signal record's sample variance, each chop state about its own
+  mean (the offset's chop part is not noise), against the model's own per-sample variance
+  ((C_tot SIGMA_W)^2 + SIGMA_QH^2) / C_A^2. noise_var_dev_pct = 100 (record / model - 1);
+  noise_idle_uv and noise_model_uv are the two as rms. The variance of 65536 normal samples
+  has sqrt(2 / 65536) = 0.55 % rms, and the row allows +-3 %: the ph2 part is 26 to 31 % of the
+  variance (31 % at ss_hot), so a lost ph2 draw or SIGMA_W off by sqrt(2) fails it (below).
 - Also printed: the model's mdc (the no-signal record's in-band noise over its gain) beside the
-  resolution estimate it was drawn from, the capacitors, the OTA's A_0 and fit residual, the
+  estimate it was drawn from (mdc_af, the budget's `mdc` with the corner's capacitors) and the
+  resolution post's own mdc (mdc_resolution_af), the capacitors, the OTA's A_0 and fit residual, the
   offsets. `model_spectrum.dat` is the +-0.45 pF record's spectrum (`make model-plot`).
 
-The bench takes about 5 minutes a corner on one core; at tt (2026-12-24 04:01 UTC): the OTA's 25
-operating points 46 s, the resolution deck 7 s, the injection run 55 s, the model's five records
-in Icarus 18 s, the readout staircase 2.9 minutes.
+The bench takes 7.7 to 9.4 minutes of CPU a corner on one core (beside two other workers' runs);
+at tt (2026-12-24 14:50 UTC, 7.9 minutes of CPU): the ctn's MIM 1 s, the OTA's 25 operating
+points 69 s, the resolution deck 12 s, the readout staircase of three levels 6.3 minutes, the
+model's five records in Icarus 22 s.
 
 ## Results
 
-`signoff sim signoff/maucap.toml model --corner CORNER`, one corner a run beside one other
-ngspice run, on 2026-12-24, all on commit 8081f45: tt by `make model-run` at 04:01 UTC
-(5.0 minutes), ss_cold at 04:06 (6.2), ss_hot at 04:12 (5.2), ff_cold at 04:17 (5.5) and ff_hot
-at 04:23 UTC (5.6 minutes). The runs of 03:20 to 03:43 UTC on f3de2e8 and b1c195e, before the
-model took the sensor at two instants, gave the same figures (sndr at ff_hot 76.102 against
-76.101 dB; a still sensor's output is the same).
+`signoff sim signoff/maucap.toml model`, on 2026-12-24, all on commit 4a04884, beside the runs of
+two other workers: tt, ss_cold and ss_hot in one call with `-j 3` from 14:30 UTC (7.0, 7.8 and
+6.4 minutes) and again from 14:50 UTC with the same figures (8.0, 9.9 and 7.7 minutes; 7.9, 9.4
+and 7.7 minutes of CPU), ff_cold and ff_hot in one call with `-j 2` from 14:39 UTC (8.7 and 8.4
+minutes; 8.6 and 8.4 minutes of CPU). The mdc estimate is the budget's `mdc` with the corner's
+capacitors (mdc_af), the resolution post's its own (mdc_resolution_af).
 
-| Corner | sndr_db | dr_db | gain_match_pct | model mV/fF | transistors mV/fF | mdc model aF | mdc resolution aF | A_0 dB | offset uV (chop part) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 76.83 | 77.39 | -0.004 | 0.89933 | 0.89937 | 47.7 | 47.2 | 76.6 | 2.3 (2.2) |
-| ss_cold | 76.92 | 77.48 | +0.051 | 0.81917 | 0.81876 | 47.3 | 47.9 | 77.5 | 29 (48) |
-| ss_hot | 76.00 | 76.58 | +0.054 | 0.81926 | 0.81882 | 52.4 | 53.2 | 78.3 | 31 (51) |
-| ff_cold | 77.59 | 78.13 | -0.050 | 0.99365 | 0.99416 | 43.8 | 42.2 | 74.3 | -33 (-60) |
-| ff_hot | 76.10 | 76.65 | -0.038 | 0.99376 | 0.99414 | 52.0 | 50.1 | 74.8 | -33 (-61) |
+| Corner | sndr_db | dr_db | gain_match_pct | model mV/fF | transistors mV/fF | noise_var_dev_pct | mdc model aF | mdc estimate aF | mdc resolution post aF | A_0 dB | offset uV (chop part) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 76.97 | 77.73 | -0.013 | 0.89974 | 0.89986 | +1.04 | 45.9 | 47.8 | 47.8 | 79.7 | 1.4 (1.2) |
+| ss_cold | 77.10 | 77.88 | +0.049 | 0.81940 | 0.81900 | +1.06 | 45.1 | 48.3 | 48.3 | 79.7 | 28.0 (46.6) |
+| ss_hot | 76.14 | 76.91 | +0.048 | 0.81949 | 0.81909 | +1.02 | 50.5 | 53.7 | 53.7 | 80.6 | 28.0 (46.8) |
+| ff_cold | 77.73 | 78.51 | -0.066 | 0.99439 | 0.99505 | +1.07 | 42.0 | 42.9 | 42.9 | 77.9 | -33.4 (-61.2) |
+| ff_hot | 76.24 | 77.02 | -0.052 | 0.99442 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.2 | -33.7 (-61.7) |
 
-sndr (>= 55 dB) and model_gain (+-1 %) hold at every corner. dynamic_range (stretch, 80 dB) is
-missed by 2.4 to 3.5 dB, as the budget says it must be at this timing: 77 dB is a 47 aF mdc.
-The model's mdc is one seed's draw of 65536 samples (about 63 independent bins in the band, so
-about 6 % rms); over 2^20 samples it is 46.7 aF at tt against the estimate's 47.2 (below).
+sndr (>= 55 dB), model_gain (+-1 %) and model_noise (+-3 %) hold at every corner.
+dynamic_range (stretch, 80 dB) is missed by 1.5 to 3.1 dB, as the budget says it must be at this
+timing: 77 dB is a 47 aF mdc. The idle record's rms against the model's terms: 684.6 against
+681.1 uV at tt, 615.3 against 612.0 at ss_cold, 683.5 against 680.1 at ss_hot, 696.6 against
+692.9 at ff_cold, 827.1 against 822.7 uV at ff_hot; the same seed's draws, scaled, give about
++1.05 % of variance at every corner, two of its 0.55 % rms. The model's mdc is one seed's draw of
+65536 samples (about 63 independent bins in the band, so about 6 % rms); over 2^20 samples it is
+46.7 aF at tt against the estimate's 47.2 (run of 04:06 UTC, below).
+
+The ph2 part is 26 to 31 % of the model's variance (26.3 % at ff_hot, 30.6 % at ss_hot). On the
+parameter file of the ss_hot run above, the model rebuilt with its SIGMA_W changed and set
+against the terms it was given (Icarus by hand, 2026-12-24 14:39 UTC) reads -29.8 % without the
+ph2 draw, +31.6 % with SIGMA_W times sqrt(2) and -14.3 % with SIGMA_W over sqrt(2): the row fails
+each.
+
+The offset, from samples 32 to 39 after release, reads 28.0 uV at ss_cold; the separate injection
+run that gave it before, from samples 8 to 15, read 29 uV (04:06 UTC on 8081f45), inside the
+warm-up.
 
 ### The C_R term
 
 The model without noise and with the C_R term taken out (C_S set equal to C_R, C_P raised by the
-difference, so C_0 is unchanged), on the parameter files of the runs above (iverilog and vvp by
-hand on 2026-12-24 03:50 UTC):
+difference, so C_0 is unchanged), on the parameter files of the runs of 04:01 to 04:23 UTC on
+8081f45 (iverilog and vvp by hand on 2026-12-24 03:50 UTC):
 
 | Corner | with the term, mV/fF | without, mV/fF | transistors, mV/fF | without, against the transistors |
 |---|---|---|---|---|
@@ -152,16 +179,19 @@ at most.
   model took C1 - C2 at S_A's opening as well (run of 03:20 UTC on f3de2e8, which took it at the
   fall of ph2e only), the lag was about 0.9 us and the difference 1573 uV rms: the readout's
   sample holds the sensor's reset charge at vcm, so it leans towards S_A's opening.
+  Neither record has been run again since the offset came from the readout staircase
+  (4a04884); `make model-long` needs only a run's parameter file, and `make model-sine` runs
+  the same characterisation as the model bench.
 
 ## Fault
 
 `tests/faults/refd_gate_polarity.patch` puts ph1 on the gate of the refd drive's PMOS instead of
 ph1b: refd floats in ph1 and is fought over by both drives in ph2, so C_R cancels only part of
 the sensor's common charge. The model, built from the ctn's capacitors as drawn, keeps its gain;
-the readout's falls. In a patched copy (`make netlist`, then the model bench; on 2026-12-24 at tt
-and ss_cold from 03:14 UTC on the benches of 42133fa, at ff_hot and ss_hot from 03:50 UTC on
-those of 982e944), gain_match_pct reads +9.57 % at tt (transistors 0.82081 mV/fF), +7.71 % at
-ss_cold (0.76057), +9.91 % at ss_hot (0.74542) and +9.95 % at ff_hot (0.90384): the row
-model_gain fails. sndr is unchanged (76.83 dB at tt): the blocks' noise does not see the drive.
-Sign-off reruns the model bench at every corner
-for it.
+the readout's falls. In the worktree with the patch applied (`make netlist`, then the model
+bench at tt; 2026-12-24 14:41 UTC on the benches of 4a04884, 7.9 minutes, 7.8 minutes of CPU),
+gain_match_pct reads +9.54 % (transistors 0.82136 mV/fF): the row model_gain fails. sndr
+(76.97 dB) and model_noise (+1.04 %) are unchanged: the blocks' noise does not see the drive.
+Earlier runs on the benches of 42133fa and 982e944 (2026-12-24 from 03:14 and 03:50 UTC) read
++7.71 % at ss_cold, +9.91 % at ss_hot and +9.95 % at ff_hot. Sign-off reruns the model bench at
+every corner for it.
