@@ -138,15 +138,27 @@ Wall time of that run: 100.3 min on 8 cores (its checks' times), of the whole `b
 The extracted core makes the readout's transients about 2.5 times slower than the schematic
 (the power bench at tt: 429 s against 170 s, `signoff sim` of 2026-12-23 08:01 to 08:13 UTC on
 commit 2b66996). The readout's transients run at ngspice's reltol of 1e-3, and the levels of a
-gain or inl run share one transient as a staircase of C1 - C2 in the bench's sensor, each level
-set one whole chop period before its eight samples: `make staircase` (2026-12-23 21:55 to 22:22
-UTC, on the benches of commit ac7e4b9) gave at tt an INL of 0.00093907 % from one staircase and
-0.00093938 % from nine separate runs, every level the same to the five digits printed (Maucap
-design failures, Benches on the real blocks). The `.ci/run` above took 101 minutes here, against
-the specification's aim of 30: the model bench at five corners and its fault's five reruns (about
-6 minutes each), the flow (2 minutes), and the transient-noise run, which signoff started last
-and which ran 23 minutes alone at the end; for its first 25 minutes the machine also ran `make
-slow-ramp`. Starting the transient-noise run first is the next step for CI time (not done here).
+gain or inl run share one transient as a staircase of C1 - C2 in the bench's sensor. Since
+commit 7b837ae each level's eight samples follow the last level's with no idle chop period (CDS
+resets every sample): inl's transient is 210 us instead of 338, each gain transient 98 us
+instead of 114. `make staircase` (2026-12-24 14:15 to 14:44 UTC, commit 7b837ae) gave at tt
+every level of the one staircase within 0.0005 % of its own separate run (the zero level 1.4125
+against 1.375 uV), and an INL of 0.000906 % from the staircase against 0.000909 % from nine
+separate runs. The model bench takes its gain and its offset from one readout staircase of 0,
+-0.5 and +0.5 pF (samples 32 to 39 for the offset) in place of a staircase and an injection run
+(`doc/model.md`).
+
+The table is from the run of commit 80ca2e1. The fourth step's changes since (the staircase
+without idle periods, the model bench's one readout run and its noise row model_noise, the reset
+hold and its long-reset rows) were run bench by bench, as `doc/design_review.rst` names them, and
+not yet in a whole sign-off.
+
+Sign-off cost. The `.ci/run` above took 101 minutes of wall time here; its CPU time was not
+measured. The architecture's budget (Budgets) is at most 150 core-minutes of user plus sys time
+and 35 minutes of wall time for `make test` on 8 cores: `.ci/run` now prints both for its `make
+test` (line `make test: wall ... s, user ... s, sys ... s`). No whole `make test` has been timed
+since these changes, so the budget is open (`budget:signoff_cost` in `signoff/pending`, with its
+records; transient_noise, the longest single run at 23 minutes, now starts first).
 
 ## What is open
 
