@@ -5,8 +5,10 @@
 //   chop_outside_ph1e  chop edges in running and release not strictly inside a ph1e pulse (chop's
 //                      clear at reset entry, with every phase forced low, is not counted)
 //   min_gap_ticks      shortest time between a fall of one of ph1, ph2 and the next rise of the other
-//   pattern_errors     ticks of normal running whose phases differ from the phase table, and reset
-//                      states other than every phase low, chop low and init high
+//   pattern_errors     ticks of normal running whose phases differ from the phase table, reset
+//                      states other than every phase low, chop low and init high, and releases whose
+//                      init does not fall exactly one tick after ph1 and ph1e rise (init high in
+//                      tick 0 of the first sample only)
 //   valid_errors       valid pulses in the warm-up or missing after it
 //   unknown_ticks      ticks with an output at x or z at any instant, from power-up with rst_n low
 //   model_samples      valid samples of the readout's model (model/maucap.sv, nominal parameters,
@@ -92,6 +94,19 @@ module sequencer_tb;
     if (outputs_unknown()) unknown_now = 1'b1;
   end
 
+  // init's fall after release: one tick after the rise of ph1 and of ph1e, on its own edge
+  real t_ph1_rise = -1.0, t_ph1e_up = -1.0;
+  int  init_falls = 0, init_tick_errors = 0;
+  always @(posedge ph1) t_ph1_rise = $realtime;
+  always @(posedge ph1e) t_ph1e_up = $realtime;
+  always @(negedge init) if (armed) begin
+    init_falls++;
+    if (t_ph1_rise < 0.0 || t_ph1e_up < 0.0
+        || $realtime - t_ph1_rise > TICK + 0.001 || $realtime - t_ph1_rise < TICK - 0.001
+        || $realtime - t_ph1e_up > TICK + 0.001 || $realtime - t_ph1e_up < TICK - 0.001)
+      init_tick_errors++;
+  end
+
   always @(negedge ph1) t_ph1_fall = $realtime;
   always @(negedge ph2) t_ph2_fall = $realtime;
   always @(posedge ph2) if (armed && t_ph1_fall >= 0.0 && ($realtime - t_ph1_fall) < min_gap)
@@ -128,7 +143,7 @@ module sequencer_tb;
       @(posedge clk);
       #(TICK / 2);
       if ({ph1e, ph1, ph2, ph2e} !== expected(k)) pattern_errors++;
-      if (init !== 1'b0) pattern_errors++;
+      if (init !== (s == 0 && k == 0)) pattern_errors++;
       if (valid !== (s >= 32 && k == 13)) valid_errors++;
       if (k == 8 && chop !== ((s / 4) % 2 == 1)) pattern_errors++;
     end
@@ -180,6 +195,8 @@ module sequencer_tb;
     $display("ticks_checked = %0d", ticks_checked);
     $display("chop_outside_ph1e = %0d", chop_outside);
     $display("min_gap_ticks = %0.3f", min_gap / TICK);
+    // one init fall per release (1 + 48), each on its tick
+    pattern_errors += init_tick_errors + (init_falls == 49 ? 0 : 1);
     $display("pattern_errors = %0d", pattern_errors);
     $display("valid_errors = %0d", valid_errors);
     $display("unknown_ticks = %0d", unknown_ticks);

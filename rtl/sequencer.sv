@@ -61,6 +61,13 @@ module sequencer (
     if (!rst_n)                         chop_q <= 1'b0;
     else if (run && tick_next == 4'd1)  chop_q <= sample[2];
 
+  // init: set at once by rst_n; falls one edge after run rises, so one tick after ph1 and ph1e
+  // rise (never on their edge: the drivers OR init into S_A's and S_B's gates)
+  logic init_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) init_q <= 1'b1;
+    else        init_q <= ~run;
+
   // in reset every phase is low and init precharges the CMFB; each output is a function of
   // rst_n's cleared flops there, so it is defined from the instant rst_n falls
   assign ph1   = run & ph1_q;
@@ -68,7 +75,7 @@ module sequencer (
   assign ph2   = run & ph2_q;
   assign ph2e  = run & ph2e_q;
   assign valid = run & valid_q;
-  assign init  = ~run;
+  assign init  = init_q;
   assign chop  = chop_q;
 
 endmodule
