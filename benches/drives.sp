@@ -15,13 +15,14 @@ Vh95 h95 0 {vex*0.95}
 Vh05 h05 0 {vex*0.05}
 Vhd hd 0 {vdd*0.5}
 
-* sequencer outputs on the phase table, 2 ns edges, 2 kohm cells; reset holds ph1, ph1e, init
-Vph1 ph1_s 0 PULSE({vdd} 0 {trst+5*tick} {tedge} {tedge} {11*tick-tedge} {tsam})
-Vph1e ph1e_s 0 PULSE({vdd} 0 {trst+4*tick} {tedge} {tedge} {12*tick-tedge} {tsam})
+* sequencer outputs on the phase table, 2 ns edges, 2 kohm cells; in reset every phase low and
+* init high; ph1 and ph1e rise at release (trst), init falls one tick later
+Vph1 ph1_s 0 PULSE(0 {vdd} {trst} {tedge} {tedge} {5*tick-tedge} {tsam})
+Vph1e ph1e_s 0 PULSE(0 {vdd} {trst} {tedge} {tedge} {4*tick-tedge} {tsam})
 Vph2 ph2_s 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {9*tick-tedge} {tsam})
 Vph2e ph2e_s 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {8*tick-tedge} {tsam})
 Vchop chop_s 0 PULSE(0 {vdd} {trst+4*tsam+tick} {tedge} {tedge} {4*tsam-tedge} {8*tsam})
-Vinit init_s 0 PULSE({vdd} 0 {trst} {tedge} {tedge} 1 2)
+Vinit init_s 0 PULSE({vdd} 0 {trst+tick} {tedge} {tedge} 1 2)
 Rph1 ph1_s ph1_d 2k
 Rph1e ph1e_s ph1e_d 2k
 Rph2 ph2_s ph2_d 2k
@@ -31,9 +32,9 @@ Rinit init_s init_d 2k
 
 * the readout's blocks, wired as in spice/readout.spice, the drivers on vddp
 Xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
-Xph ph1_d ph1e_d ph2_d ph2e_d chop_d init_d ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ch chb
+Xph ph1_d ph1e_d ph2_d ph2e_d chop_d init_d ph1 ph1b ph1e ph1eb sb sbb ph2 ph2b ph2e ph2eb ch chb
 + init initb vddp vss phases
-Xctn senp senn mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb ph2 ph2b vdd vss ctn
+Xctn senp senn mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb sb sbb ph2 ph2b vdd vss ctn
 Xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm ph1 ph2 init ch chb vdd vss core
 * the next stage's sampling switches on ph2e
 Clph2e ph2e 0 70f
@@ -54,8 +55,8 @@ Cln outn 0 1p
 set num_threads=1
 * a DC solution or none: no fallback to a transient operating point
 optran 1 1 1 0 0 0
-save v(mass) v(xctn.refd) v(vcm) v(vex) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
-+ v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ch) v(chb) v(init) v(initb)
+save v(mass) v(xctn.refd) v(vcm) v(vex) v(vddp) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
++ v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(sb) v(sbb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ch) v(chb) v(init) v(initb)
 run
 let tk = 125e-9
 let ts = 1e-6 + 2*2e-6
@@ -142,11 +143,15 @@ meas tran a4r when v(ph2e)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran b4f when v(ph2eb)=v(hd) fall=1 from=$&tw > /dev/null
 meas tran a4f when v(ph2e)=v(hd) fall=1 from=$&tw > /dev/null
 meas tran b4r when v(ph2eb)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a7r when v(sb)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b7f when v(sbb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a7f when v(sb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b7r when v(sbb)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran a5r when v(ch)=v(hd) rise=1 > /dev/null
 meas tran b5f when v(chb)=v(hd) fall=1 > /dev/null
 meas tran a6f when v(init)=v(hd) fall=1 > /dev/null
 meas tran b6r when v(initb)=v(hd) rise=1 > /dev/null
-let sk = vector(10)
+let sk = vector(12)
 let sk[0] = abs(a1r - b1f)
 let sk[1] = abs(a1f - b1r)
 let sk[2] = abs(a2r - b2f)
@@ -157,6 +162,8 @@ let sk[6] = abs(a4r - b4f)
 let sk[7] = abs(a4f - b4r)
 let sk[8] = abs(a5r - b5f)
 let sk[9] = abs(a6f - b6r)
+let sk[10] = abs(a7r - b7f)
+let sk[11] = abs(a7f - b7r)
 let xskew_ns = 1e9*vecmax(sk)
 echo "xskew_ns = $&xskew_ns"
 
@@ -167,20 +174,42 @@ meas tran iavg avg i(vddp) from=$&ti0 to=$&ti1 > /dev/null
 let idrv_ua = -1e6*iavg
 echo "idrv_ua = $&idrv_ua"
 
-* end of reset (sample 0): S_A (ph1e, ph1eb) opens before S_B and the drives (ph1, ph1b)
+* reset: S_A's (ph1e or init) and S_B's (sb: ph1 or init) gates closed, the drives' (ph1) open
+let trs = 1e-6 - 10e-9
+meas tran vdd_v find v(vddp) at=$&trs > /dev/null
+meas tran rs_sa find v(ph1e) at=$&trs > /dev/null
+meas tran rs_sb find v(sb) at=$&trs > /dev/null
+meas tran rs_sab find v(ph1eb) at=$&trs > /dev/null
+meas tran rs_sbb find v(sbb) at=$&trs > /dev/null
+meas tran rs_d find v(ph1) at=$&trs > /dev/null
+meas tran rs_db find v(ph1b) at=$&trs > /dev/null
+let reset_gates_mv = 1e3*max(max(abs(vdd_v - rs_sa), abs(vdd_v - rs_sb)), max(max(rs_sab, rs_sbb), max(rs_d, abs(vdd_v - rs_db))))
+echo "reset_gates_mv = $&reset_gates_mv"
+* release: init's fall (one tick after ph1, ph1e rise) leaves S_A's and S_B's gates closed
+let tr1 = 1e-6 + 125e-9 - 5e-9
+let tr2 = 1e-6 + 2*125e-9
+meas tran gl_sa min v(ph1e) from=$&tr1 to=$&tr2 > /dev/null
+meas tran gl_sb min v(sb) from=$&tr1 to=$&tr2 > /dev/null
+let release_dip_mv = 1e3*(vdd_v - min(gl_sa, gl_sb))
+echo "release_dip_mv = $&release_dip_mv"
+* end of the first ph1e (sample 0): S_A (ph1e, ph1eb) opens before S_B (sb, sbb) and the drives (ph1, ph1b)
 let tr0 = 1e-6
 meas tran sa_f when v(ph1e)=v(hd) fall=1 from=$&tr0 > /dev/null
-meas tran sb_f when v(ph1)=v(hd) fall=1 from=$&tr0 > /dev/null
+meas tran sb_f when v(sb)=v(hd) fall=1 from=$&tr0 > /dev/null
 meas tran sab_r when v(ph1eb)=v(hd) rise=1 from=$&tr0 > /dev/null
-meas tran sbb_r when v(ph1b)=v(hd) rise=1 from=$&tr0 > /dev/null
-let sa_before_sb_ns = 1e9*min(sb_f - sa_f, sbb_r - sab_r)
+meas tran sbb_r when v(sbb)=v(hd) rise=1 from=$&tr0 > /dev/null
+meas tran d_f when v(ph1)=v(hd) fall=1 from=$&tr0 > /dev/null
+meas tran db_r when v(ph1b)=v(hd) rise=1 from=$&tr0 > /dev/null
+let sa_before_sb_ns = 1e9*min(min(sb_f - sa_f, sbb_r - sab_r), min(d_f - sa_f, db_r - sab_r))
 echo "sa_before_sb_ns = $&sa_before_sb_ns"
 * start of ph1 (sample 2): S_B and drive edges no earlier than S_A's
 meas tran sa_r when v(ph1e)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran sbr when v(ph1)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran sbr when v(sb)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran sab_f when v(ph1eb)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran sbb_f when v(ph1b)=v(hd) fall=1 from=$&tw > /dev/null
-let sb_after_sa_close_ns = 1e9*min(sbr - sa_r, sbb_f - sab_f)
+meas tran sbb_f when v(sbb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran dr when v(ph1)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran db_f when v(ph1b)=v(hd) fall=1 from=$&tw > /dev/null
+let sb_after_sa_close_ns = 1e9*min(min(sbr - sa_r, sbb_f - sab_f), min(dr - sa_r, db_f - sab_f))
 echo "sb_after_sa_close_ns = $&sb_after_sa_close_ns"
 
 * sanity: differential output at the fall of ph2e (C1 = C2: offset and injection only)

@@ -18,8 +18,8 @@ rl4 ph2e_d 0 10k
 rl5 chop_d 0 10k
 rl6 vdd init_d 10k
 xphases ph1_d ph1e_d ph2_d ph2e_d chop_d init_d
-+ s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
-xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
++ s1 s1b s1e s1eb sb sbb s2 s2b s2e s2eb ch chb in inb vdd vss phases
+xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb sb sbb s2 s2b vdd vss ctn
 xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 * the sensor, 5 pF parasitics, 1 pF per output
 c1 mass senp 2p

@@ -4,8 +4,8 @@
 .subckt readout_noisy vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init
 xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
 xphases ph1 ph1e ph2 ph2e chop init
-+ s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
-xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
++ s1 s1b s1e s1eb sb sbb s2 s2b s2e s2eb ch chb in inb vdd vss phases
+xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb sb sbb s2 s2b vdd vss ctn
 * sig and t_noise from this corner's .noise (benches/transient_noise.py)
 vnp bp bpz trrandom(2 {t_noise} 2u {sig} 0)
 vnn bn bnz trrandom(2 {t_noise} 2u {sig} 0)

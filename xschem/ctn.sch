@@ -17,6 +17,8 @@ C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=ph1}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=ph1b}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=ph1e}
 C {devices/ipin.sym} -400 480 0 0 {name=p13 lab=ph1eb}
+C {devices/ipin.sym} -400 700 0 0 {name=p18 lab=sb}
+C {devices/ipin.sym} -400 740 0 0 {name=p19 lab=sbb}
 C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=ph2}
 C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=ph2b}
 C {devices/ipin.sym} -400 600 0 0 {name=p16 lab=vdd}
@@ -88,13 +90,13 @@ C {devices/lab_pin.sym} 1620 1150 0 0 {name=l38 lab=vdd}
 T {S_A p 4/0.35 (lvt, minimum L): conducts at tt/ff, opposite charge to the NMOS; well on vdd} 1660 1130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1350 0 0 {name=MNBp L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1320 0 0 {name=l39 lab=bp}
-C {devices/lab_pin.sym} 1580 1350 0 0 {name=l40 lab=ph1}
+C {devices/lab_pin.sym} 1580 1350 0 0 {name=l40 lab=sb}
 C {devices/lab_pin.sym} 1620 1380 0 0 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 1620 1350 0 0 {name=l42 lab=vss}
 T {S_B n 10/0.15 nf=2: R_on (TG) 0.5 kOhm at 0.65 V, ss_cold (1.4 kOhm at 4 um); with about 7 pF on B the ph1-loop pole is near 40 MHz; no larger, its injection lands on C_CDS} 1660 1330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPBp L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l44 lab=ph1b}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l44 lab=sbb}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l45 lab=bp}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l46 lab=vdd}
 T {S_B p 6/0.35 (lvt, minimum L): opposite charge to the NMOS, conducts at tt/ff; well on vdd} 1660 1480 0 0 0.15 0.15 {}
@@ -161,13 +163,13 @@ C {devices/lab_pin.sym} 1620 2150 0 0 {name=l84 lab=vdd}
 T {S_A p 4/0.35 (lvt, minimum L): conducts at tt/ff, opposite charge to the NMOS; well on vdd} 1660 2130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2350 0 0 {name=MNBn L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2320 0 0 {name=l85 lab=bn}
-C {devices/lab_pin.sym} 1580 2350 0 0 {name=l86 lab=ph1}
+C {devices/lab_pin.sym} 1580 2350 0 0 {name=l86 lab=sb}
 C {devices/lab_pin.sym} 1620 2380 0 0 {name=l87 lab=outp}
 C {devices/lab_pin.sym} 1620 2350 0 0 {name=l88 lab=vss}
 T {S_B n 10/0.15 nf=2: R_on (TG) 0.5 kOhm at 0.65 V, ss_cold (1.4 kOhm at 4 um); with about 7 pF on B the ph1-loop pole is near 40 MHz; no larger, its injection lands on C_CDS} 1660 2330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2500 0 0 {name=MPBn L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2530 0 0 {name=l89 lab=outp}
-C {devices/lab_pin.sym} 1580 2500 0 0 {name=l90 lab=ph1b}
+C {devices/lab_pin.sym} 1580 2500 0 0 {name=l90 lab=sbb}
 C {devices/lab_pin.sym} 1620 2470 0 0 {name=l91 lab=bn}
 C {devices/lab_pin.sym} 1620 2500 0 0 {name=l92 lab=vdd}
 T {S_B p 6/0.35 (lvt, minimum L): opposite charge to the NMOS, conducts at tt/ff; well on vdd} 1660 2480 0 0 0.15 0.15 {}

@@ -14,6 +14,8 @@ C {devices/opin.sym} -300 0 0 0 {name=p7 lab=ph1}
 C {devices/opin.sym} -300 40 0 0 {name=p8 lab=ph1b}
 C {devices/opin.sym} -300 80 0 0 {name=p9 lab=ph1e}
 C {devices/opin.sym} -300 120 0 0 {name=p10 lab=ph1eb}
+C {devices/opin.sym} -300 480 0 0 {name=p21 lab=sb}
+C {devices/opin.sym} -300 520 0 0 {name=p22 lab=sbb}
 C {devices/opin.sym} -300 160 0 0 {name=p11 lab=ph2}
 C {devices/opin.sym} -300 200 0 0 {name=p12 lab=ph2b}
 C {devices/opin.sym} -300 240 0 0 {name=p13 lab=ph2e}
@@ -28,7 +30,7 @@ T {phases: drivers for Maucap's switch phases} -400 -300 0 0 0.3 0.3 {}
 T {each channel: true = INVt(TG(INVa)), complement = INVc(INVb(INVa))} -400 -260 0 0 0.2 0.2 {}
 T {TG always on, INVb's delay: both outputs on one edge (skew < 1 ns)} -400 -230 0 0 0.2 0.2 {}
 T {<= 10 uA at 500 kHz: about 11 pF switched per sample; loads about 0.1-0.3 pF each} -400 -200 0 0 0.2 0.2 {}
-T {channel ph1/ph1b: ph1: S_B n 10/0.15 x2, MNM, CMFB ph1 switches (about 80 fF); ph1b: S_B p 6/0.35 x2, MPR 8/0.35 (about 90 fF); weaker than ph1e: S_B after S_A} 0 -60 0 0 0.2 0.2 {}
+T {channel ph1/ph1b, off in reset: ph1: MNM 0.42/0.2, S_H n 12/0.15 x2, CMFB ph1 switches (about 70 fF); ph1b: MPR 8/0.35 nf=2, S_H p 4/0.35 x2 (about 80 fF); as sb: the drives after S_A} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=MPA_ph1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l1 lab=ph1_n1}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l2 lab=ph1_d}
@@ -89,19 +91,28 @@ C {devices/lab_pin.sym} 2780 160 0 0 {name=l38 lab=ph1_n2}
 C {devices/lab_pin.sym} 2820 190 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 2820 160 0 0 {name=l40 lab=vss}
 T {} 2860 140 0 0 0.15 0.15 {}
-T {channel ph1e/ph1eb: ph1e: S_A n 4/0.15 x2 (about 35 fF); ph1eb: S_A p 4/0.35 x2 (about 50 fF); drivers 2x those of ph1, so S_A switches first} 0 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPA_ph1e L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l41 lab=ph1e_n1}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l42 lab=ph1e_d}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 20 640 0 0 {name=l44 lab=vdd}
-T {INVa 0.5/1: squares the input edge, light load} 60 620 0 0 0.15 0.15 {}
+T {channel ph1e/ph1eb, S_A's gate: ph1e or init (closed through reset); ph1e: S_A n 4/0.15 x2 (about 35 fF); ph1eb: S_A p 4/0.35 x2 (about 50 fF); drivers 2x those of sb, so S_A switches first} 0 540 0 0 0.2 0.2 {}
+T {NOR2 (phase or init), pull-up 2/0.15 x2 in series = INVa's 1 um; pull-down 0.5/0.15 each} 60 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPI_ph1e L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=lr17 lab=ph1e_nor}
+C {devices/lab_pin.sym} -20 640 0 0 {name=lr18 lab=init_d}
+C {devices/lab_pin.sym} 20 610 0 0 {name=lr19 lab=vdd}
+C {devices/lab_pin.sym} 20 640 0 0 {name=lr20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 350 640 0 0 {name=MPA_ph1e L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 670 0 0 {name=lr21 lab=ph1e_n1}
+C {devices/lab_pin.sym} 330 640 0 0 {name=lr22 lab=ph1e_d}
+C {devices/lab_pin.sym} 370 610 0 0 {name=lr23 lab=ph1e_nor}
+C {devices/lab_pin.sym} 370 640 0 0 {name=lr24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=MNA_ph1e L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l45 lab=ph1e_n1}
-C {devices/lab_pin.sym} -20 760 0 0 {name=l46 lab=ph1e_d}
-C {devices/lab_pin.sym} 20 790 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 20 760 0 0 {name=l48 lab=vss}
-T {} 60 740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 730 0 0 {name=lr25 lab=ph1e_n1}
+C {devices/lab_pin.sym} -20 760 0 0 {name=lr26 lab=ph1e_d}
+C {devices/lab_pin.sym} 20 790 0 0 {name=lr27 lab=vss}
+C {devices/lab_pin.sym} 20 760 0 0 {name=lr28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 350 760 0 0 {name=MNI_ph1e L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 730 0 0 {name=lr29 lab=ph1e_n1}
+C {devices/lab_pin.sym} 330 760 0 0 {name=lr30 lab=init_d}
+C {devices/lab_pin.sym} 370 790 0 0 {name=lr31 lab=vss}
+C {devices/lab_pin.sym} 370 760 0 0 {name=lr32 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=MPT_ph1e L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 670 0 0 {name=l49 lab=ph1e_m}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l50 lab=vss}
@@ -394,3 +405,73 @@ C {devices/lab_pin.sym} 2780 3160 0 0 {name=l238 lab=init_n2}
 C {devices/lab_pin.sym} 2820 3190 0 0 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2820 3160 0 0 {name=l240 lab=vss}
 T {} 2860 3140 0 0 0.15 0.15 {}
+T {channel sb/sbb, S_B's gate: ph1 or init (closed through reset); sb: S_B n 10/0.15 nf=2 x2 (about 40 fF); sbb: S_B p 6/0.35 x2 (about 45 fF); drivers those of ph1, half those of ph1e: S_B after S_A} 0 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 3580 0 0 {name=MPT_sb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3610 0 0 {name=ls9 lab=sb_m}
+C {devices/lab_pin.sym} 680 3580 0 0 {name=ls10 lab=vss}
+C {devices/lab_pin.sym} 720 3550 0 0 {name=ls11 lab=sb_n1}
+C {devices/lab_pin.sym} 720 3580 0 0 {name=ls12 lab=vdd}
+T {TG 0.5/1 always on: delay equal to INVb's} 760 3560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3700 0 0 {name=MNT_sb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3670 0 0 {name=ls13 lab=sb_m}
+C {devices/lab_pin.sym} 680 3700 0 0 {name=ls14 lab=vdd}
+C {devices/lab_pin.sym} 720 3730 0 0 {name=ls15 lab=sb_n1}
+C {devices/lab_pin.sym} 720 3700 0 0 {name=ls16 lab=vss}
+T {} 760 3680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3580 0 0 {name=MPB_sb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3610 0 0 {name=ls17 lab=sb_n2}
+C {devices/lab_pin.sym} 1380 3580 0 0 {name=ls18 lab=sb_n1}
+C {devices/lab_pin.sym} 1420 3550 0 0 {name=ls19 lab=vdd}
+C {devices/lab_pin.sym} 1420 3580 0 0 {name=ls20 lab=vdd}
+T {INVb 0.5/1: complement path} 1460 3560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3700 0 0 {name=MNB_sb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3670 0 0 {name=ls21 lab=sb_n2}
+C {devices/lab_pin.sym} 1380 3700 0 0 {name=ls22 lab=sb_n1}
+C {devices/lab_pin.sym} 1420 3730 0 0 {name=ls23 lab=vss}
+C {devices/lab_pin.sym} 1420 3700 0 0 {name=ls24 lab=vss}
+T {} 1460 3680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3580 0 0 {name=MPT_sb_o L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3610 0 0 {name=ls25 lab=sb}
+C {devices/lab_pin.sym} 2080 3580 0 0 {name=ls26 lab=sb_m}
+C {devices/lab_pin.sym} 2120 3550 0 0 {name=ls27 lab=vdd}
+C {devices/lab_pin.sym} 2120 3580 0 0 {name=ls28 lab=vdd}
+T {true output 0.5/1: edges < 1 ns into its load} 2160 3560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3700 0 0 {name=MNT_sb_o L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3670 0 0 {name=ls29 lab=sb}
+C {devices/lab_pin.sym} 2080 3700 0 0 {name=ls30 lab=sb_m}
+C {devices/lab_pin.sym} 2120 3730 0 0 {name=ls31 lab=vss}
+C {devices/lab_pin.sym} 2120 3700 0 0 {name=ls32 lab=vss}
+T {} 2160 3680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 3580 0 0 {name=MPC_sb_o L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 3610 0 0 {name=ls33 lab=sbb}
+C {devices/lab_pin.sym} 2780 3580 0 0 {name=ls34 lab=sb_n2}
+C {devices/lab_pin.sym} 2820 3550 0 0 {name=ls35 lab=vdd}
+C {devices/lab_pin.sym} 2820 3580 0 0 {name=ls36 lab=vdd}
+T {complement output 0.5/1} 2860 3560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3700 0 0 {name=MNC_sb_o L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 3670 0 0 {name=ls37 lab=sbb}
+C {devices/lab_pin.sym} 2780 3700 0 0 {name=ls38 lab=sb_n2}
+C {devices/lab_pin.sym} 2820 3730 0 0 {name=ls39 lab=vss}
+C {devices/lab_pin.sym} 2820 3700 0 0 {name=ls40 lab=vss}
+T {} 2860 3680 0 0 0.15 0.15 {}
+T {NOR2 (phase or init), pull-up 2/0.15 x2 in series = INVa's 1 um; pull-down 0.5/0.15 each} 60 3560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3580 0 0 {name=MPI_sb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3610 0 0 {name=lr1 lab=sb_nor}
+C {devices/lab_pin.sym} -20 3580 0 0 {name=lr2 lab=init_d}
+C {devices/lab_pin.sym} 20 3550 0 0 {name=lr3 lab=vdd}
+C {devices/lab_pin.sym} 20 3580 0 0 {name=lr4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 350 3580 0 0 {name=MPA_sb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 3610 0 0 {name=lr5 lab=sb_n1}
+C {devices/lab_pin.sym} 330 3580 0 0 {name=lr6 lab=ph1_d}
+C {devices/lab_pin.sym} 370 3550 0 0 {name=lr7 lab=sb_nor}
+C {devices/lab_pin.sym} 370 3580 0 0 {name=lr8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3700 0 0 {name=MNA_sb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3670 0 0 {name=lr9 lab=sb_n1}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=lr10 lab=ph1_d}
+C {devices/lab_pin.sym} 20 3730 0 0 {name=lr11 lab=vss}
+C {devices/lab_pin.sym} 20 3700 0 0 {name=lr12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 350 3700 0 0 {name=MNI_sb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 3670 0 0 {name=lr13 lab=sb_n1}
+C {devices/lab_pin.sym} 330 3700 0 0 {name=lr14 lab=init_d}
+C {devices/lab_pin.sym} 370 3730 0 0 {name=lr15 lab=vss}
+C {devices/lab_pin.sym} 370 3700 0 0 {name=lr16 lab=vss}

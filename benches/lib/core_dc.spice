@@ -50,7 +50,8 @@ xcmfb outp outn cx vcm vbcm ph1 ph2 init vdd vss cmfb
 * S_B open, mass at vex, refd at vss. DC paths: A at vcm, B at the output it was reset to.
 .subckt ctn_held bp bn outp outn vex vcm vdd vss phase=1 sa=0
 xh ph1 ph1b ph1e ph1eb ph2 ph2b init ch chb vss hold phase={phase} sa={sa}
-xctn ap an mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb ph2 ph2b vdd vss ctn
+* init low: S_B's gate (ph1 or init) follows ph1
+xctn ap an mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb ph1 ph1b ph2 ph2b vdd vss ctn
 c1 mass ap 2p
 c2 mass an 2p
 cpp ap vss 5p
