@@ -9,10 +9,10 @@ rdd vdds vdd {rsrc}
 vss vss 0 0
 vib vdd vddb 0
 xbias vbp vcp vcn vbn vbcm vcm vddb vss bias
-* the readout's blocks in the reset state the sequencer keeps through the ramp: ph1, ph1e and
-* init high, ph2, ph2e and chop low, the drivers' logic inputs through 10 kohm
-rl1 vdd ph1_d 10k
-rl2 vdd ph1e_d 10k
+* the readout's blocks in the reset state the sequencer keeps through the ramp: every phase and
+* chop low, init high (S_A and S_B closed), the drivers' logic inputs through 10 kohm
+rl1 ph1_d 0 10k
+rl2 ph1e_d 0 10k
 rl3 ph2_d 0 10k
 rl4 ph2e_d 0 10k
 rl5 chop_d 0 10k

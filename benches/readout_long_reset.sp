@@ -1,0 +1,96 @@
+* Maucap readout after a long reset: the operating point with rst_n low, rst_n released at 1 us
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/readout.spice
+.param cp=5p tick=125n trel=1u
+* the bench sensor, C1 = C2
+c1 mass senp 2p
+c2 mass senn 2p
+* supplies steady from the operating point on
+vex vex_s 0 {vex}
+rvex vex_s vex 50
+vdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 10
+vss vss 0 0
+vclk clk_a 0 pulse(0 {vdd} {tick/2} 1n 1n {tick/2 - 1n} {tick})
+vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+vparam_vdd par_vdd 0 {vdd}
+.include $ROOT/benches/lib/readout_tb.spice
+xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
+.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
+
+.control
+set num_threads=1
+* a DC solution or none: no fallback to a transient operating point
+optran 1 1 1 0 0 0
+save v(senp) v(senn) v(xdut.bp) v(xdut.bn) v(xdut.vcm) v(outp) v(outn) v(ph2e) v(ph1) v(ph1e)
++ v(init)
+let vd = @vparam_vdd[dc]
+let vh = vd / 2
+* samples 0 to 35 after release: 32 of warm-up, four more to show the level held
+let ns = 36
+let tend = 1e-6 + 2*125e-9 + ns * 2e-6 + 100e-9
+tran 5n $&tend 0 10n
+* the reset state the operating point held: every phase low, init high
+let trs = 1e-6 - 1e-9
+meas tran s_init find v(init) at=$&trs > /dev/null
+meas tran s_ph1 find v(ph1) at=$&trs > /dev/null
+meas tran s_ph1e find v(ph1e) at=$&trs > /dev/null
+meas tran s_ph2e find v(ph2e) at=$&trs > /dev/null
+let bad = 0
+if s_init < 0.9 * vd
+  let bad = 1
+end
+if max(max(s_ph1, s_ph1e), s_ph2e) > 0.1 * vd
+  let bad = 1
+end
+if bad > 0
+  echo "error: the operating point is not the reset state (init $&s_init, ph1 $&s_ph1, ph1e $&s_ph1e, ph2e $&s_ph2e)"
+  quit 1
+end
+* (a) A and B against vcm at the end of the reset
+meas tran vcm_r find v(xdut.vcm) at=$&trs > /dev/null
+meas tran ap find v(senp) at=$&trs > /dev/null
+meas tran an find v(senn) at=$&trs > /dev/null
+meas tran bp find v(xdut.bp) at=$&trs > /dev/null
+meas tran bn find v(xdut.bn) at=$&trs > /dev/null
+let da = 1e3 * max(abs(ap - vcm_r), abs(an - vcm_r))
+let db = 1e3 * max(abs(bp - vcm_r), abs(bn - vcm_r))
+let reset_hold_mv = max(da, db)
+echo "reset_a_mv = $&da"
+echo "reset_b_mv = $&db"
+echo "reset_hold_mv = $&reset_hold_mv"
+* (b) output CM against vcm at the fall of ph2e, samples 0 to ns - 1
+let tvcm = tend - 20n
+meas tran vcm_end find v(xdut.vcm) at=$&tvcm > /dev/null
+let err = vector(ns)
+let k = 1
+while k <= ns
+  meas tran op find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
+  meas tran on find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
+  * a failed meas leaves its name undefined here, which stops the deck with an error
+  let err[k - 1] = 1e3 * ((op + on) / 2 - vcm_end)
+  unlet op
+  unlet on
+  let k = k + 1
+end
+* the first sample from which it stays within 1 mV of the last one's; the last alone gives ns - 1
+let last = ns - 1
+let settled = last
+let k = last
+while k >= 0
+  if abs(err[k] - err[last]) < 1
+    let settled = k
+  else
+    let k = -1
+  end
+  let k = k - 1
+end
+let e0 = err[0]
+let e8 = err[8]
+let el = err[last]
+echo "long_cm_err_s0_mv = $&e0"
+echo "long_cm_err_s8_mv = $&e8"
+echo "long_cm_err_last_mv = $&el"
+echo "long_cm_settled_samples = $&settled"
+.endc
+.end
