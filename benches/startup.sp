@@ -9,17 +9,17 @@ rdd vdds vdd {rsrc}
 vss vss 0 0
 vib vdd vddb 0
 xbias vbp vcp vcn vbn vbcm vcm vddb vss bias
-* the readout's blocks in the reset state the sequencer keeps through the ramp: ph1, ph1e and
-* init high, ph2, ph2e and chop low, the drivers' logic inputs through 10 kohm
-rl1 vdd ph1_d 10k
-rl2 vdd ph1e_d 10k
+* the readout's blocks in the reset state the sequencer keeps through the ramp: every phase and
+* chop low, init high (S_A and S_B closed), the drivers' logic inputs through 10 kohm
+rl1 ph1_d 0 10k
+rl2 ph1e_d 0 10k
 rl3 ph2_d 0 10k
 rl4 ph2e_d 0 10k
 rl5 chop_d 0 10k
 rl6 vdd init_d 10k
 xphases ph1_d ph1e_d ph2_d ph2e_d chop_d init_d
-+ s1 s1b s1e s1eb s2 s2b s2e s2eb ch chb in inb vdd vss phases
-xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb s2 s2b vdd vss ctn
++ s1 s1b s1e s1eb sb sbb s2 s2b s2e s2eb ch chb in inb vdd vss phases
+xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb sb sbb s2 s2b vdd vss ctn
 xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 * the sensor, 5 pF parasitics, 1 pF per output
 c1 mass senp 2p
