@@ -120,11 +120,34 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - Covered; the reset state differs from the architecture's (every phase low, init high:
        Maucap design failures, Choices that differ from the architecture).
    * - R19 the summing nodes leak away in a long reset
-     - @R19@
+     - ``rtl/sequencer.sv``: init set at once by rst_n, falling one tick after ph1 and ph1e rise;
+       the sequencer bench checks that tick inside pattern_errors (0 on the new RTL, 98 on the
+       old); ``xschem/phases.sch``: S_A's gate on ph1e or init, S_B on its own driver output
+       (sb, sbb) on ph1 or init, the drives and hold loads on ph1 and ph2 alone; ``drives`` at
+       every corner (rows driver_skew, driver_current, sa_opens_first met, 14:34 to 15:00 UTC
+       on ebd5de5 and 76fc598); ``readout_long_reset`` starts from the operating point with
+       rst_n low, an unbounded reset (rows long_reset_hold, long_reset_cm_settles, every corner):
+       A 0 mV from vcm, B 2.2 to 80 mV, settled in 6 to 7 samples (base circuit at ss_hot: A
+       141 mV, B 183 mV, 8 samples); ``readout_startup`` at a 1 us ramp settles in 6 to 7.
+     - Open: long_reset_hold misses at ss_hot (46.1 mV) and ss_cold (80.0 mV), the CMFB's
+       control node floating in reset (``signoff/pending``); settling takes 6 to 7 samples, not
+       the 2 to 4 expected; S_B's gate closes 7 to 31 ps before S_A's at the start of ph1
+       (``drives`` prints sb_after_sa_close_ns, no row).
    * - R20 the model's noise check cannot catch a lost noise term
-     - @R20@
+     - The model bench prints ``noise_var_dev_pct``, the idle record's variance (about each chop
+       state's own mean) against ((C_TOT sigma_w)^2 + sigma_qh^2)/C_A^2, judged by the row
+       model_noise (within 3 %, about 5.5 sigma of 65536 samples) at every corner: +1.02 to
+       +1.07 % (runs of 14:30 to 15:00 UTC on 4a04884); with the model rebuilt by hand on the
+       ss_hot parameters, the ph2 term dropped gives -29.8 %, sigma_w times sqrt 2 +31.6 %,
+       divided by sqrt 2 -14.3 %; ``mdc_resolution_af`` (the resolution post's own mdc) is
+       printed beside the model's.
+     - Covered; the row's figure is not yet in the README's table (no whole sign-off since).
    * - R21 the model's offset taken inside the warm-up
-     - @R21@
+     - The model bench's one readout staircase of 0, -0.5 and +0.5 pF gives the transistors' gain
+       (levels 1 and 2) and the offset from level 0, samples 32 to 39 after release, with each
+       chop state's half (``doc/model.md``); the injection run is gone; ``model/maucap_tb.sv``
+       drives rst_n from its initial block.
+     - Covered.
    * - R22 the OTA's gate nodes are long coupled routes
      - Not yet: the core is redrawn compact in the step after the trims (its own issue).
      - Not yet.
@@ -140,7 +163,7 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        (2026-12-24 14:15 to 14:44 UTC, commit 7b837ae) gave every level of the one-transient
        staircase within 0.0005 % of its own separate run (the zero level 1.4125 against
        1.375 uV) and INL 0.000906 against 0.000909 %; transient_noise, the longest single run,
-       starts first. @R25@
+       starts first.
      - Not yet: no whole ``make test`` has been timed since; the budget's row
        budget:signoff_cost is in ``signoff/pending`` with its records.
    * - R26 the resolution post's c_in figure

@@ -11,8 +11,11 @@ This is the third step: the blocks run on the real bias and CMFB at every corner
 bench that instantiates it, a real-number SystemVerilog model (`model/maucap.sv`) carries gain,
 static nonlinearity, offset and noise from block simulations at each corner, the sequencer is
 checked in Icarus (reset test and the model driven by it) and placed and routed by the stock
-OpenROAD flow, and `doc/datasheet.md` is the datasheet. What is still missed is listed in
-`signoff/pending`. The results below are from the `.ci/run` that the results section names.
+OpenROAD flow, and `doc/datasheet.md` is the datasheet. The fourth step, under way, holds S_A
+and S_B closed through a reset (the phase drivers close them while init is high; bench
+`readout_long_reset` starts from an unbounded reset), gives the model bench a noise row
+(model_noise) and its offset from its own readout staircase, and works at the sign-off's cost.
+What is still missed is listed in `signoff/pending`. The results below are from the `.ci/run` that the results section names.
 
 ## Block diagram
 
@@ -41,7 +44,7 @@ OpenROAD flow, and `doc/datasheet.md` is the datasheet. What is still missed is 
 | chopper | `xschem/chopper.sch` | four lvt transmission gates, used at the OTA's input and output |
 | ctn | `xschem/ctn.sch` | C_A, C_R, C_CDS (MIM), S_A, S_B, a 7.3 pF hold load on each output in ph1 only (lowers the ph1 loop's noise bandwidth), and the mass and refd drives (lvt PMOS, well on vex) |
 | bias | `xschem/bias.sch` | weak-inversion constant-gm core with start-up, replicas of the OTA's own fingers for every bias, vbcm from a 1/20 replica of one OTA half, vcm = 0.75 V from a current-mode reference on the parasitic pnp, driven by a class-AB follower servoed to it, which takes the OTA's CM current in reset (its level over the corners: row vcm_level in the results) |
-| phases | `xschem/phases.sch` | true and complement drivers of ph1, ph1e, ph2, ph2e, chop, init |
+| phases | `xschem/phases.sch` | true and complement drivers of ph1, ph1e, ph2, ph2e, chop, init, and of S_A's and S_B's gates, closed while init is high |
 | core | `spice/core.spice`, `layout/core.tcl` | chop_in + ota + chop_out + cmfb; drawn in Magic Tcl (common-centroid input pair with dummies, interdigitated cascodes, sinks and sources, mirrored choppers and CMFB, guard rings), 62.5 x 147 um |
 | readout | `spice/readout.spice` | core + ctn + bias + phases: the whole analog circuit |
 | sequencer | `rtl/sequencer.sv`, `flow/` | the phase sequencer, synthesisable SystemVerilog; the stock ORFS flow on sky130hd (`flow/run.sh`) |

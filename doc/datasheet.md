@@ -91,8 +91,14 @@ most of it (row ota_current in the README's results, per corner).
 ## Start-up and reset
 
 - In reset (rst_n low) every phase is low and chop is low, at once; init is high and holds both
-  outputs at vcm and the CMFB's control node at vbcm. Every output of the sequencer is defined
-  from the instant rst_n falls, at power-up too.
+  outputs at vcm and the CMFB's control node at vbcm. The phase drivers close S_A (on ph1e or
+  init) and S_B (on ph1 or init) while init is high, so the summing nodes and the OTA's unity
+  loop are held through a reset of any length; the mass and refd drives stay off. After release
+  init falls one tick after ph1 and ph1e rise. Every output of the sequencer is defined from the
+  instant rst_n falls, at power-up too. After an unbounded reset B sits within 7 mV of vcm at tt
+  and the fast corners but 46 to 80 mV off at the slow ones (row long_reset_hold, open), and the
+  common mode settles in 6 to 7 samples (readout_long_reset bench, `signoff sim` of 2026-12-24
+  14:55 to 15:08 UTC on commit 76fc598).
 - Release rule: release rst_n only once the bias has started, that is at least 10 us after vdd
   has reached its final value (the bias settles to 1 % of its final voltages within 11 us of the
   start of a 1 us ramp and within 1010 us of the start of a 1 ms ramp, at every corner, with vex

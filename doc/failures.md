@@ -359,6 +359,27 @@ corner that printed them.
   fall of ph1e too and weights it by VCM (A's level, from the resolution deck's .op): 152 uV rms,
   a lead of about 86 ns (run of 03:57 UTC on 8081f45).
 
+## Reset and model (fourth step)
+
+- **A long reset let the summing nodes leak away.** With every switch open in reset, A and B
+  drifted towards vss (at ss_hot, from the operating point with rst_n low: A 141 mV, B 183 mV
+  from vcm, 8 samples to settle after release). Fix: S_A and S_B closed while init is high (S_A
+  on ph1e or init, S_B on its own driver output on ph1 or init) and init falling one tick after
+  ph1 and ph1e rise; A now ends at vcm at every corner. Still open: B ends 46 mV (ss_hot) and
+  80 mV (ss_cold) from vcm, because the CMFB's switches are all open in reset and its control
+  node drifts on leakage (0.711 V at ss_cold); the CMFB's capacitors held on init is the next
+  fix (row long_reset_hold, `signoff/pending`).
+- **The co-simulated sequencer starts all low at the operating point.** ngspice's d_cosim gives
+  every output 0 before the transient, not the reset state (init high), so a deck that wants
+  the reset state at its operating point (the long-reset bench) drives the sequencer's outputs
+  from sources on the timing that the sequencer bench checks, through 2 kohm, as the drives bench
+  does.
+- **The model's noise check let a lost term pass.** Cause: it failed only at 25 % from the
+  estimate. Fix: the idle record's variance against the model's own noise terms within 3 %
+  (row model_noise); a lost ph2 term gives -29.8 %.
+- **The model's offset came from inside the warm-up** (samples 8 to 15). Fix: from the zero
+  level of the model bench's own readout staircase, samples 32 to 39.
+
 ## Choices that differ from the architecture
 
 - **vcm is 0.75 V, not 0.65 V.** The second step raised it as far as the tail's margin at
@@ -374,13 +395,11 @@ corner that printed them.
 - **The reset state is every phase low with init high, not ph1 and ph1e high.** Held in reset,
   ph1 and ph1e would have to rise a tick after rst_n falls (the gap from a forced fall of ph2),
   and at power-up that rise depends on flops that nothing has set yet: the sequencer's reset test
-  counts their unknown ticks. In reset the CMFB's init switches hold both outputs at vcm and the
-  control node at vbcm; S_A, S_B and the drives are open, the summing nodes float on the sensor
-  and parasitics, and the first sample after release (two edges after rst_n rises) closes the
-  unity loop from outputs at vcm. The readout's start-up settles its common mode by sample 6 at
-  tt, 14 at ss_cold (0.61 V off at the first sample; 7 samples with ph1 held in reset), 4 at
-  ss_hot, 6 at ff_cold and 2 at ff_hot, inside the 32-sample warm-up (row readout_cm_settles,
-  `.ci/run` of 2026-12-24 04:50 to 06:32 UTC on commit 80ca2e1).
+  counts their unknown ticks. In reset init holds the CMFB and, since the fourth step, closes
+  S_A and S_B through the phase drivers (the architecture's reset hold); the drives are open.
+  The readout's start-up from a 1 us ramp settles its common mode in 6 to 7 samples at every
+  corner, inside the 32-sample warm-up (row readout_cm_settles, `signoff sim` of 2026-12-24
+  15:04 to 15:13 UTC on commit 76fc598; 2 to 14 samples before the hold, `.ci/run` of 2026-12-24 04:50 to 06:32 UTC on commit 80ca2e1).
 - **ph2 counts one sample, not two.** The paper's CDS form counts two samples of the ph2 loop;
   in Maucap the other sample is the one held when S_B opens, which the held-noise term counts
   with the ph1 loop's own bandwidth (R2: the OTA's ph1 noise is counted once). So the ph2 part
