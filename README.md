@@ -170,7 +170,9 @@ best figure and records: the OTA's noise at ss_hot (a block budget of the archit
 specification's mdc row, which counts that noise, is met at every corner) and the architecture's
 noise budget of 50 aF at the hot corners (the specification's 60 aF is met). `doc/crossings.md`
 holds the crossings and what missed there, on the circuit of commit 1f0e376: the hold load's
-switch and the bias's vcn have changed since, and the crossings were not run again.
+switch, the bias's vcn and the phase drivers (the reset hold) have changed since, and the
+crossings were not run again. After an unbounded reset B ends 46 and 80 mV from vcm at ss_hot
+and ss_cold (row long_reset_hold, open: the CMFB's control node floats in reset).
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
