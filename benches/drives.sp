@@ -49,7 +49,8 @@ Clp outp 0 1p
 Cln outn 0 1p
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
-.tran 0.1n 11u
+* the steps follow the edges; at most 1 ns between them
+.tran 0.1n 11u 0 1n
 
 .control
 set num_threads=1

@@ -153,7 +153,7 @@ def noise(work, header, netlist, temp_c, vex, caps):
         fig = resolution_post.figures(rdir, temp_c, vex)
     except resolution_post.PostError as err:
         raise BenchError(f"resolution post: {err}") from None
-    c_in = fig["c_in_pf"] * 1e-12
+    c_in = fig["c_in_fit_pf"] * 1e-12
     c_0 = C_SENSOR + caps["c_r"] + C_P
     r = mdc((fig["sno_nv"] * 1e-9) ** 2, got["fc_hz"], got["bw1_hz"], temp_c + design.ZERO_C,
             caps["c_a"], c_0, caps["c_cds"], c_in, vex, T_S, F_CHOP, BW)
@@ -329,7 +329,7 @@ def characterise(work, header, netlist, corner, temp_c, vex):
         "c_a_pf": caps["c_a"] * 1e12,
         "c_r_pf": caps["c_r"] * 1e12,
         "c_cds_pf": caps["c_cds"] * 1e12,
-        "c_in_pf": nz["c_in"] * 1e12,
+        "c_in_fit_pf": nz["c_in"] * 1e12,
         "ota_a0_db": -20.0 * math.log10(coef[0]),
         "ota_fit_uv": fit * 1e6,
         "offset_uv": v_os * 1e6,

@@ -12,7 +12,7 @@ xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
 .include $ROOT/benches/lib/readout_level.spice
 
 .control
-* the mean output over samples 32 to 39 over the nominal gain, 0.90 mV/fF
+* the mean output over samples 16 to 23 over the nominal gain, 0.90 mV/fF
 let off = level / 0.9e-3
 echo "offset_ff = $&off"
 .endc

@@ -14,8 +14,8 @@ xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
 .control
 let vdd_v = @vdd[dc]
 let vex_v = @vex[dc]
-* one chop period: from the start of sample 32 to the start of sample 40 (release + 2 edges)
-let t0 = 1u + 1.5 * 125n + 32 * 2u
+* one chop period: from the start of sample 16 to the start of sample 24 (release + 2 edges)
+let t0 = 1u + 1.5 * 125n + 16 * 2u
 let t1 = t0 + 16u
 meas tran idd avg i(vdd) from=$&t0 to=$&t1 > /dev/null
 meas tran iex avg i(vex) from=$&t0 to=$&t1 > /dev/null

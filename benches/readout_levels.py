@@ -26,11 +26,11 @@ def header_at(header, vdd, temp):
 
 
 def stair(levels):
-    """vdcs for LEVELS (F): level j from half a tick before the ph1 of sample 32 + 8 j (from 0 at
+    """vdcs for LEVELS (F): level j from half a tick before the ph1 of sample 16 + 8 j (from 0 at
     release), its first measured sample, 10 ns edges, in pF."""
     pts = [f"0 {levels[0] * 1e12:g}"]
     for j in range(1, len(levels)):
-        t = 1e-6 + 1.5 * TICK + (8 * j + 32) * SAMPLE - TICK / 2
+        t = 1e-6 + 1.5 * TICK + (8 * j + 16) * SAMPLE - TICK / 2
         pts += [f"{t:.9g} {levels[j - 1] * 1e12:g}", f"{t + 10e-9:.9g} {levels[j] * 1e12:g}"]
     return f"vdcs dcs 0 pwl({' '.join(pts)})"
 

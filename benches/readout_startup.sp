@@ -11,7 +11,7 @@ rvex vex_s vex 50
 vdd vdd_s 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})
 rvdd vdd_s vdd 10
 vss vss 0 0
-vclk clk_a 0 pulse(0 {vdd} {tick/2} 1n 1n {tick/2 - 1n} {tick})
+vclk clk_a 0 pulse(0 {vdd} {tick/2} 5n 5n {tick/2 - 5n} {tick})
 vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 * the sweep's values, read by the control block
 vparam_tramp par_tramp 0 {tramp}
@@ -26,14 +26,14 @@ set num_threads=1
 optran 1 1 1 0 0 0
 let vh = @vparam_vdd[dc] / 2
 let tr = @vparam_tramp[dc]
-let tend = 1.1e-6 + tr + 20e-6 + 41 * 2e-6
-tran 5n $&tend 0 10n
+let tend = 1.1e-6 + tr + 20e-6 + 25 * 2e-6
+tran 5n $&tend 0 50n
 let tvcm = tend - 20n
 meas tran vcm_end find v(xdut.vcm) at=$&tvcm > /dev/null
-* output CM against vcm at the fall of ph2e, samples 0 to 39 after release
-let err = vector(40)
+* output CM against vcm at the fall of ph2e, samples 0 to 23 after release
+let err = vector(24)
 let k = 1
-while k <= 40
+while k <= 24
   meas tran op find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
   meas tran on find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null
   * a failed meas leaves its name undefined here, which stops the deck with an error
@@ -42,11 +42,11 @@ while k <= 40
   unlet on
   let k = k + 1
 end
-* the first sample from which it stays within 1 mV of sample 39's
-let settled = 40
-let k = 39
+* the first sample from which it stays within 1 mV of sample 23's
+let settled = 24
+let k = 23
 while k >= 0
-  if abs(err[k] - err[39]) < 1
+  if abs(err[k] - err[23]) < 1
     let settled = k
   else
     let k = -1
@@ -55,12 +55,12 @@ while k >= 0
 end
 let e0 = err[0]
 let e8 = err[8]
-let e31 = err[31]
-let e39 = err[39]
+let e15 = err[15]
+let e23 = err[23]
 echo "cm_err_s0_mv = $&e0"
 echo "cm_err_s8_mv = $&e8"
-echo "cm_err_s31_mv = $&e31"
-echo "cm_err_s39_mv = $&e39"
+echo "cm_err_s15_mv = $&e15"
+echo "cm_err_s23_mv = $&e23"
 echo "cm_settled_samples = $&settled"
 echo "vcm_v = $&vcm_end"
 .endc

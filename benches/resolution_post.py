@@ -1,7 +1,7 @@
 """Post script of the resolution bench: the bench's figures through the budget's own function.
 
 Reads SIGNOFF_DIR/noise_ph2.dat and SIGNOFF_DIR/run.log (fc_hz, bw1_hz, inv_beta_ph2, c_a_pf);
-prints mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_pf, k_mim.
+prints mdc_af, budget_ratio, sno_nv, ph2_af, held_af, fc_mhz, bw1_mhz, c_in_fit_pf, k_mim.
 """
 
 import math
@@ -67,7 +67,9 @@ def figures(run_dir, temp_c, vex=design.VEX):
         raise PostError(f"{log_path}: no such file") from None
     fc_hz = _figure(log_text, "fc_hz")
     bw1_hz = _figure(log_text, "bw1_hz")
-    # the ph2 loop's noise gain gives C_in; one C_A unit at the corner scales C_A, C_R and C_CDS
+    # the ph2 loop's noise gain as the C_in that the closed form needs to give it (c_in_fit_pf): a fit
+    # of the noise gain, not the OTA's input capacitance, which sits behind the .noise source; one
+    # C_A unit at the corner scales C_A, C_R and C_CDS
     inv_beta = _figure(log_text, "inv_beta_ph2")
     k_mim = _figure(log_text, "c_a_pf") * 1e-12 / design.C_A
     try:
@@ -92,7 +94,7 @@ def figures(run_dir, temp_c, vex=design.VEX):
         "held_af": got["held_af"],
         "fc_mhz": fc_hz / 1e6,
         "bw1_mhz": bw1_hz / 1e6,
-        "c_in_pf": c_in * 1e12,
+        "c_in_fit_pf": c_in * 1e12,
         "k_mim": k_mim,
     }
 

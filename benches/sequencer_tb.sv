@@ -144,7 +144,7 @@ module sequencer_tb;
       #(TICK / 2);
       if ({ph1e, ph1, ph2, ph2e} !== expected(k)) pattern_errors++;
       if (init !== (s == 0 && k == 0)) pattern_errors++;
-      if (valid !== (s >= 32 && k == 13)) valid_errors++;
+      if (valid !== (s >= 16 && k == 13)) valid_errors++;
       if (k == 8 && chop !== ((s / 4) % 2 == 1)) pattern_errors++;
     end
   endtask
@@ -167,7 +167,7 @@ module sequencer_tb;
     #1;
     if (!reset_state_ok()) pattern_errors++;
 
-    // release, warm-up of 32 samples, then six whole chop periods
+    // release, warm-up of 16 samples, then six whole chop periods
     release_reset;
     for (int s = 0; s < 80; s++) check_sample(s);
 

@@ -35,7 +35,7 @@ def main():
     s_no = (ac["sno_nv"] * 1e-9) ** 2
 
     # the readout at C1 = C2, the OTA's noise as two seeded sources; one-sided density per side
-    # S_no / 2 = 2 sig^2 t_noise; the spread of the output at the fall of ph2e over 64 samples
+    # S_no / 2 = 2 sig^2 t_noise; the spread of the output at the fall of ph2e over 32 samples
     sig = math.sqrt(s_no / (4.0 * T_NOISE))
     tn = run(work, "transient", "Maucap readout, seeded transient noise", header, netlist,
              [source("spice/core.spice"), source("spice/readout.spice"),
@@ -50,7 +50,7 @@ def main():
     # and held samples (no kT/C: a transient has none)
     tn_af = ac["k_mim"] * design.C_A / design.VEX * tn["tn_std_v"] * math.sqrt(2.0 * design.BW * design.T_S)
     parts = design.measured(s_no, ac["fc_mhz"] * 1e6, ac["bw1_mhz"] * 1e6, temp,
-                            c_in=ac["c_in_pf"] * 1e-12, k_mim=ac["k_mim"])
+                            c_in=ac["c_in_fit_pf"] * 1e-12, k_mim=ac["k_mim"])
     est = math.hypot(parts["ph2_af"], parts["held_ota_af"])
     print(f"tn_sno_nv = {ac['sno_nv']:.5g}")
     print(f"tn_fc_mhz = {ac['fc_mhz']:.5g}")

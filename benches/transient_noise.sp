@@ -6,9 +6,11 @@ xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
 xphases ph1 ph1e ph2 ph2e chop init
 + s1 s1b s1e s1eb sb sbb s2 s2b s2e s2eb ch chb in inb vdd vss phases
 xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb sb sbb s2 s2b vdd vss ctn
-* sig and t_noise from this corner's .noise (benches/transient_noise.py)
-vnp bp bpz trrandom(2 {t_noise} 2u {sig} 0)
-vnn bn bnz trrandom(2 {t_noise} 2u {sig} 0)
+* sig and t_noise from this corner's .noise (benches/transient_noise.py); on from the start of
+* sample 12 after release, four samples before the first one read
+.param t_on={1u + 1.5 * 125n + 12 * 2u}
+vnp bp bpz trrandom(2 {t_noise} {t_on} {sig} 0)
+vnn bn bnz trrandom(2 {t_noise} {t_on} {sig} 0)
 * lets the sources' steps into the gates settle in 0.2 ns; no noise in a transient
 rnp bpz bpr 100
 rnn bnz bnr 100
@@ -22,12 +24,13 @@ set num_threads=1
 * a DC solution or none: no fallback to a transient operating point
 optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
-tran 4n 194u 0 4n
-let n = 64
-let v = vector(64)
+* samples 16 to 47 after release, read at the fall of ph2e; the sources' steps set the time step
+tran 5n 98u 0 50n
+let n = 32
+let v = vector(32)
 let k = 0
 while k < n
-  let f = k + 33
+  let f = k + 17
   meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&f > /dev/null
   meas tran vsn find v(outn) when v(ph2e)=$&vh fall=$&f > /dev/null
   * a failed meas leaves its name undefined here, which stops the deck with an error

@@ -109,7 +109,7 @@ def mdc(spec, out, run_name):
 
 def startup(spec, out, run_name):
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
-    samples = [0, 8, 31, 39]
+    samples = [0, 8, 15, 23]
     for i, corner in enumerate(CORNERS):
         log = spec / "startup" / corner / "run.log"
         f = figures(log)
@@ -130,8 +130,8 @@ def startup(spec, out, run_name):
     ax1.set_title("bias start-up, vex first (limit 10 us after the ramp)", fontsize=8)
     ax1.legend(fontsize=6, frameon=False)
     ax1.grid(True, lw=0.3, axis="y")
-    ax2.axvline(32, color="0.5", lw=0.8, ls="--")
-    ax2.text(32.5, ax2.get_ylim()[1] * 0.9 if ax2.get_ylim()[1] > 0 else 1, "valid", fontsize=7)
+    ax2.axvline(16, color="0.5", lw=0.8, ls="--")
+    ax2.text(16.5, ax2.get_ylim()[1] * 0.9 if ax2.get_ylim()[1] > 0 else 1, "valid", fontsize=7)
     ax2.set_xlabel("sample after release")
     ax2.set_ylabel("output common mode - vcm (mV)")
     ax2.set_title("readout after rst_n's release, 1 us vdd ramp", fontsize=8)

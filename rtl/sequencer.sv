@@ -14,7 +14,7 @@ module sequencer (
     output logic valid
 );
 
-  localparam int WARMUP = 32;  // samples with valid low after release
+  localparam int WARMUP = 16;  // samples with valid low after release
 
   // release synchroniser; cleared at once by rst_n
   logic [1:0] rsync;

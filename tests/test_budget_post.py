@@ -83,7 +83,7 @@ def test_good_run_gives_expected_figures(tmp_path):
     held = math.sqrt((q_ota + q_sw) * 2 * design.BW * design.T_S) / design.VEX
     total = math.hypot(ph2, held)
     assert got["sno_nv"] == pytest.approx(SNO_NV, rel=1e-6)
-    assert got["c_in_pf"] == pytest.approx(c_in * 1e12, rel=1e-5)
+    assert got["c_in_fit_pf"] == pytest.approx(c_in * 1e12, rel=1e-5)
     assert got["fc_mhz"] == pytest.approx(3.0, rel=1e-6)
     assert got["bw1_mhz"] == pytest.approx(10.0, rel=1e-6)
     assert got["ph2_af"] == pytest.approx(ph2 * 1e18, rel=1e-5)
@@ -102,7 +102,7 @@ def test_good_run_in_process(tmp_path):
     out, err = io.StringIO(), io.StringIO()
     assert mod.main(_env(_run_dir(tmp_path)), out, err) == 0
     assert set(_figures(out.getvalue())) == {"mdc_af", "budget_ratio", "sno_nv", "ph2_af",
-                                             "held_af", "fc_mhz", "bw1_mhz", "c_in_pf",
+                                             "held_af", "fc_mhz", "bw1_mhz", "c_in_fit_pf",
                                              "k_mim"}
 
 
@@ -191,7 +191,7 @@ def test_high_mim_corner_lowers_the_capacitor_ratio(tmp_path):
     assert got["k_mim"] == pytest.approx(1.12)
     c_x = 7e-12 + 3 * 1.12e-12
     c_in = (9.3 * 1.12e-12 - c_x) / (1 + c_x / (1.12 * design.C_CDS))
-    assert got["c_in_pf"] == pytest.approx(c_in * 1e12, rel=1e-5)
+    assert got["c_in_fit_pf"] == pytest.approx(c_in * 1e12, rel=1e-5)
 
 
 def test_missing_mim_capacitance_fails(tmp_path):

@@ -16,11 +16,11 @@ set num_threads=1
 optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
 let nsamp = @vnsamp[dc]
-let tend = 2u * (32 + nsamp) + 1u
-tran 5n $&tend 0 10n
+let tend = 2u * (16 + nsamp) + 1u
+tran 5n $&tend 0 50n
 echo "* v(outp) - v(outn) at the fall of ph2e" > model_sine_tr.txt
-let k = 33
-let klast = 32 + nsamp
+let k = 17
+let klast = 16 + nsamp
 while k <= klast
   meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null
   meas tran vsn find v(outn) when v(ph2e)=$&vh fall=$&k > /dev/null

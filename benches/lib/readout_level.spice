@@ -1,5 +1,5 @@
 * Static levels of C1 - C2 on the readout: v(nlev) levels in one transient
-* the including deck sets the sensor (level j from the start of sample 32 + 8 j), vnlev and cp
+* the including deck sets the sensor (level j from the start of sample 16 + 8 j), vnlev and cp
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
 .control
@@ -9,16 +9,16 @@ optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2
 let vex_v = @vex[dc]
 let nlev = @vnlev[dc]
-let tend = 82u + (nlev - 1) * 16u
-tran 5n $&tend 0 10n
+let tend = 50u + (nlev - 1) * 16u
+tran 5n $&tend 0 50n
 let j = 0
 while j < nlev
   let acc = 0
   let acc_a = 0
   let acm = 0
-  * samples 32 + 8 j to 39 + 8 j from release (fall 33 + 8 j of ph2e): one chop period after
-  * the 32-sample warm-up, chop state 0 in its first four samples
-  let k = 33 + 8 * j
+  * samples 16 + 8 j to 23 + 8 j from release (fall 17 + 8 j of ph2e): one chop period after
+  * the 16-sample warm-up, chop state 0 in its first four samples
+  let k = 17 + 8 * j
   let klast = k + 7
   while k <= klast
     meas tran vsp find v(outp) when v(ph2e)=$&vh fall=$&k > /dev/null

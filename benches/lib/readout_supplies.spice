@@ -6,6 +6,6 @@ rvdd vdd_s vdd {r_vdd}
 vss vss 0 0
 vex vex_s 0 {vex}
 rvex vex_s vex {r_vex}
-* 8 MHz clock, rising edges at (k + 1/2) ticks, 1 ns edges; rst_n released after 1 us
-vclk clk_a 0 pulse(0 {vdd} {tick/2} 1n 1n {tick/2 - 1n} {tick})
+* 8 MHz clock, rising edges at (k + 1/2) ticks, 5 ns edges; rst_n released after 1 us
+vclk clk_a 0 pulse(0 {vdd} {tick/2} 5n 5n {tick/2 - 5n} {tick})
 vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})

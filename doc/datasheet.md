@@ -20,7 +20,7 @@ sign-off runs named with each table and curve.
 | outp, outn | output | differential output, read at the fall of ph2e (tick 14 of a sample); 1 pF load each |
 | clk | input | 8 MHz master clock, one tick = 125 ns, 16 ticks a sample |
 | rst_n | input | asynchronous reset, active low; see Start-up and reset |
-| valid | output | high in tick 13 of each sample once the 32-sample warm-up after release is over: the output read at the next fall of ph2e is good |
+| valid | output | high in tick 13 of each sample once the 16-sample warm-up after release is over: the output read at the next fall of ph2e is good |
 
 The phases (ph1, ph1e, ph2, ph2e, chop, init) run from the sequencer to the phase drivers inside
 the block; the readout's SPICE level (`spice/readout.spice`) brings them out for benches.
@@ -103,8 +103,8 @@ most of it (row ota_current in the README's results, per corner).
   has reached its final value (the bias settles to 1 % of its final voltages within 11 us of the
   start of a 1 us ramp and within 1010 us of the start of a 1 ms ramp, at every corner, with vex
   first). rst_n is synchronised inside: the first sample starts two clock edges after it rises.
-- After release `valid` stays low for 32 samples (64 us); the output common mode settles within
-  them (row readout_cm_settles).
+- After release `valid` stays low for 16 samples (32 us); the output common mode settles within
+  them (rows readout_cm_settles and long_reset_cm_settles, at most 15 samples).
 - rst_n may fall at any tick: the sample in flight is discarded, ph2 and the other phases fall at
   once, and the next sample starts at tick 0 after release.
 
