@@ -41,7 +41,7 @@ set num_threads=1
 * a DC solution or none: no fallback to a transient operating point
 optran 1 1 1 0 0 0
 save v(senp) v(senn) v(xdut.bp) v(xdut.bn) v(xdut.vcm) v(outp) v(outn) v(ph2e) v(ph1) v(ph1e)
-+ v(init)
++ v(init) v(xdut.cmc) v(xdut.vbcm)
 let vd = @vparam_vdd[dc]
 let vh = vd / 2
 * samples 0 to 35 after release: 32 of warm-up, four more to show the level held
@@ -77,6 +77,15 @@ let reset_hold_mv = max(da, db)
 echo "reset_a_mv = $&da"
 echo "reset_b_mv = $&db"
 echo "reset_hold_mv = $&reset_hold_mv"
+* the outputs' common mode against vcm, and the CMFB's control node beside vbcm
+meas tran outp_r find v(outp) at=$&trs > /dev/null
+meas tran outn_r find v(outn) at=$&trs > /dev/null
+meas tran cmc_r find v(xdut.cmc) at=$&trs > /dev/null
+meas tran vbcm_r find v(xdut.vbcm) at=$&trs > /dev/null
+let reset_out_cm_mv = 1e3 * ((outp_r + outn_r) / 2 - vcm_r)
+echo "reset_out_cm_mv = $&reset_out_cm_mv"
+echo "reset_cmc_v = $&cmc_r"
+echo "reset_vbcm_v = $&vbcm_r"
 * (b) output CM against vcm at the fall of ph2e, samples 0 to ns - 1
 let tvcm = tend - 20n
 meas tran vcm_end find v(xdut.vcm) at=$&tvcm > /dev/null

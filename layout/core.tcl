@@ -10,7 +10,8 @@ set MC   {W 32   L 2    nf 4}     ;# ota MC1 MC2 nfet_01v8
 set MN   {W 28   L 4    nf 4}     ;# ota MN1-MN4 nfet_01v8
 set CHN  {W 8    L 0.15 nf 2}     ;# chopper MN1-MN4 nfet_01v8_lvt
 set CHP  {W 24   L 0.35 nf 4}     ;# chopper MP1-MP4 pfet_01v8_lvt
-set SW   {W 0.42 L 0.15 nf 1}     ;# cmfb MS1-MS11 nfet_01v8
+set SW   {W 0.42 L 0.15 nf 1}     ;# cmfb MS1-MS8 MS11 nfet_01v8
+set SWO  {W 2    L 0.15 nf 1}     ;# cmfb MS9 MS10 nfet_01v8_lvt
 set CC   {W 8.5  L 8.5}           ;# cmfb CC1 CC2 cap_mim_m3_1
 set CS   {W 7    L 7}             ;# cmfb CS1 CS2 cap_mim_m3_1
 
@@ -210,10 +211,12 @@ proc chopper {ap an bp bn} {
     return [list $nr $pr]
 }
 
-# ---- cmfb switches: the p side mirrored on the n side, MS11 in the middle
+# ---- cmfb switches: the p side mirrored on the n side, MS11 in the middle, MS9 and MS10 at the ends
 set us [cell nfet_01v8 $SW 1]
-foreach {a b gn} {vcm outp init outp sp ph1 sp vcm ph2 vbcm sc1 ph2 sc1 cmc ph1 cmc vbcm init cmc sc2 ph1 sc2 vbcm ph2 vcm sn ph2 sn outn ph1 outn vcm init} {
-    lappend swrow [list $us [list $a $b] $gn]
+set uo [cell nfet_01v8_lvt $SWO 1]
+foreach {u a b gn} {uo vcm outp init  us outp sp ph1  us sp vcm ph2  us vbcm sc1 ph2  us sc1 cmc ph1  us cmc vbcm init
+                    us cmc sc2 ph1  us sc2 vbcm ph2  us vcm sn ph2  us sn outn ph1  uo outn vcm init} {
+    lappend swrow [list [set $u] [list $a $b] $gn]
 }
 
 # ---- the centre column, from the bottom

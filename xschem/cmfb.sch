@@ -91,20 +91,20 @@ C {devices/lab_pin.sym} 1480 550 0 0 {name=l39 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {MS8: nfet_01v8 W/L 0.42/0.15 nf=1} 1590 510 0 0 0.15 0.15 {}
 T {sc2-cmc on ph1} 1590 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MS9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MS9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l42 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=init}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {MS9: nfet_01v8 W/L 0.42/0.15 nf=1} 90 760 0 0 0.15 0.15 {}
-T {outp-vcm on init} 90 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MS10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MS9: nfet_01v8_lvt W/L 2/0.15 nf=1} 90 760 0 0 0.15 0.15 {}
+T {outp-vcm on init; sinks the output stage's 1.1 uA (2.0 uA ff_cold) with cmc at vbcm within 4 mV at ss_cold; lvt: on at 0.87 V Vgs, 0.75 V Vsb} 90 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=MS10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l45 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l46 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l47 sig_type=std_logic lab=init}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {MS10: nfet_01v8 W/L 0.42/0.15 nf=1} 590 760 0 0 0.15 0.15 {}
-T {outn-vcm on init} 590 780 0 0 0.15 0.15 {}
+T {MS10: nfet_01v8_lvt W/L 2/0.15 nf=1} 590 760 0 0 0.15 0.15 {}
+T {outn-vcm on init; matches MS9} 590 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MS11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l49 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l50 sig_type=std_logic lab=vbcm}
