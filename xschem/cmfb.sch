@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l42 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=init}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {MS9: nfet_01v8_lvt W/L 2/0.15 nf=1} 90 760 0 0 0.15 0.15 {}
-T {outp-vcm on init; sinks the output stage's 1.1 uA (2.0 uA ff_cold) with cmc at vbcm within 4 mV at ss_cold; lvt: on at 0.87 V Vgs, 0.75 V Vsb} 90 780 0 0 0.15 0.15 {}
+T {outp-vcm on init; lvt, 2 um: conducts at 0.87 V Vgs with 0.75 V Vsb, sinks the 1.1 uA (2.0 uA ff_cold) of the output stage with cmc at vbcm within 5 mV at ss_cold} 90 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=MS10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l45 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l46 sig_type=std_logic lab=vcm}

@@ -95,10 +95,9 @@ most of it (row ota_current in the README's results, per corner).
   init) and S_B (on ph1 or init) while init is high, so the summing nodes and the OTA's unity
   loop are held through a reset of any length; the mass and refd drives stay off. After release
   init falls one tick after ph1 and ph1e rise. Every output of the sequencer is defined from the
-  instant rst_n falls, at power-up too. After an unbounded reset B sits within 7 mV of vcm at tt
-  and the fast corners but 46 to 80 mV off at the slow ones (row long_reset_hold, open), and the
-  common mode settles in 6 to 7 samples (readout_long_reset bench, `signoff sim` of 2026-12-24
-  14:55 to 15:08 UTC on commit 76fc598).
+  instant rst_n falls, at power-up too. After an unbounded reset B sits within 4.6 mV of vcm at
+  every corner (row long_reset_hold) and the common mode settles in 3 to 7 samples
+  (readout_long_reset bench, `signoff sim` of 2026-12-24 20:30 to 20:32 UTC on commit b6a4a61).
 - Release rule: release rst_n only once the bias has started, that is at least 10 us after vdd
   has reached its final value (the bias settles to 1 % of its final voltages within 11 us of the
   start of a 1 us ramp and within 1010 us of the start of a 1 ms ramp, at every corner, with vex

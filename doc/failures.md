@@ -282,6 +282,9 @@ corner that printed them.
 - **The core's phase-margin row counted as on the schematic.** Cause: the bias block was listed
   as a cell without layout in the core's configuration. Fix: its netlist comes in with the models.
 - **Port labels landed on via layers.** Fix: placed beside the vias.
+- **LVS: outp, outn and vcm shorted** with MS9 and MS10 drawn as two fingers of 1/0.15. Cause:
+  at L = 0.15 the kit's generator puts the gate contacts of a two-finger device alternately on top
+  and at the bottom, and the bottom one met the source/drain stubs. Fix: one finger, 2/0.15.
 - **The first floorplan took 13,739 um^2** (choppers in side columns). Fix: choppers beside the
   cascodes: 9,183 um^2.
 - **The crossed-chopper fault no longer reached any bench.** Cause: it patched spice/core.spice,
@@ -369,6 +372,23 @@ corner that printed them.
   80 mV (ss_cold) from vcm, because the CMFB's switches are all open in reset and its control
   node drifts on leakage (0.711 V at ss_cold); the CMFB's capacitors held on init is the next
   fix (row long_reset_hold, `signoff/pending`).
+- **After the reset hold, B still ended an unbounded reset 80.0 mV from vcm at ss_cold and
+  46.1 mV at ss_hot.** Cause: not leakage on cmc, as read above: MS11 holds cmc at vbcm through
+  the reset (0.711 V at ss_cold, printed by the long-reset bench as reset_cmc_v), which opens the
+  CM loop, and with cmc at vbcm the output stage gives 1.1 uA per output at ss_cold (-0.8 uA
+  ss_hot, 0.5 uA tt, 2.0 uA ff_cold, -0.5 uA ff_hot) that only the init switches MS9 and MS10 can
+  take; as regular 0.42/0.15 NMOS, 0.87 V on the gate and 0.75 V of source-bulk bias, they were
+  barely on at ss, so the outputs and B sat where the replica bias left them (output CM 80.0 mV
+  above vcm at ss_cold, 46.1 mV below at ss_hot). Fix: MS9 and MS10 as lvt NMOS, 2/0.15 (36 mV at
+  ss_cold on the schematic with lvt at 0.42 um, 4.1 mV at 2 um): B within 4.55 mV of vcm at
+  ss_cold, 1.95 ss_hot, 0.52 tt, 0.93 ff_cold, 0.33 ff_hot (limit 20 mV), the common mode settled
+  after 3 to 7 samples (readout_long_reset bench, `signoff sim` of 2026-12-24 20:30 to 20:32 UTC
+  on commit b6a4a61). Their load moves no phase margin by more than 0.01 deg (loop, ph1loop,
+  cmloop, every corner) and no headroom figure; at init's fall they move the output CM by at
+  most 1.2 mV more than the old switches 10 ns after the edge, and the difference by under 2 uV.
+  The start-up from a 1 us ramp now settles in 8 samples at ss_cold (6 before; first sample
+  -69.2 mV against -25.7 mV) and 7 at ff_hot (7), row readout_cm_settles (`signoff sim` of
+  2026-12-24 20:34 to 20:37 UTC on commit b6a4a61).
 - **The co-simulated sequencer starts all low at the operating point.** ngspice's d_cosim gives
   every output 0 before the transient, not the reset state (init high), so a deck that wants
   the reset state at its operating point (the long-reset bench) drives the sequencer's outputs
