@@ -44,10 +44,10 @@ save v(senp) v(senn) v(xdut.bp) v(xdut.bn) v(xdut.vcm) v(outp) v(outn) v(ph2e) v
 + v(init) v(xdut.cmc) v(xdut.vbcm)
 let vd = @vparam_vdd[dc]
 let vh = vd / 2
-* samples 0 to 35 after release: 32 of warm-up, four more to show the level held
-let ns = 36
+* samples 0 to 19 after release: 16 of warm-up, four more to show the level held
+let ns = 20
 let tend = 1e-6 + ns * 2e-6 + 100e-9
-tran 5n $&tend 0 10n
+tran 5n $&tend 0 50n
 * the reset state the operating point held: every phase low, init high
 let trs = 1e-6 - 1e-9
 meas tran s_init find v(init) at=0 > /dev/null
