@@ -120,9 +120,13 @@ corner that printed them.
   the analog pulse and its bridge took about 76 s of CPU against 160 s, but Icarus's shim printed
   "Error: time reversal (1.75e-06->1.747e-06)" three times in the first 2 us (ngspice rolled a
   rejected analog step back behind the time that the shim had already reached), the C1 = C2 level
-  moved 1.3625 -> 1.4625 uV (0.11 fF) and vcm's dip 25.19 -> 26.75 mV (decks run by hand on
-  2026-12-24 at 14:24 UTC, commit 7b837ae). Not used: the shim applies an input that arrives
-  behind its time late, and the offset moved more than the 0.05 fF that a speed change may.
+  moved 1.3625 -> 1.4625 uV and vcm's dip 25.19 -> 26.75 mV (decks run by hand on 2026-12-24 at
+  14:24 UTC, commit 7b837ae). The level's move was first written here as 0.11 fF; it is 0.11 aF
+  (0.1 uV over 0.9 mV/fF), at the measures' print step. A second trial (power deck at tt,
+  2026-12-24 19:50 UTC, commit 0f456f6) put the clock inside the Verilog wrapper: 102 s of CPU
+  against 142 s, the level equal to the print step, one "time reversal" at 1.3125 us, and 29 of
+  them with a 50 ns step ceiling, each at a clock edge. Not used: the shim cannot go back, and
+  what it does with the phases after such a roll-back is not known here.
 - **The sequencer bench counted every tick as unknown.** Cause: `$isunknown` on a concatenation
   of nets read back 1 in Icarus after an assignment in a monitor. Fix: a reduction xor compared
   with x.
@@ -399,6 +403,33 @@ corner that printed them.
   (row model_noise); a lost ph2 term gives -29.8 %.
 - **The model's offset came from inside the warm-up** (samples 8 to 15). Fix: from the zero
   level of the model bench's own readout staircase, samples 32 to 39.
+
+## Sign-off cost (fourth step)
+
+- **The readout's transients spent their steps on the master clock's edges.** The power deck at
+  tt took 142 s of CPU with 32003 time points over 82 us, about 39 a tick; a 50 ns step ceiling
+  (from 10 ns) alone saved 5 %, trapezoidal integration 16 % but moved the chop-state halves
+  (level_a 2.0 -> -4.7 uV), output edges of 5 ns from the sequencer's bridge nothing. Cause: the
+  analog clock's 1 ns edges, four breakpoints a tick, after each of which ngspice restarts its
+  step at a tenth of the edge. Fix: 5 ns clock edges (an 8 MHz clock buffer's edge; the bridge's
+  threshold moves 2 ns later, uniformly) and a 50 ns ceiling: 106 to 117 s of CPU, the level
+  equal to the measures' print step (decks run by hand on 2026-12-24, 19:55 to 20:35 UTC, on
+  commit 0f456f6 with other runs beside them).
+- **The drives bench took 4 to 6 minutes a corner** at a 0.1 ns step ceiling (ngspice's default
+  for `.tran 0.1n 11u`). Fix: a 1 ns ceiling; the steps follow the edges: at tt 372 s -> 58 s,
+  tau_mass 13.068 -> 13.055 ns, tau_refd 8.3615 -> 8.3541 ns, refd_lead_ph1 5.683 -> 5.684 ns,
+  xskew 0.107 ns and sa_before_sb 125 ns unchanged (`signoff sim` of 2026-12-24 20:19 to 20:25 UTC,
+  commits 0f456f6 and 451c4d4's benches).
+- **The warm-up was twice what the readout needs.** The 32-sample warm-up was 66 to 79 % of
+  every readout run, while the output common mode settles in 6 to 7 samples after release at
+  every corner since the reset hold. Fix: 16 samples (`WARMUP` in the sequencer, its bench's
+  valid check, every readout bench's window, the start-up rows at most 15 samples, the
+  datasheet). Before and after (`signoff sim` of 2026-12-24 20:13 to 20:30 UTC, on 0f456f6 and
+  on 451c4d4, which also has the clock's 5 ns edges): gain at 1.62 V, 70 C 0.89963 -> 0.89964
+  (tt), 0.81909 -> 0.81910 (ss), 0.99459 -> 0.99459 mV/fF (ff), each level within 0.003 %, the
+  references equal to five digits, drift within 0.0006 points; inl's nine levels equal to five
+  digits, INL 0.00087 -> 0.00093 % (the measures' print step); offset at tt without mismatch
+  0.00096 -> 0.00093 fF; a gain run 446 -> 284 s, an offset run 169 -> 93 s.
 
 ## Choices that differ from the architecture
 
