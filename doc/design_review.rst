@@ -1,7 +1,7 @@
 Maucap design review: where each finding is tested
 ===================================================
 
-Each finding of the Maucap design review, R1 to R30, with the test or run that covers it in this
+Each finding of the Maucap design review, R1 to R32, with the test or run that covers it in this
 project, or "not yet" with the reason. Benches run in ``signoff run signoff/maucap.toml`` (the
 drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); tests in
 ``python -m pytest tests``. Figures are in the README's results table, from the run it names.
@@ -19,8 +19,8 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        ``sa_before_sb_ns`` (row sa_opens_first, every corner); ``transient_noise`` (row
        transient_noise, tt) sets the seeded transient's output spread against the closed form's
        OTA parts with S_no, f_c and bw1 from its own .noise and .ac in the same run.
-     - Covered at tt for the transient; the transient has no switch kT/C, and 64 samples give its
-       spread within about 9 % (one sigma).
+     - Covered at tt for the transient; the transient has no switch kT/C, and its 32 samples give
+       its spread within about 13 % (one sigma).
    * - R2 the held noise, counted once
      - ``budget/held.py`` and its tests (``test_held_hand_case``,
        ``test_held_switch_architecture_form``, ``test_held_switch_limit_large_cds``,
@@ -127,12 +127,14 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        every corner (rows driver_skew, driver_current, sa_opens_first met, 14:34 to 15:00 UTC
        on ebd5de5 and 76fc598); ``readout_long_reset`` starts from the operating point with
        rst_n low, an unbounded reset (rows long_reset_hold, long_reset_cm_settles, every corner):
-       A 0 mV from vcm, B 2.2 to 80 mV, settled in 6 to 7 samples (base circuit at ss_hot: A
-       141 mV, B 183 mV, 8 samples); ``readout_startup`` at a 1 us ramp settles in 6 to 7.
-     - Open: long_reset_hold misses at ss_hot (46.1 mV) and ss_cold (80.0 mV), the CMFB's
-       control node floating in reset (``signoff/pending``); settling takes 6 to 7 samples, not
-       the 2 to 4 expected; S_B's gate closes 7 to 31 ps before S_A's at the start of ph1
-       (``drives`` prints sb_after_sa_close_ns, no row).
+       A 0 mV from vcm at every corner; B, after the output init switches of R31, within 0.33
+       to 4.55 mV of vcm and settled in 3 to 7 samples (``signoff sim`` of 2026-12-24 20:47 to
+       20:49 UTC on commit d3d7007, 20-sample bench; base circuit at ss_hot: A 141 mV, B 183 mV,
+       8 samples); ``readout_startup`` at a 1 us ramp settles in 7 to 8 samples (20:49 to 20:57
+       UTC, same commit).
+     - Covered (rows long_reset_hold and long_reset_cm_settles met at every corner); settling
+       takes 3 to 8 samples, not the 2 to 4 expected; S_B's gate closes 13 ps (tt) to 31 ps
+       before S_A's at the start of ph1 (``drives`` prints sb_after_sa_close_ns, no row).
    * - R20 the model's noise check cannot catch a lost noise term
      - The model bench prints ``noise_var_dev_pct``, the idle record's variance (about each chop
        state's own mean) against ((C_TOT sigma_w)^2 + sigma_qh^2)/C_A^2, judged by the row
@@ -162,16 +164,18 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        transient 338 to 210 us, each gain transient 114 to 98 us): ``make staircase`` at tt
        (2026-12-24 14:15 to 14:44 UTC, commit 7b837ae) gave every level of the one-transient
        staircase within 0.0005 % of its own separate run (the zero level 1.4125 against
-       1.375 uV) and INL 0.000906 against 0.000909 %; transient_noise, the longest single run,
-       starts first.
-     - Not yet: no whole ``make test`` has been timed since; the budget's row
-       budget:signoff_cost is in ``signoff/pending`` with its records.
+       1.375 uV) and INL 0.000906 against 0.000909 %. Then (R30) a 16-sample warm-up, the
+       clock's 5 ns edges, a 50 ns step ceiling in the readout decks, a 1 ns one in ``drives``
+       and a 32-sample transient-noise record; each shown against the bench before it (Maucap
+       design failures, Sign-off cost). ``make test`` is timed by ``.ci/run`` (bash's
+       ``time``), and the README gives its wall and CPU time from the run it names.
+     - See the README's results and ``budget:signoff_cost`` in ``signoff/pending``.
    * - R26 the resolution post's c_in figure
-     - Not yet renamed: the post still prints ``c_in_pf``, the noise gain's fit (about 0 at every
-       corner, since the .noise source sits outside the OTA's input capacitance), which the
-       model and transient-noise benches read; the mdc estimate takes its noise gain from the same
-       .ac and misses no term by it (design review R26).
-     - Settled for mdc; the name stays open (find:resolution_c_in in ``signoff/pending``).
+     - The post prints the figure as ``c_in_fit_pf``, the C_in that the closed form needs to give
+       the ph2 loop's noise gain from the same .ac (about 0 at every corner, since the .noise
+       source sits outside the OTA's input capacitance), not a capacitance; the model and
+       transient-noise benches read it under that name; the mdc estimate misses no term by it.
+     - Covered.
    * - R27 unequal parasitics turn the reference charge into offset
      - Not yet: the trims and their search are the next step (their own issue).
      - Not yet.
@@ -182,11 +186,39 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - Not yet: with the trims (see R27).
      - Not yet.
    * - R30 the cost budget out of reach with the listed levers
-     - The digital clock was tried on the power deck at tt: half the CPU, but three "time
-       reversal" errors from Icarus's shim and the offset moved 0.11 fF (Maucap design failures,
-       Benches); not used. The supply step inside one transient, a shorter warm-up and a leaner
-       bias are not yet tried.
-     - Not yet.
+     - A digital clock was tried twice on the power deck at tt (d_osc; the clock inside the
+       Verilog wrapper): about 1.4 times less CPU, the level within the measures' print step
+       (0.11 aF, first written as 0.11 fF), but Icarus's shim printed "time reversal" at clock
+       edges (1 to 29 a run), so it is not used (Maucap design failures, Benches). Used: the
+       16-sample warm-up, 5 ns clock edges and a 50 ns step ceiling (a gain run 446 to 284 s,
+       an offset run 169 to 93 s, each level within 0.003 %, the offset within 0.00003 fF, at
+       1.62 V, 70 C at tt, ss and ff; Sign-off cost); ``drives`` at a 1 ns ceiling (372 to
+       58 s at tt, each figure within 1 %). Not done: a supply step inside one gain transient
+       (it saves a warm-up only in the six runs at 27 C whose supply is not 1.8 V; the other
+       runs' reference at 27 C needs its own transient), a leaner bias netlist (a product
+       change).
+     - See the README's results and ``budget:signoff_cost`` in ``signoff/pending``.
+   * - R31 the outputs not held at vcm in reset at the slow corners
+     - ``xschem/cmfb.sch``: the output init switches MS9 and MS10 are lvt NMOS, 2/0.15 (were
+       0.42/0.15 regular), drawn in ``layout/core.tcl`` at the ends of the mirrored switch row;
+       ``readout_long_reset`` prints the outputs' common mode, cmc and vbcm at the end of the
+       reset beside B (rows long_reset_hold, long_reset_cm_settles, every corner: 0.33 to
+       4.55 mV, 3 to 7 samples, see R19); loop, ph1loop and cmloop margins within 0.01 deg of
+       before, headroom unchanged, the CM step at init's fall at most 1.2 mV more (runs of
+       2026-12-24 19:59 to 20:46 UTC on 0f456f6 and b6a4a61, Maucap design failures, Reset and
+       model); ``signoff run signoff/core.toml`` PASS on e07b404 (DRC, LVS, phase margin).
+     - Covered; the failure note and the pending row's cause corrected (the row is met and gone).
+   * - R32 the longest bench does not start first
+     - signoff starts transient_noise, a project row's bench, in the last wave, whatever the
+       order of the benches; its record is now 32 samples from sample 16 with the noise on from
+       sample 12 (98 us): at tt 11 min beside other runs (0f456f6's record, 64 samples from
+       sample 32 over 194 us: 23 min). Ratios at tt from one seeded record on commit 451c4d4:
+       1.333 over its first 32 samples (the committed record), 0.975 over the next 32, 1.159
+       over all 64; 0.884 from the old record on 0f456f6 (``signoff sim`` of 2026-12-24 20:24
+       to 21:03 UTC), all inside the row's 0.667 to 1.5. A 32-sample record's spread is about
+       13 % one sigma, so the two halves of one record differ by about 18 % one sigma; these
+       differ by 37 %, about two sigma: the committed record reads high by its draw.
+     - See the README's results for the wall time.
    * - Lesser: start-up branch current
      - ``startup`` prints ``istart_na`` (row bias_start_branch, every corner).
      - Covered.

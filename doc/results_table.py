@@ -66,18 +66,24 @@ def read_run(out):
     return report, table
 
 
-def core_section(run_name):
+def cut(text, most=200):
+    """TEXT, or its first MOST characters and an ellipsis."""
+    return text if len(text) <= most else text[:most].rstrip() + " ..."
+
+
+def core_section():
     """The drawn core's own sign-off (signoff/core.toml): its checks and its row table."""
     report, table = read_run(CORE)
-    lines = [f"The drawn core's own sign-off, `signoff run signoff/core.toml` in {run_name}: "
-             f"**SIGNOFF {report['verdict']}**; its phase margin is on the core's extraction.",
+    lines = [f"The drawn core's own sign-off in the same `make test`, `signoff run signoff/core.toml`: "
+             f"**SIGNOFF {report['verdict']}**; its phase margin is on the core's extraction "
+             "(an item's text cut at 200 characters).",
              "",
              "| Check | Status | What it found |",
              "|---|---|---|"]
     for name, check in report["checks"].items():
         if "status" not in check:
             fail(f"core check {name} has no status")
-        found = "; ".join(f"{item.get('name', '')}: {item.get('text', '')}"
+        found = "; ".join(f"{item.get('name', '')}: {cut(item.get('text', ''))}"
                           for item in check.get("items", [])) or "-"
         lines.append(f"| {name} | {check['status']} | {found.replace('|', '/')} |")
     return lines + ["", table]
@@ -118,7 +124,7 @@ def main():
         section.append(f"`make test` in that `.ci/run`: {wall_min:.1f} min of wall time and "
                        f"{cpu_min:.0f} core-minutes of CPU (user plus sys), as bash's `time` printed "
                        f"them (\"{args.make_test.strip()}\").")
-    section += ["", table, ""] + core_section(args.run_name) + [END]
+    section += ["", table, ""] + core_section() + [END]
     readme = ROOT / "README.md"
     text = readme.read_text()
     if START not in text or END not in text:
