@@ -165,39 +165,39 @@ The drawn core's own sign-off in the same `make test`, `signoff run signoff/core
 
 The extracted core makes the readout's transients about 2.5 times slower than the schematic
 (the power bench at tt: 429 s against 170 s, `signoff sim` of 2026-12-23 08:01 to 08:13 UTC on
-commit 2b66996). The readout's transients run at ngspice's reltol of 1e-3, and the levels of a
-gain or inl run share one transient as a staircase of C1 - C2 in the bench's sensor. Since
-commit 7b837ae each level's eight samples follow the last level's with no idle chop period (CDS
-resets every sample): inl's transient is 210 us instead of 338, each gain transient 98 us
-instead of 114. `make staircase` (2026-12-24 14:15 to 14:44 UTC, commit 7b837ae) gave at tt
-every level of the one staircase within 0.0005 % of its own separate run (the zero level 1.4125
-against 1.375 uV), and an INL of 0.000906 % from the staircase against 0.000909 % from nine
-separate runs. The model bench takes its gain and its offset from one readout staircase of 0,
--0.5 and +0.5 pF (samples 32 to 39 for the offset) in place of a staircase and an injection run
-(`doc/model.md`).
+commit 2b66996). The readout's transients run at ngspice's reltol of 1e-3 with a 50 ns step
+ceiling and the master clock's 5 ns edges, and the levels of a gain or inl run share one
+transient as a staircase of C1 - C2 in the bench's sensor, each level's eight samples right
+after the last level's (CDS resets every sample; `make staircase` of 2026-12-24 14:15 to 14:44
+UTC on commit 7b837ae: every level of the one staircase within 0.0005 % of its own separate
+run). Since commit 451c4d4 the warm-up after release is 16 samples (it was 32): a gain transient
+is 66 us, inl's 178 us. Each of these changes was shown against the bench before it (Maucap
+design failures, Sign-off cost). The model bench takes its gain and its offset from one readout
+staircase of 0, -0.5 and +0.5 pF (samples 16 to 23 for the offset; `doc/model.md`).
 
-The table is from the run of commit 80ca2e1. The fourth step's changes since (the staircase
-without idle periods, the model bench's one readout run and its noise row model_noise, the reset
-hold and its long-reset rows) were run bench by bench, as `doc/design_review.rst` names them, and
-not yet in a whole sign-off.
+Commits after the run in the table change the README, `doc/`, the review table and
+`signoff/pending`'s text only; they were not run again as a whole.
 
-Sign-off cost. The `.ci/run` above took 101 minutes of wall time here; its CPU time was not
-measured. The architecture's budget (Budgets) is at most 150 core-minutes of user plus sys time
-and 35 minutes of wall time for `make test` on 8 cores: `.ci/run` now prints both for its `make
-test` (line `make test: wall ... s, user ... s, sys ... s`). No whole `make test` has been timed
-since these changes, so the budget is open (`budget:signoff_cost` in `signoff/pending`, with its
-records; transient_noise, the longest single run at 23 minutes, now starts first).
+Sign-off cost. The architecture's budget (Budgets) is at most 150 core-minutes of user plus sys
+time and 35 minutes of wall time for `make test` on 8 cores; the run above took 292 core-minutes
+and 55.2 minutes (the fourth step's first part, in the review's measurement: 323 core-minutes
+and 65 minutes). The budget is missed and stays open (`budget:signoff_cost` in `signoff/pending`,
+with its records). Of that run's 269 minutes of bench time, gain took 117 (27 runs, 24 of which
+simulate their corner's 1.8 V, 27 C reference again, about 50 minutes), offset 51 (30 runs),
+inl 32, the model 23, transient_noise 10 (one run, the last wave) and the rest 36; the faults
+took 12.6 minutes of wall time after the rows, the model's fault about 4 minutes a corner.
 
 ## What is open
 
 `signoff/pending` is the one list of what is not met (CI prints it), each row with its reason,
 best figure and records: the OTA's noise at ss_hot (a block budget of the architecture; the
-specification's mdc row, which counts that noise, is met at every corner) and the architecture's
-noise budget of 50 aF at the hot corners (the specification's 60 aF is met). `doc/crossings.md`
-holds the crossings and what missed there, on the circuit of commit 1f0e376: the hold load's
-switch, the bias's vcn and the phase drivers (the reset hold) have changed since, and the
-crossings were not run again. After an unbounded reset B ends 46 and 80 mV from vcm at ss_hot
-and ss_cold (row long_reset_hold, open: the CMFB's control node floats in reset).
+specification's mdc row, which counts that noise, is met at every corner), the architecture's
+noise budget of 50 aF at the hot corners (the specification's 60 aF is met), the sign-off's cost,
+and two rows missed at the crossing corners: the OTA's noise at ff_hot_lowvdd_highrc (16.84
+nV/rtHz) and the input pair's headroom at ss_cold_lowrc (19.6 mV), from `make crossings` of
+2026-12-24 20:54 UTC on commit d32f1cc (`doc/crossings.md`; the OTA's DC gain now holds at every
+crossing). After an unbounded reset A and B end within 4.6 mV of vcm at every corner (row
+long_reset_hold).
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold

@@ -114,39 +114,42 @@ model's five records in Icarus 22 s.
 
 ## Results
 
-`signoff sim signoff/maucap.toml model`, on 2026-12-24, all on commit 4a04884, beside the runs of
-two other workers: tt, ss_cold and ss_hot in one call with `-j 3` from 14:30 UTC (7.0, 7.8 and
-6.4 minutes) and again from 14:50 UTC with the same figures (8.0, 9.9 and 7.7 minutes; 7.9, 9.4
-and 7.7 minutes of CPU), ff_cold and ff_hot in one call with `-j 2` from 14:39 UTC (8.7 and 8.4
-minutes; 8.6 and 8.4 minutes of CPU). The mdc estimate is the budget's `mdc` with the corner's
-capacitors (mdc_af), the resolution post's its own (mdc_resolution_af).
+From the model bench in the `.ci/run` of 2026-12-24 21:04 to 22:00 UTC on a fresh clone of commit
+76a96ad (16-sample warm-up, the CMFB's output init switches as lvt NMOS), eight runs side by side:
+4.1 (tt), 5.3 (ss_cold), 4.5 (ss_hot), 4.8 (ff_cold) and 4.2 (ff_hot) minutes. The mdc estimate
+is the budget's `mdc` with the corner's capacitors (mdc_af), the resolution post's its own
+(mdc_resolution_af).
 
 | Corner | sndr_db | dr_db | gain_match_pct | model mV/fF | transistors mV/fF | noise_var_dev_pct | mdc model aF | mdc estimate aF | mdc resolution post aF | A_0 dB | offset uV (chop part) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 76.97 | 77.73 | -0.013 | 0.89974 | 0.89986 | +1.04 | 45.9 | 47.8 | 47.8 | 79.7 | 1.4 (1.2) |
-| ss_cold | 77.10 | 77.88 | +0.049 | 0.81940 | 0.81900 | +1.06 | 45.1 | 48.3 | 48.3 | 79.7 | 28.0 (46.6) |
-| ss_hot | 76.14 | 76.91 | +0.048 | 0.81949 | 0.81909 | +1.02 | 50.5 | 53.7 | 53.7 | 80.6 | 28.0 (46.8) |
-| ff_cold | 77.73 | 78.51 | -0.066 | 0.99439 | 0.99505 | +1.07 | 42.0 | 42.9 | 42.9 | 77.9 | -33.4 (-61.2) |
-| ff_hot | 76.24 | 77.02 | -0.052 | 0.99442 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.2 | -33.7 (-61.7) |
+| tt | 76.97 | 77.73 | -0.013 | 0.89974 | 0.89986 | +1.03 | 45.9 | 47.8 | 47.8 | 79.7 | 0.8 (1.2) |
+| ss_cold | 77.11 | 77.88 | +0.049 | 0.81940 | 0.81900 | +1.05 | 45.1 | 48.3 | 48.3 | 79.7 | 28.0 (46.7) |
+| ss_hot | 76.14 | 76.91 | +0.047 | 0.81949 | 0.81910 | +1.02 | 50.5 | 53.7 | 53.7 | 80.6 | 28.0 (46.8) |
+| ff_cold | 77.74 | 78.51 | -0.064 | 0.99439 | 0.99503 | +1.07 | 42.0 | 42.9 | 42.9 | 77.9 | -36.0 (-61.3) |
+| ff_hot | 76.25 | 77.02 | -0.052 | 0.99442 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.2 | -36.1 (-61.6) |
 
 sndr (>= 55 dB), model_gain (+-1 %) and model_noise (+-3 %) hold at every corner.
 dynamic_range (stretch, 80 dB) is missed by 1.5 to 3.1 dB, as the budget says it must be at this
-timing: 77 dB is a 47 aF mdc. The idle record's rms against the model's terms: 684.6 against
-681.1 uV at tt, 615.3 against 612.0 at ss_cold, 683.5 against 680.1 at ss_hot, 696.6 against
-692.9 at ff_cold, 827.1 against 822.7 uV at ff_hot; the same seed's draws, scaled, give about
+timing: 77 dB is a 47 aF mdc. The idle record's rms against the model's terms: 684.5 against
+681.0 uV at tt, 615.1 against 611.9 at ss_cold, 683.4 against 680.0 at ss_hot, 696.5 against
+692.8 at ff_cold, 826.9 against 822.6 uV at ff_hot; the same seed's draws, scaled, give about
 +1.05 % of variance at every corner, two of its 0.55 % rms. The model's mdc is one seed's draw of
 65536 samples (about 63 independent bins in the band, so about 6 % rms); over 2^20 samples it is
-46.7 aF at tt against the estimate's 47.2 (run of 04:06 UTC, below).
+46.7 aF at tt against the estimate's 47.2 (run of 04:06 UTC, below). Against the bench runs of
+14:30 to 15:00 UTC on 4a04884 (32-sample warm-up, regular NMOS init switches) sndr and dr moved
+by at most 0.01 dB, gain_match_pct by at most 0.002 points, noise_var_dev_pct by at most 0.01
+points; the offset from 1.4 to 0.8 uV at tt and from -33.4 and -33.7 to -36.0 and -36.1 uV at
+ff_cold and ff_hot.
 
 The ph2 part is 26 to 31 % of the model's variance (26.3 % at ff_hot, 30.6 % at ss_hot). On the
-parameter file of the ss_hot run above, the model rebuilt with its SIGMA_W changed and set
-against the terms it was given (Icarus by hand, 2026-12-24 14:39 UTC) reads -29.8 % without the
-ph2 draw, +31.6 % with SIGMA_W times sqrt(2) and -14.3 % with SIGMA_W over sqrt(2): the row fails
-each.
+parameter file of the ss_hot run of 14:30 UTC on 4a04884, the model rebuilt with its SIGMA_W
+changed and set against the terms it was given (Icarus by hand, 2026-12-24 14:39 UTC) reads
+-29.8 % without the ph2 draw, +31.6 % with SIGMA_W times sqrt(2) and -14.3 % with SIGMA_W over
+sqrt(2): the row fails each.
 
-The offset, from samples 32 to 39 after release, reads 28.0 uV at ss_cold; the separate injection
-run that gave it before, from samples 8 to 15, read 29 uV (04:06 UTC on 8081f45), inside the
-warm-up.
+The offset, from samples 16 to 23 after release (samples 32 to 39 before the 16-sample warm-up),
+reads 28.0 uV at ss_cold; the separate injection run that gave it before, from samples 8 to 15,
+read 29 uV (04:06 UTC on 8081f45), inside the old warm-up.
 
 ### The C_R term
 
@@ -194,4 +197,6 @@ gain_match_pct reads +9.54 % (transistors 0.82136 mV/fF): the row model_gain fai
 (76.97 dB) and model_noise (+1.04 %) are unchanged: the blocks' noise does not see the drive.
 Earlier runs on the benches of 42133fa and 982e944 (2026-12-24 from 03:14 and 03:50 UTC) read
 +7.71 % at ss_cold, +9.91 % at ss_hot and +9.95 % at ff_hot. Sign-off reruns the model bench at
-every corner for it.
+every corner for it: in the `.ci/run` of 76a96ad (21:47 to 22:00 UTC) gain_match_pct read +9.54 %
+(tt), +7.68 % (ss_cold), +9.88 % (ss_hot), +8.92 % (ff_cold) and +9.92 % (ff_hot), about 4 minutes
+a corner, and the fault passed.
