@@ -146,7 +146,7 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - Covered; the row's figure is not yet in the README's table (no whole sign-off since).
    * - R21 the model's offset taken inside the warm-up
      - The model bench's one readout staircase of 0, -0.5 and +0.5 pF gives the transistors' gain
-       (levels 1 and 2) and the offset from level 0, samples 32 to 39 after release, with each
+       (levels 1 and 2) and the offset from level 0, samples 16 to 23 after release, with each
        chop state's half (``doc/model.md``); the injection run is gone; ``model/maucap_tb.sv``
        drives rst_n from its initial block.
      - Covered.

@@ -402,7 +402,8 @@ corner that printed them.
   estimate. Fix: the idle record's variance against the model's own noise terms within 3 %
   (row model_noise); a lost ph2 term gives -29.8 %.
 - **The model's offset came from inside the warm-up** (samples 8 to 15). Fix: from the zero
-  level of the model bench's own readout staircase, samples 32 to 39.
+  level of the model bench's own readout staircase, samples 32 to 39 (16 to 23 since the warm-up
+  is 16 samples).
 
 ## Sign-off cost (fourth step)
 
@@ -448,9 +449,11 @@ corner that printed them.
   and at power-up that rise depends on flops that nothing has set yet: the sequencer's reset test
   counts their unknown ticks. In reset init holds the CMFB and, since the fourth step, closes
   S_A and S_B through the phase drivers (the architecture's reset hold); the drives are open.
-  The readout's start-up from a 1 us ramp settles its common mode in 6 to 7 samples at every
-  corner, inside the 32-sample warm-up (row readout_cm_settles, `signoff sim` of 2026-12-24
-  15:04 to 15:13 UTC on commit 76fc598; 2 to 14 samples before the hold, `.ci/run` of 2026-12-24 04:50 to 06:32 UTC on commit 80ca2e1).
+  The readout's start-up from a 1 us ramp settles its common mode in 7 to 8 samples at every
+  corner, inside the 16-sample warm-up (row readout_cm_settles, `.ci/run` of 2026-12-24 21:04 to
+  22:00 UTC on 76a96ad; 6 to 7 samples with the regular NMOS output init switches, `signoff sim`
+  of 2026-12-24 15:04 to 15:13 UTC on commit 76fc598; 2 to 14 samples before the hold, `.ci/run`
+  of 2026-12-24 04:50 to 06:32 UTC on commit 80ca2e1).
 - **ph2 counts one sample, not two.** The paper's CDS form counts two samples of the ph2 loop;
   in Maucap the other sample is the one held when S_B opens, which the held-noise term counts
   with the ph1 loop's own bandwidth (R2: the OTA's ph1 noise is counted once). So the ph2 part

@@ -77,10 +77,11 @@ transistors' gain; the model's gain does not depend on it.
 | E1 .. E5 | model_ota | benches/lib/ota_open.spice (the OTA in ph2 on the bias block and the SC CMFB, with its ph2 load) finds vid for vod = 0 and +-0.6 V; benches/lib/model_ota.spice takes 25 .op points over 1.3 times that span; a least-squares fifth-order fit of vid(vod) - vid(0) within +-0.75 V |
 | SIGMA_W, SIGMA_QH, C_IN | resolution/run | the resolution bench's deck (benches/resolution.sp) and post (S_no, f_c, bw1, C_in) through the budget's `budget.resolution.mdc` with the corner's capacitors: one sample's share of the ph2 part and of the held part (in-band share 2 BW T_s) |
 | VCM | resolution/run | A's level in the same deck's .op (a_cm_v) |
-| V_OS, V_OS_CHOP | readout | level 0 (C1 = C2 = 2 pF, 5 pF parasitics) of the staircase 0, -0.5, +0.5 pF from `run_levels()` of benches/readout_levels.py: samples 32 to 39 after release, the window the gain uses; V_OS is their mean (level_v), V_OS_CHOP half the difference of the means of the first four (chop state 0, level_a_v) and the last four (chop state 1, level_b_v) |
+| V_OS, V_OS_CHOP | readout | level 0 (C1 = C2 = 2 pF, 5 pF parasitics) of the staircase 0, -0.5, +0.5 pF from `run_levels()` of benches/readout_levels.py: samples 16 to 23 after release, the window the gain uses; V_OS is their mean (level_v), V_OS_CHOP half the difference of the means of the first four (chop state 0, level_a_v) and the last four (chop state 1, level_b_v) |
 
-The resolution post derives C_in from the ph2 loop's noise gain; it reads 0 to 0.002 pF at the
-five corners (noise gain within 0.1 % of C_X / C_A), so the model's beta is C_A / C_X.
+The resolution post derives C_in from the ph2 loop's noise gain (printed as c_in_fit_pf, a fit
+and not a capacitance); it reads 0 to 0.002 pF at the five corners (noise gain within 0.1 % of
+C_X / C_A), so the model's beta is C_A / C_X.
 
 ## The bench's records and figures
 
@@ -88,7 +89,7 @@ five corners (noise gain within 0.1 % of C_X / C_A), so the model's beta is C_A 
   first chop period after the warm-up (the gain bench's definition; the bench checks that the
   model's record has chop state 0 in the first four and 1 in the last four, as the readout's
   level has); the transistors' gain from levels 1 and 2 of the readout staircase 0, -0.5,
-  +0.5 pF (`run_levels()` of benches/readout_levels.py, 8 samples a level from sample 32 after
+  +0.5 pF (`run_levels()` of benches/readout_levels.py, 8 samples a level from sample 16 after
   release, as the gain bench's), in the same run folder at the same corner.
   gain_match_pct = 100 (model / transistors - 1).
 - SNDR: a +-0.45 pF sine of 29 cycles in 65536 samples (221.25 Hz, coherent), noise on, 4-term
