@@ -431,6 +431,15 @@ corner that printed them.
   references equal to five digits, drift within 0.0006 points; inl's nine levels equal to five
   digits, INL 0.00087 -> 0.00093 % (the measures' print step); offset at tt without mismatch
   0.00096 -> 0.00093 fF; a gain run 446 -> 284 s, an offset run 169 -> 93 s.
+- **transient_noise, listed first, still started last.** Cause: signoff queues runs in the order
+  of the rows that need them, the specification's first, and transient_noise is a project row;
+  the order of the benches in the file does not count. Fix: a shorter record at the same time
+  step: 32 samples from sample 16, the noise on from sample 12 (98 us, 11 minutes at tt beside
+  other runs, against 194 us and 23 minutes). Its ratio from one seeded record (`signoff sim` of
+  2026-12-24 20:42 to 21:03 UTC, commit 451c4d4's benches with 64 samples read): 1.333 over the
+  first 32 samples, 0.975 over the next 32, 1.159 over all 64; 0.884 from the old record on
+  0f456f6. A 32-sample record's spread is about 13 % one sigma; the committed record reads high
+  by its draw, inside the row's 0.667 to 1.5. In the `.ci/run` of 76a96ad it ran 10.4 minutes.
 
 ## Choices that differ from the architecture
 
