@@ -217,7 +217,9 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        over all 64; 0.884 from the old record on 0f456f6 (``signoff sim`` of 2026-12-24 20:24
        to 21:03 UTC), all inside the row's 0.667 to 1.5. A 32-sample record's spread is about
        13 % one sigma, so the two halves of one record differ by about 18 % one sigma; these
-       differ by 37 %, about two sigma: the committed record reads high by its draw.
+       differ by 37 %, about two sigma: that record read high by its draw. On the circuit with
+       the lvt output init switches the same record read 1.154 (``.ci/run`` of 76a96ad, 10.4
+       minutes).
      - See the README's results for the wall time.
    * - Lesser: start-up branch current
      - ``startup`` prints ``istart_na`` (row bias_start_branch, every corner).

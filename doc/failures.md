@@ -438,8 +438,9 @@ corner that printed them.
   other runs, against 194 us and 23 minutes). Its ratio from one seeded record (`signoff sim` of
   2026-12-24 20:42 to 21:03 UTC, commit 451c4d4's benches with 64 samples read): 1.333 over the
   first 32 samples, 0.975 over the next 32, 1.159 over all 64; 0.884 from the old record on
-  0f456f6. A 32-sample record's spread is about 13 % one sigma; the committed record reads high
-  by its draw, inside the row's 0.667 to 1.5. In the `.ci/run` of 76a96ad it ran 10.4 minutes.
+  0f456f6. A 32-sample record's spread is about 13 % one sigma; that record read high by its
+  draw, inside the row's 0.667 to 1.5. On the circuit with the lvt output init switches, in the
+  `.ci/run` of 76a96ad, the same record read 1.154 in 10.4 minutes.
 
 ## Choices that differ from the architecture
 
