@@ -388,8 +388,10 @@ corner that printed them.
   ss_cold, 1.95 ss_hot, 0.52 tt, 0.93 ff_cold, 0.33 ff_hot (limit 20 mV), the common mode settled
   after 3 to 7 samples (readout_long_reset bench, `signoff sim` of 2026-12-24 20:30 to 20:32 UTC
   on commit b6a4a61). Their load moves no phase margin by more than 0.01 deg (loop, ph1loop,
-  cmloop, every corner) and no headroom figure; at init's fall they move the output CM by at
-  most 1.2 mV more than the old switches 10 ns after the edge, and the difference by under 2 uV.
+  cmloop, every corner; `signoff sim` of 2026-12-24 19:59 to 20:40 UTC on 0f456f6 and b6a4a61)
+  and no headroom figure; at init's fall they move the output CM by at most 1.2 mV more than the
+  old switches 10 ns after the edge, and the difference by under 2 uV (decks written by hand on
+  those runs' netlists, run 2026-12-24 20:42 to 20:45 UTC, not kept).
   The start-up from a 1 us ramp now settles in 8 samples at ss_cold (6 before; first sample
   -69.2 mV against -25.7 mV) and 7 at ff_hot (7), row readout_cm_settles (`signoff sim` of
   2026-12-24 20:34 to 20:37 UTC on commit b6a4a61).
