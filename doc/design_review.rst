@@ -167,8 +167,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        1.375 uV) and INL 0.000906 against 0.000909 %. Then (R30) a 16-sample warm-up, the
        clock's 5 ns edges, a 50 ns step ceiling in the readout decks, a 1 ns one in ``drives``
        and a 32-sample transient-noise record; each shown against the bench before it (Maucap
-       design failures, Sign-off cost). ``make test`` is timed by ``.ci/run`` (bash's
-       ``time``), and the README gives its wall and CPU time from the run it names.
+       design failures, Sign-off cost); ``make staircase`` again on a clone of 76a96ad
+       (2026-12-24 22:02 to 22:18 UTC): the staircase's nine levels equal to the separate runs'
+       to five digits, INL 0.000856 against 0.000894 %. ``make test`` is timed by ``.ci/run``
+       (bash's ``time``), and the README gives its wall and CPU time from the run it names.
      - See the README's results and ``budget:signoff_cost`` in ``signoff/pending``.
    * - R26 the resolution post's c_in figure
      - The post prints the figure as ``c_in_fit_pf``, the C_in that the closed form needs to give

@@ -76,10 +76,9 @@ extraction, and a layout fault), then `signoff run signoff/maucap.toml` over eve
 Outside CI: `make crossings` runs each block's shortest bench at three crossing corners
 (`doc/crossings.md`); `make staircase` runs inl's nine levels as one staircase and as nine separate
 runs at tt; `make slow-ramp` runs the readout's start-up from a 1 ms vdd ramp at tt (row
-readout_cm_settles_slow, `signoff/slow_ramp.toml`), a 1.1 ms transient of about 20 minutes on one core
-kept out of CI's time (5 samples to settle in its run of 2026-12-24 04:51 to 05:15 UTC on the
-circuit of commit 80ca2e1, beside the `.ci/run` of that commit; not run again on this step's
-circuit, whose output init switches and 16-sample warm-up came later). `make flow` runs the sequencer's flow bench alone (about 2 minutes); `make model-run`,
+readout_cm_settles_slow, `signoff/slow_ramp.toml`), a 1.1 ms transient of about 16 minutes on one core
+kept out of CI's time (7 samples to settle, at most 15, in its run of 2026-12-24 22:01 to 22:17 UTC
+on a clone of commit 76a96ad, beside `make staircase`). `make flow` runs the sequencer's flow bench alone (about 2 minutes); `make model-run`,
 `model-plot`, `model-long` and `model-sine` are the model's records outside CI (`doc/model.md`).
 While designing, one bench at one corner: `signoff sim signoff/maucap.toml BENCH --corner tt`.
 
@@ -170,8 +169,9 @@ ceiling and the master clock's 5 ns edges, and the levels of a gain or inl run s
 transient as a staircase of C1 - C2 in the bench's sensor, each level's eight samples right
 after the last level's (CDS resets every sample; `make staircase` of 2026-12-24 14:15 to 14:44
 UTC on commit 7b837ae: every level of the one staircase within 0.0005 % of its own separate
-run). Since commit 451c4d4 the warm-up after release is 16 samples (it was 32): a gain transient
-is 66 us, inl's 178 us. Each of these changes was shown against the bench before it (Maucap
+run; again on a clone of 76a96ad, 2026-12-24 22:02 to 22:18 UTC: the nine levels of the two
+equal to five digits, INL 0.000856 % against 0.000894 %). Since commit 451c4d4 the warm-up
+after release is 16 samples (it was 32): a gain transient is 66 us, inl's 178 us. Each of these changes was shown against the bench before it (Maucap
 design failures, Sign-off cost). The model bench takes its gain and its offset from one readout
 staircase of 0, -0.5 and +0.5 pF (samples 16 to 23 for the offset; `doc/model.md`).
 
