@@ -198,7 +198,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        58 s at tt, each figure within 1 %). Not done: a supply step inside one gain transient
        (it saves a warm-up only in the six runs at 27 C whose supply is not 1.8 V; the other
        runs' reference at 27 C needs its own transient), a leaner bias netlist (a product
-       change).
+       change). Tried and not used: the core's extraction with parallel fingers as one instance
+       (a readout run's CPU halved, figures equal to the print step), because signoff takes a
+       project's extraction only where it matches the schematic and the crossed-chop layout fault
+       would then stop at that match (Maucap design failures, Sign-off cost).
      - See the README's results and ``budget:signoff_cost`` in ``signoff/pending``.
    * - R31 the outputs not held at vcm in reset at the slow corners
      - ``xschem/cmfb.sch``: the output init switches MS9 and MS10 are lvt NMOS, 2/0.15 (were

@@ -433,6 +433,16 @@ corner that printed them.
   references equal to five digits, drift within 0.0006 points; inl's nine levels equal to five
   digits, INL 0.00087 -> 0.00093 % (the measures' print step); offset at tt without mismatch
   0.00096 -> 0.00093 fF; a gain run 446 -> 284 s, an offset run 169 -> 93 s.
+- **The extracted core doubles the cost of a readout time point.** The power deck at tt took
+  110.5 s of CPU on the core's extraction and 51.5 s on its schematic (`signoff sim` of 2026-12-24
+  22:20 UTC on a clone of 76a96ad, two runs side by side). Cause: Magic gives every finger its own
+  transistor, 193 instances for the schematic's 43 devices, and ngspice pays each in every time
+  point. Trial: the same extraction with each set of parallel fingers (same nets, model, w and l)
+  as one instance with m = mult = N (the kit's mismatch terms divide by sqrt(l w mult)): 56 s
+  for the whole `signoff sim` (44 s for the ngspice run alone), power 177.722 uW on both, level and cm_err equal to the print step. Not used: signoff
+  takes a project's netlist as the core's extraction only where it matches the schematic, so
+  the crossed-chop layout fault would stop at that match instead of failing the phase margin in
+  the loop bench (tried on a patched copy: "is not an extraction of this cell").
 - **transient_noise, listed first, still started last.** Cause: signoff queues runs in the order
   of the rows that need them, the specification's first, and transient_noise is a project row;
   the order of the benches in the file does not count. Fix: a shorter record at the same time
