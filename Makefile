@@ -15,8 +15,8 @@ XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 .PHONY: all netlist rtl plot test readout results crossings staircase slow-ramp datasheet flow clean \
         model-run model-plot model-long model-sine
-# every leaf block's netlist, the sequencer, the budget plot and the core's layout
-all: netlist rtl plot layout
+# every leaf block's netlist, the sequencer, the budget plot, the core's layout and its extraction
+all: netlist rtl plot extraction
 
 # the budget's plot of minimum detectable capacitance against parasitics (committed)
 plot: doc/mdc_vs_parasitics.png
@@ -24,7 +24,7 @@ doc/mdc_vs_parasitics.png: $(wildcard budget/*.py)
 	$(PYTHON) -m budget.plot $@
 
 # the readout at tt, 1.8 V, 27 C: gain over C1 - C2, offset at C1 = C2 without mismatch, resolution
-readout: netlist rtl layout
+readout: netlist rtl extraction
 	signoff sim signoff/maucap.toml gain --corner tt --at vdd=1.8 --at temp=27
 	signoff sim signoff/maucap.toml offset --corner tt --samples 0
 	signoff sim signoff/maucap.toml resolution --corner tt
@@ -71,7 +71,7 @@ space := $(empty) $(empty)
 # crossings, outside CI: each block's shortest bench at three crossing corners, into doc/crossings.md
 CROSS_BENCHES := startup ota headroom cmloop drives loop ph1loop power
 CROSS_CORNERS := ss_cold_lowrc,ff_hot_lowvdd_highrc,ff_cold_highrc
-crossings: netlist rtl layout
+crossings: netlist rtl extraction
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 8 \
 	  --out build/crossings > build/crossings.log 2>&1; status=$$?; \
 	$(PYTHON) doc/crossings.py build/crossings.log signoff/crossings.toml \
@@ -80,11 +80,11 @@ crossings: netlist rtl layout
 	  && exit $$status
 
 # staircase check, outside CI: inl's nine levels in one transient and in nine runs, at tt
-staircase: netlist rtl layout
+staircase: netlist rtl extraction
 	signoff sim signoff/staircase.toml inl inl_separate --corner tt -j 2 --out build/staircase
 
 # the readout's start-up from a 1 ms vdd ramp, outside CI (a 1.1 ms transient at tt)
-slow-ramp: netlist rtl layout
+slow-ramp: netlist rtl extraction
 	signoff sim signoff/slow_ramp.toml readout_startup_slow --corner tt --out build/slow_ramp
 
 # the model, outside CI: the model bench at tt into build/model (its run folder and the run's
@@ -93,7 +93,7 @@ slow-ramp: netlist rtl layout
 # the model (signoff/model_sine.toml, about half an hour on one core). doc/model.md holds the results.
 MODEL_RUN := build/model
 MODEL_TT := $(MODEL_RUN)/spec/model/tt
-model-run: netlist rtl layout
+model-run: netlist rtl extraction
 	start="$$(date -u '+%Y-%m-%d %H:%M')"; \
 	signoff sim signoff/maucap.toml model --corner tt --out $(MODEL_RUN) && \
 	echo "signoff sim of $$start UTC on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $(MODEL_RUN)/stamp
@@ -108,7 +108,7 @@ model-long:
 	  { echo "model-long: no model run in $(MODEL_RUN): make model-run first"; exit 1; }
 	$(PYTHON) benches/model.py long $(MODEL_TT) 1048576
 
-model-sine: netlist rtl layout
+model-sine: netlist rtl extraction
 	signoff sim signoff/model_sine.toml model_sine --corner tt --out build/model_sine
 
 
@@ -124,6 +124,6 @@ results:
 	$(PYTHON) doc/results_table.py
 
 clean:
-	rm -rf build/xschem build/rtl build/layout
+	rm -rf build/xschem build/rtl build/layout build/extracted
 
 include layout/Makefile.inc

@@ -2,9 +2,18 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout
+.PHONY: layout extraction
 # build/layout/core.gds and the .mag cells beside it
 layout: build/layout/core.gds
+
+# the core as the readout benches simulate it (signoff/maucap.toml): signoff's extraction of the
+# drawn core, whose match with the schematic must pass, with each set of parallel fingers as one
+# instance
+extraction: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds build/xschem/core.spice signoff/core.toml layout/merge_fingers.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout

@@ -4,6 +4,8 @@
 
 .control
 set num_threads=1
+* truncation error at ngspice's trtol of 7 (XSPICE's A devices would set 1)
+set xtrtol=7
 * a DC solution or none: no fallback to a transient operating point
 optran 1 1 1 0 0 0
 let vh = @vdd[dc] / 2

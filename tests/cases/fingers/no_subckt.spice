@@ -1,0 +1,2 @@
+* no subcircuit
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=8 w=4 l=1

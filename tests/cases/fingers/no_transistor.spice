@@ -1,0 +1,2 @@
+.subckt cell a b g vss
+.ends cell
