@@ -169,9 +169,13 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        and a 32-sample transient-noise record; each shown against the bench before it (Maucap
        design failures, Sign-off cost); ``make staircase`` again on a clone of 76a96ad
        (2026-12-24 22:02 to 22:18 UTC): the staircase's nine levels equal to the separate runs'
-       to five digits, INL 0.000856 against 0.000894 %. ``make test`` is timed by ``.ci/run``
-       (bash's ``time``), and the README gives its wall and CPU time from the run it names.
-     - See the README's results and ``budget:signoff_cost`` in ``signoff/pending``.
+       to five digits, INL 0.000856 against 0.000894 %. Then (R30) the readout benches on the
+       core's extraction with each set of parallel fingers as one instance (``make extraction``)
+       and ngspice's trtol of 7 in the readout levels' deck. ``make test`` is timed by
+       ``.ci/run`` (bash's ``time``): 126 core-minutes and 23.6 minutes in the ``.ci/run`` of
+       47f4fe5 (2026-12-24 23:49 to 2026-12-25 00:13 UTC), against 292 and 55.2 in that of
+       76a96ad; the README gives both from the run it names.
+     - Met (150 core-minutes and 35 minutes); the pending row is gone.
    * - R26 the resolution post's c_in figure
      - The post prints the figure as ``c_in_fit_pf``, the C_in that the closed form needs to give
        the ph2 loop's noise gain from the same .ac (about 0 at every corner, since the .noise
@@ -198,11 +202,18 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        58 s at tt, each figure within 1 %). Not done: a supply step inside one gain transient
        (it saves a warm-up only in the six runs at 27 C whose supply is not 1.8 V; the other
        runs' reference at 27 C needs its own transient), a leaner bias netlist (a product
-       change). Tried and not used: the core's extraction with parallel fingers as one instance
-       (a readout run's CPU halved, figures equal to the print step), because signoff takes a
-       project's extraction only where it matches the schematic and the crossed-chop layout fault
-       would then stop at that match (Maucap design failures, Sign-off cost).
-     - See the README's results and ``budget:signoff_cost`` in ``signoff/pending``.
+       change). Then, in commit 47f4fe5: the readout benches simulate signoff's extraction of the
+       core with each set of parallel fingers as one instance (m = mult = N, matched by signoff
+       against the schematic in every run; a readout run's CPU about halved), the crossed-chop
+       layout fault moved to ``signoff/core.toml``, whose loop bench still simulates signoff's own
+       extraction and fails at -99.6 deg; and ``set xtrtol=7`` in the readout levels' deck, since
+       XSPICE's devices set ngspice's trtol to 1 (17885 to 13610 time points on the power deck;
+       inl's levels within 0.0009 %, the offset within 0.00002 fF at tt). Figures against the
+       ``.ci/run`` of 76a96ad: gains within 0.001 %, drift within 0.0011 points, phase margins
+       within 0.005 deg, the offset samples within 0.003 fF; transient_noise's ratio 1.154 to
+       0.976, another draw of its seeded sources (Maucap design failures, Sign-off cost). A
+       digital clock (d_source) was tried once more: again "time reversal" from the shim.
+     - Met: 126 core-minutes and 23.6 minutes in the ``.ci/run`` of 47f4fe5.
    * - R31 the outputs not held at vcm in reset at the slow corners
      - ``xschem/cmfb.sch``: the output init switches MS9 and MS10 are lvt NMOS, 2/0.15 (were
        0.42/0.15 regular), drawn in ``layout/core.tcl`` at the ends of the mirrored switch row;
@@ -224,8 +235,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        13 % one sigma, so the two halves of one record differ by about 18 % one sigma; these
        differ by 37 %, about two sigma: that record read high by its draw. On the circuit with
        the lvt output init switches the same record read 1.154 (``.ci/run`` of 76a96ad, 10.4
-       minutes).
-     - See the README's results for the wall time.
+       minutes), and on the merged extraction 0.976 (``.ci/run`` of 47f4fe5, 5.7 minutes, still
+       the last wave; another draw, since fewer instances move ngspice's random stream). The whole
+       ``make test`` took 23.6 minutes of wall time (at most 35).
+     - Covered: within the wall-time budget with transient_noise in the last wave.
    * - Lesser: start-up branch current
      - ``startup`` prints ``istart_na`` (row bias_start_branch, every corner).
      - Covered.

@@ -112,7 +112,8 @@ def main():
         START,
         f"From the sign-off run {args.run_name} of {when:%Y-%m-%d %H:%M} UTC. Every bench that "
         "instantiates the core (chop_in, ota, chop_out, cmfb) simulates its extracted layout "
-        "(capacitance only), phase_margin included; the other blocks, and the benches that take the "
+        "(capacitance only, each set of parallel fingers as one instance: `make extraction`), "
+        "phase_margin included; the other blocks, and the benches that take the "
         "core's leaf cells apart (cmloop, headroom), are on their schematics. "
         f"Verdict: **SIGNOFF {report['verdict']}** (not signed off unless PASS).",
         f"Wall time of that run: {wall_s / 60:.1f} min on 8 cores (its checks' times)"

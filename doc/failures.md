@@ -437,12 +437,56 @@ corner that printed them.
   110.5 s of CPU on the core's extraction and 51.5 s on its schematic (`signoff sim` of 2026-12-24
   22:20 UTC on a clone of 76a96ad, two runs side by side). Cause: Magic gives every finger its own
   transistor, 193 instances for the schematic's 43 devices, and ngspice pays each in every time
-  point. Trial: the same extraction with each set of parallel fingers (same nets, model, w and l)
-  as one instance with m = mult = N (the kit's mismatch terms divide by sqrt(l w mult)): 56 s
-  for the whole `signoff sim` (44 s for the ngspice run alone), power 177.722 uW on both, level and cm_err equal to the print step. Not used: signoff
-  takes a project's netlist as the core's extraction only where it matches the schematic, so
-  the crossed-chop layout fault would stop at that match instead of failing the phase margin in
-  the loop bench (tried on a patched copy: "is not an extraction of this cell").
+  point. Fix (commit 47f4fe5): `make extraction` takes signoff's own extraction of the drawn core
+  (`signoff extract`, whose match with the schematic must pass) and writes each set of parallel
+  fingers (same model, w, l, gate, bulk and drain/source pair) as one instance with m = mult = N
+  (`layout/merge_fingers.py`; the kit's mismatch terms divide by sqrt(l w mult), as N fingers'
+  own draws do); `signoff/maucap.toml` gives it as the core's `extracted`, which signoff matches
+  against the schematic and Magic's capacitance again in every run. A first trial was not used
+  because a netlist that does not match stops every bench: the crossed-chop layout fault would
+  have stopped at that match ("is not an extraction of this cell") instead of failing the phase
+  margin in the loop bench. That fault now stands in `signoff/core.toml`, whose benches simulate
+  signoff's own extraction, written even where LVS fails, and is caught there by the phase margin
+  (-99.6 deg at ss_hot, `signoff run signoff/core.toml` of 2026-12-24 23:42 UTC). Before and
+  after, at tt on f0f89b1's circuit (`signoff sim` of 2026-12-24 23:26 to 23:48 UTC): the power
+  deck 93 -> 51 s of CPU, power 177.722 uW and cm_err 4.1045 mV equal, the level 0.8375 -> 0.85
+  uV (0.00001 fF); inl's nine levels and gain equal to six digits, INL 0.000856 -> 0.000859 %;
+  the model bench 4.1 -> 2.2 minutes with all nineteen of its figures within 0.003 %. In the
+  `.ci/run` of 47f4fe5 (this change and the next) against that of 76a96ad, every figure of
+  every run: gains and levels within 0.001 %, gain drift within 0.0011 points, INL within
+  0.00008 points, output CM error within 0.19 mV, vcm's first-tick excursion within 0.75 mV,
+  phase margins within 0.005 deg, the drives' time constants within 0.09 %; the offset's 30
+  mismatch samples within 0.003 fF (their draws are the other blocks'; the core's, now one per
+  merged instance, are chopped away). transient_noise's ratio moved 1.154 -> 0.976 (tn_af 46.8
+  -> 39.6 aF against the same 40.6 aF estimate): the kit's mismatch expressions draw from
+  ngspice's random generator at parse time even with mismatch off (the draw times zero), so
+  fewer instances move the stream from which the bench's seeded trrandom sources then draw; a
+  deck of one or three such instances before one trrandom source gives first values 0.904 and
+  -0.421 (run by hand, 2026-12-25 00:16 UTC). The ratio is another draw of the same record,
+  inside the row's 0.667 to 1.5. `make test`: 292 -> 126 core-minutes, 55.2 -> 23.6 minutes.
+- **The readout's transients ran at a seventh of ngspice's truncation-error tolerance.** Cause:
+  with XSPICE 'A' devices in a deck (the sequencer's d_cosim and its bridges) ngspice sets trtol
+  to 1 ("Reducing trtol to 1 for xspice 'A' devices"), against its own default of 7, and an
+  `.option trtol` does not change it. Fix: `set xtrtol=7` in the readout levels' deck
+  (`benches/lib/readout_level.spice`: gain, inl, offset, power, the model's staircase). Before
+  and after, at tt on the merged extraction (`signoff sim` of 2026-12-24 23:45 to 23:48 UTC, four
+  runs side by side): inl's nine levels within 0.0009 % (at most 0.01 % allowed), gain
+  0.899868 -> 0.899873 mV/fF, the zero level 0.85 -> 0.8875 uV; the offset without mismatch
+  0.00094 -> 0.00093 fF (at most 0.05 fF of change allowed); cm_error 4.155 -> 4.043 mV and
+  vcm_kick 25.156 -> 25.121 mV; the power deck's time points 17885 -> 13610 and its CPU
+  60.9 -> 46.5 s. Left at trtol 1: transient_noise, whose ratio is one seeded draw's and was
+  not run again, and the start-up and long-reset decks.
+- **Tried for the cost and not used** (power deck at tt on the merged extraction, ngspice runs
+  by hand on signoff's deck of 2026-12-24 23:38 UTC, four side by side): the master clock as a
+  digital source (d_source) into the sequencer: 11527 time points against 17885 and 46.8 s
+  against 60.9 s, but 17 "time reversal" errors from the Icarus shim, as before (XSPICE backs a
+  step out after Icarus has run past it); a smooth clock (tanh of a sine through 50 ohm and
+  1 pF): slower, stopped after 4 minutes; ngspice's default abstol and vntol: 17884 time points,
+  no faster; KLU, on the deck before the merge (23:26 UTC): 79 s against 89 s with the same
+  figures, but it stopped gain runs with "timestep too small" in an earlier CI run (above); the
+  unused `valid` output left digital: 13570 time points against 13610.
+  Not tried: a supply step inside the six gain runs at 27 C whose supply is not 1.8 V; each
+  such run would simulate about 114 us against 132 us, about 2 % of the gain bench.
 - **transient_noise, listed first, still started last.** Cause: signoff queues runs in the order
   of the rows that need them, the specification's first, and transient_noise is a project row;
   the order of the benches in the file does not count. Fix: a shorter record at the same time

@@ -108,26 +108,29 @@ C_X / C_A), so the model's beta is C_A / C_X.
   resolution post's own mdc (mdc_resolution_af), the capacitors, the OTA's A_0 and fit residual, the
   offsets. `model_spectrum.dat` is the +-0.45 pF record's spectrum (`make model-plot`).
 
-The bench takes 7.7 to 9.4 minutes of CPU a corner on one core (beside two other workers' runs);
-at tt (2026-12-24 14:50 UTC, 7.9 minutes of CPU): the ctn's MIM 1 s, the OTA's 25 operating
-points 69 s, the resolution deck 12 s, the readout staircase of three levels 6.3 minutes, the
-model's five records in Icarus 22 s.
+The bench takes about 2 minutes a corner (eight runs side by side in the `.ci/run` of 47f4fe5,
+on the core's extraction with its parallel fingers as one instance); at tt: the ctn's MIM 1 s,
+the OTA's 25 operating points 23 s, the resolution deck 4 s, the readout staircase of three
+levels 61 s, the model's five records in Icarus 22 s (it was 7.9 minutes of CPU on 2026-12-24
+14:50 UTC, with the 32-sample warm-up and every finger of the extraction simulated alone).
 
 ## Results
 
-From the model bench in the `.ci/run` of 2026-12-24 21:04 to 22:00 UTC on a fresh clone of commit
-76a96ad (16-sample warm-up, the CMFB's output init switches as lvt NMOS), eight runs side by side:
-4.1 (tt), 5.3 (ss_cold), 4.5 (ss_hot), 4.8 (ff_cold) and 4.2 (ff_hot) minutes. The mdc estimate
-is the budget's `mdc` with the corner's capacitors (mdc_af), the resolution post's its own
-(mdc_resolution_af).
+From the model bench in the `.ci/run` of 2026-12-24 23:49 to 2026-12-25 00:13 UTC on a fresh
+clone of commit 47f4fe5 (16-sample warm-up, the CMFB's output init switches as lvt NMOS, the
+core's extraction with parallel fingers as one instance), eight runs side by side: 1.9 (tt), 2.0
+(ss_cold), 1.9 (ss_hot), 1.8 (ff_cold) and 1.9 (ff_hot) minutes; every figure within 0.003 % of
+the `.ci/run` of 76a96ad but for the offsets (within 0.15 uV) and gain_match_pct (within 0.0007
+points). The mdc estimate is the budget's `mdc` with the corner's capacitors (mdc_af), the
+resolution post's its own (mdc_resolution_af).
 
 | Corner | sndr_db | dr_db | gain_match_pct | model mV/fF | transistors mV/fF | noise_var_dev_pct | mdc model aF | mdc estimate aF | mdc resolution post aF | A_0 dB | offset uV (chop part) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 76.97 | 77.73 | -0.013 | 0.89974 | 0.89986 | +1.03 | 45.9 | 47.8 | 47.8 | 79.7 | 0.8 (1.2) |
+| tt | 76.97 | 77.73 | -0.013 | 0.89974 | 0.89986 | +1.03 | 45.9 | 47.8 | 47.8 | 79.7 | 0.9 (1.2) |
 | ss_cold | 77.11 | 77.88 | +0.049 | 0.81940 | 0.81900 | +1.05 | 45.1 | 48.3 | 48.3 | 79.7 | 28.0 (46.7) |
-| ss_hot | 76.14 | 76.91 | +0.047 | 0.81949 | 0.81910 | +1.02 | 50.5 | 53.7 | 53.7 | 80.6 | 28.0 (46.8) |
-| ff_cold | 77.74 | 78.51 | -0.064 | 0.99439 | 0.99503 | +1.07 | 42.0 | 42.9 | 42.9 | 77.9 | -36.0 (-61.3) |
-| ff_hot | 76.25 | 77.02 | -0.052 | 0.99442 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.2 | -36.1 (-61.6) |
+| ss_hot | 76.14 | 76.91 | +0.048 | 0.81949 | 0.81910 | +1.02 | 50.5 | 53.7 | 53.7 | 80.6 | 28.0 (46.8) |
+| ff_cold | 77.74 | 78.51 | -0.064 | 0.99439 | 0.99503 | +1.07 | 42.0 | 42.9 | 42.9 | 77.9 | -36.0 (-61.4) |
+| ff_hot | 76.25 | 77.02 | -0.052 | 0.99442 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.2 | -36.0 (-61.7) |
 
 sndr (>= 55 dB), model_gain (+-1 %) and model_noise (+-3 %) hold at every corner.
 dynamic_range (stretch, 80 dB) is missed by 1.5 to 3.1 dB, as the budget says it must be at this
@@ -198,6 +201,7 @@ gain_match_pct reads +9.54 % (transistors 0.82136 mV/fF): the row model_gain fai
 (76.97 dB) and model_noise (+1.04 %) are unchanged: the blocks' noise does not see the drive.
 Earlier runs on the benches of 42133fa and 982e944 (2026-12-24 from 03:14 and 03:50 UTC) read
 +7.71 % at ss_cold, +9.91 % at ss_hot and +9.95 % at ff_hot. Sign-off reruns the model bench at
-every corner for it: in the `.ci/run` of 76a96ad (21:47 to 22:00 UTC) gain_match_pct read +9.54 %
-(tt), +7.68 % (ss_cold), +9.88 % (ss_hot), +8.92 % (ff_cold) and +9.92 % (ff_hot), about 4 minutes
-a corner, and the fault passed.
+every corner for it: in the `.ci/run` of 47f4fe5 (2026-12-25 00:09 to 00:13 UTC) gain_match_pct
+read +9.54 % (tt), +7.68 % (ss_cold), +9.88 % (ss_hot), +8.92 % (ff_cold) and +9.92 % (ff_hot),
+the five corners side by side in 230 s, and the fault passed (the same figures in that of
+76a96ad, about 4 minutes a corner).
