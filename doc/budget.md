@@ -193,6 +193,32 @@ garbled noise file or a missing `$SIGNOFF_DIR`/`$SIGNOFF_TEMP`. vex is the speci
 Made by `build/venv/bin/python -m budget.plot doc/mdc_vs_parasitics.png`: 70 C, GBW held at
 the table's value and f_c following eq. 12 (with C_in) as C_p goes from 0 to 5 pF.
 
+## Trims (sizing, a first pass)
+
+The reference and gain trims (architecture, Trims) are sized from the kit's MIM equation,
+ca (w + dw)(l + dw), at its three capacitance corners, read from the kit's parameter files by
+`python -m budget.trims` (run on 2026-12-25 at 00:40 UTC, on the working tree of commit 9310bb0).
+Every bit is 2^b unit cells of 1 x 1 um, the kit's least MIM (capm.1), which moves -25 % / +31 %
+at the corners against -12 % / +12 % for a 20 um plate. C_R per side: two 20.2 um plates and 9
+bits (511 units), so that the fixed part stays under 1.875 pF at the high corner and the array
+reaches 2.125 pF at the low one (2 pF plus or minus half of the 250 fF of difference); one step is
+at most 3.46 fF. C_A per side: one 20.7 um plate and 7 bits (127 units), off units on vcm, from
+under 0.985 pF at the high corner to over 1.015 pF at the low one; one step at most 0.35 %.
+
+| Corner | unit fF (x nom) | plate x nom | C_R fixed pF | C_R reach pF | C_A fixed pF | C_A reach pF | gain step % | on A pF (untrimmed) |
+|---|---|---|---|---|---|---|---|---|
+| nom | 2.645 (1.000) | 1.000 | 1.6565 | 3.0081 | 0.8694 | 1.2054 | 0.265 | 4.213 (+1.213) |
+| high | 3.457 (1.307) | 1.125 | 1.8643 | 3.6306 | 0.9783 | 1.4173 | 0.346 | 5.048 (+1.672) |
+| low | 1.981 (0.749) | 0.882 | 1.4605 | 2.4729 | 0.7668 | 1.0184 | 0.198 | 3.491 (+0.846) |
+
+Not yet settled: every unit's top plate is on A, so the arrays add 1.2 pF to A at nom and 1.7 pF
+at the high corner (last column, against the untrimmed 2 pF C_R and 1 pF C_A at the same
+corner). As parasitic on A at 70 C the budget's own estimate moves from 47.0 to 52.5 aF
+(`budget.design.predict` with C_p = 6.67 pF), about 12 %, which would take the transistors'
+53.7 aF at ss_hot (resolution bench, `.ci/run` of 47f4fe5) to about 60 aF, the specification's
+limit. The trims' design has to win that back (a narrower common range, a larger C_CDS, more
+OTA current within the power limit) before the arrays are drawn into the ctn.
+
 ## Tests
 
 `build/venv/bin/python -m pytest tests -q`: tests/test_budget.py (known answers: chopping far
@@ -200,7 +226,9 @@ below f_c is white; f_c T_s large drives the CDS factor to two; doubling vex hal
 eqs. 7, 9 and the corrected combined form equal their series within 1 % on the stated grid and
 eq. 11 as printed is 2/pi of its series; R4's 19.8 and 31.1 aF; the held term by hand and its
 C_CDS -> infinity limit), tests/test_budget_noisefile.py (every case in tests/cases/noise/),
-tests/test_budget_post.py (synthetic run folders).
+tests/test_budget_post.py (synthetic run folders), tests/test_trims.py (the kit's MIM at its
+corners: R29's -11.8 / +12.4 % for a 22.2 um plate and -25 / +31 % for the 1 um unit; the sizes
+meet every aim, one bit fewer or a larger unit misses one; refused kit files).
 
 ## Estimates still to replace
 
