@@ -172,7 +172,9 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        to five digits, INL 0.000856 against 0.000894 %. Then (R30) the readout benches on the
        core's extraction with each set of parallel fingers as one instance (``make extraction``)
        and ngspice's trtol of 7 in the readout levels' deck. ``make test`` is timed by
-       ``.ci/run`` (bash's ``time``): 126 core-minutes and 23.6 minutes in the ``.ci/run`` of
+       ``.ci/run`` (bash's ``time``); ``make staircase`` on 9310bb0 (2026-12-25 00:19 to 00:25
+       UTC): the staircase's levels within 1 uV of the separate runs' and every level within
+       0.0009 % of 76a96ad's. 126 core-minutes and 23.6 minutes in the ``.ci/run`` of
        47f4fe5 (2026-12-24 23:49 to 2026-12-25 00:13 UTC), against 292 and 55.2 in that of
        76a96ad; the README gives both from the run it names.
      - Met (150 core-minutes and 35 minutes); the pending row is gone.

@@ -180,7 +180,9 @@ at ngspice's reltol of 1e-3 with a 50 ns step ceiling and the master clock's 5 n
 levels of a gain or inl run share one transient as a staircase of C1 - C2 in the bench's sensor,
 each level's eight samples right after the last level's (CDS resets every sample; `make
 staircase` on a clone of 76a96ad, 2026-12-24 22:02 to 22:18 UTC: the nine levels of the one
-staircase and of nine separate runs equal to five digits, INL 0.000856 % against 0.000894 %).
+staircase and of nine separate runs equal to five digits, INL 0.000856 % against 0.000894 %; again
+on 9310bb0, 2026-12-25 00:19 to 00:25 UTC: the two within 1 uV of each other and every level
+within 0.0009 % of 76a96ad's, INL 0.000824 % against 0.000903 %).
 The warm-up after release is 16 samples: a gain transient is 66 us, inl's 178 us. The model
 bench takes its gain and its offset from one readout staircase of 0, -0.5 and +0.5 pF (samples
 16 to 23 for the offset; `doc/model.md`).
