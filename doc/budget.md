@@ -216,8 +216,16 @@ at the high corner (last column, against the untrimmed 2 pF C_R and 1 pF C_A at 
 corner). As parasitic on A at 70 C the budget's own estimate moves from 47.0 to 52.5 aF
 (`budget.design.predict` with C_p = 6.67 pF), about 12 %, which would take the transistors'
 53.7 aF at ss_hot (resolution bench, `.ci/run` of 47f4fe5) to about 60 aF, the specification's
-limit. The trims' design has to win that back (a narrower common range, a larger C_CDS, more
-OTA current within the power limit) before the arrays are drawn into the ctn.
+limit. A first trial on the transistors agrees: the resolution bench at ss_hot with the ctn's
+netlist edited by hand (not committed) to these sizes, the codes at C_R = 2.00 pF (39 units on)
+and C_A = 1.00 pF (6 on), every other unit on vss or vcm, read 1/beta 12.06 against 9.24,
+f_c 2.39 against 3.00 MHz and mdc_af 65.4 aF; with an array of 330 units in place of 511 (the
+range exactly), 11.44, 2.52 MHz and 63.1 aF (`signoff sim` of 2026-12-25 00:38 and 00:42 UTC on
+the working tree of 028aaa2; 53.7 aF without the arrays). The post puts the extra capacitance on
+A into its fitted C_in, the OTA's side, so part of the rise is the post's attribution; with the
+arrays counted in C_0 the budget gives about 59 aF. The trims' design has to win that back (an
+array no larger than its range, a larger C_CDS, more OTA current within the power limit), and the
+post must take A's capacitance from the netlist, before the arrays are drawn into the ctn.
 
 ## Tests
 
