@@ -223,7 +223,8 @@ f_c 2.39 against 3.00 MHz and mdc_af 65.4 aF; with an array of 330 units in plac
 range exactly), 11.44, 2.52 MHz and 63.1 aF (`signoff sim` of 2026-12-25 00:38 and 00:42 UTC on
 the working tree of 028aaa2; 53.7 aF without the arrays). The post puts the extra capacitance on
 A into its fitted C_in, the OTA's side, so part of the rise is the post's attribution; with the
-arrays counted in C_0 the budget gives about 59 aF. The trims' design has to win that back (an
+arrays counted in C_0 the budget's ratio gives 60.0 aF (511 units, +1.67 pF) and 57.6 aF (330
+units, +1.05 pF) from the 53.7. The trims' design has to win that back (an
 array no larger than its range, a larger C_CDS, more OTA current within the power limit), and the
 post must take A's capacitance from the netlist, before the arrays are drawn into the ctn.
 
