@@ -197,7 +197,7 @@ the table's value and f_c following eq. 12 (with C_in) as C_p goes from 0 to 5 p
 
 The reference and gain trims (architecture, Trims) are sized from the kit's MIM equation,
 ca (w + dw)(l + dw), at its three capacitance corners, read from the kit's parameter files by
-`python -m budget.trims` (run on 2026-12-25 at 00:40 UTC, on the working tree of commit 9310bb0).
+`python -m budget.trims` (run on 2026-12-25 at 00:24 UTC, on the working tree of commit 9310bb0).
 Every bit is 2^b unit cells of 1 x 1 um, the kit's least MIM (capm.1), which moves -25 % / +31 %
 at the corners against -12 % / +12 % for a 20 um plate. C_R per side: two 20.2 um plates and 9
 bits (511 units), so that the fixed part stays under 1.875 pF at the high corner and the array
@@ -220,7 +220,7 @@ limit. A first trial on the transistors agrees: the resolution bench at ss_hot w
 netlist edited by hand (not committed) to these sizes, the codes at C_R = 2.00 pF (39 units on)
 and C_A = 1.00 pF (6 on), every other unit on vss or vcm, read 1/beta 12.06 against 9.24,
 f_c 2.39 against 3.00 MHz and mdc_af 65.4 aF; with an array of 330 units in place of 511 (the
-range exactly), 11.44, 2.52 MHz and 63.1 aF (`signoff sim` of 2026-12-25 00:38 and 00:42 UTC on
+range exactly), 11.44, 2.52 MHz and 63.1 aF (`signoff sim` of 2026-12-25 00:26 UTC, two runs, on
 the working tree of 028aaa2; 53.7 aF without the arrays). The post puts the extra capacitance on
 A into its fitted C_in, the OTA's side, so part of the rise is the post's attribution; with the
 arrays counted in C_0 the budget's ratio gives 60.0 aF (511 units, +1.67 pF) and 57.6 aF (330
