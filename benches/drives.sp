@@ -1,6 +1,5 @@
 * Maucap drives bench
 .include $ROOT/spice/core.spice
-.param tick = 125n  tsam = 2u  trst = 1u  tedge = 2n
 
 * supplies through a stated source resistance; the phase drivers on their own source
 Vdd vdd_s 0 {vdd}
@@ -15,38 +14,26 @@ Vh95 h95 0 {vex*0.95}
 Vh05 h05 0 {vex*0.05}
 Vhd hd 0 {vdd*0.5}
 
-* sequencer outputs on the phase table, 2 ns edges, 2 kohm cells; in reset every phase low and
-* init high; ph1 and ph1e rise at release (trst), init falls one tick later
-Vph1 ph1_s 0 PULSE(0 {vdd} {trst} {tedge} {tedge} {5*tick-tedge} {tsam})
-Vph1e ph1e_s 0 PULSE(0 {vdd} {trst} {tedge} {tedge} {4*tick-tedge} {tsam})
-Vph2 ph2_s 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {9*tick-tedge} {tsam})
-Vph2e ph2e_s 0 PULSE(0 {vdd} {trst+6*tick} {tedge} {tedge} {8*tick-tedge} {tsam})
-Vchop chop_s 0 PULSE(0 {vdd} {trst+4*tsam+tick} {tedge} {tedge} {4*tsam-tedge} {8*tsam})
-Vinit init_s 0 PULSE({vdd} 0 {trst+tick} {tedge} {tedge} 1 2)
-Rph1 ph1_s ph1_d 2k
-Rph1e ph1e_s ph1e_d 2k
-Rph2 ph2_s ph2_d 2k
-Rph2e ph2e_s ph2e_d 2k
-Rchop chop_s chop_d 2k
-Rinit init_s init_d 2k
+* the sequencer (benches/lib/readout_tb.spice: d_cosim, its bridges and 2 kohm output cells) on the
+* master clock, rst_n released at trel = 1 us; in reset every phase low and init high, the first
+* sample two clock edges after release
+.param trel=1u cp=5p
+.include $ROOT/benches/lib/master_clock.spice
+vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+.include $ROOT/benches/lib/readout_tb.spice
 
 * the readout's blocks, wired as in spice/readout.spice, the drivers on vddp
 Xbias vbp vcp vcn vbn vbcm vcm vdd vss bias
-Xph ph1_d ph1e_d ph2_d ph2e_d chop_d init_d ph1 ph1b ph1e ph1eb sb sbb ph2 ph2b ph2e ph2eb ch chb
-+ init initb vddp vss phases
-Xctn senp senn mass bp bn outp outn vex vcm ph1 ph1b ph1e ph1eb sb sbb ph2 ph2b vdd vss ctn
-Xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm ph1 ph2 init ch chb vdd vss core
+Xph ph1 ph1e ph2 ph2e chop init s1 s1b s1e s1eb sb sbb s2 s2b s2e s2eb ch chb in inb vddp vss phases
+Xctn senp senn mass bp bn outp outn vex vcm s1 s1b s1e s1eb sb sbb s2 s2b vdd vss ctn
+Xcore bp bn outp outn cmc vcm vbp vcp vcn vbn vbcm s1 s2 in ch chb vdd vss core
 * the next stage's sampling switches on ph2e
-Clph2e ph2e 0 70f
-Clph2eb ph2eb 0 70f
+Clph2e s2e 0 70f
+Clph2eb s2eb 0 70f
 
-* bench sensor and 1 pF load per output
+* bench sensor (the fixture has the 5 pF parasitics per side and the 1 pF load per output)
 Cs1 mass senp 2p
 Cs2 mass senn 2p
-Cpp senp 0 5p
-Cpn senn 0 5p
-Clp outp 0 1p
-Cln outn 0 1p
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 * the steps follow the edges; at most 1 ns between them
@@ -54,13 +41,18 @@ Cln outn 0 1p
 
 .control
 set num_threads=1
+* truncation error at ngspice's trtol of 7, as before the sequencer joined (XSPICE's A devices
+* would set 1)
+set xtrtol=7
 * a DC solution or none: no fallback to a transient operating point
 optran 1 1 1 0 0 0
 save v(mass) v(xctn.refd) v(vcm) v(vex) v(vddp) v(h50) v(h95) v(h05) v(hd) v(outp) v(outn) i(vddp)
-+ v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(sb) v(sbb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ch) v(chb) v(init) v(initb)
++ v(s1) v(s1b) v(s1e) v(s1eb) v(sb) v(sbb) v(s2) v(s2b) v(s2e) v(s2eb) v(ch) v(chb) v(in) v(inb)
 run
 let tk = 125e-9
-let ts = 1e-6 + 2*2e-6
+* the start of sample 0: the second clock edge after release
+let t_s0 = 1e-6 + 1.5*tk
+let ts = t_s0 + 2*2e-6
 * ph1 of sample 2: mass falls (MNM), refd rises (MPR)
 let t0 = ts - 2e-9
 meas tran mf50 when v(mass)=v(h50) fall=1 from=$&t0 > /dev/null
@@ -106,7 +98,7 @@ let refd_lead_ns = 1e9*(mr50 - rf50)
 let refd_lead_ph1_ns = 1e9*(mf50 - rr50)
 echo "refd_lead_ph1_ns = $&refd_lead_ph1_ns"
 * vcm at the start of ph1 while S_A ties both A to it
-let ts4 = 1e-6 + 4*2e-6
+let ts4 = t_s0 + 4*2e-6
 let tv0 = ts4 - 1e-9
 let tv1 = ts4 + tk
 let tvr = ts4 - 10e-9
@@ -128,30 +120,30 @@ echo "refd_lead_ns = $&refd_lead_ns"
 
 * true/complement skew at the 50 % points, both edges of each pair
 let tw = ts - 5e-9
-meas tran a1r when v(ph1)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran b1f when v(ph1b)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran a1f when v(ph1)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran b1r when v(ph1b)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran a2r when v(ph1e)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran b2f when v(ph1eb)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran a2f when v(ph1e)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran b2r when v(ph1eb)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran a3r when v(ph2)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran b3f when v(ph2b)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran a3f when v(ph2)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran b3r when v(ph2b)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran a4r when v(ph2e)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran b4f when v(ph2eb)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran a4f when v(ph2e)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran b4r when v(ph2eb)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a1r when v(s1)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b1f when v(s1b)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a1f when v(s1)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b1r when v(s1b)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a2r when v(s1e)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b2f when v(s1eb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a2f when v(s1e)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b2r when v(s1eb)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a3r when v(s2)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b3f when v(s2b)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a3f when v(s2)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b3r when v(s2b)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran a4r when v(s2e)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran b4f when v(s2eb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran a4f when v(s2e)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran b4r when v(s2eb)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran a7r when v(sb)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran b7f when v(sbb)=v(hd) fall=1 from=$&tw > /dev/null
 meas tran a7f when v(sb)=v(hd) fall=1 from=$&tw > /dev/null
 meas tran b7r when v(sbb)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran a5r when v(ch)=v(hd) rise=1 > /dev/null
 meas tran b5f when v(chb)=v(hd) fall=1 > /dev/null
-meas tran a6f when v(init)=v(hd) fall=1 > /dev/null
-meas tran b6r when v(initb)=v(hd) rise=1 > /dev/null
+meas tran a6f when v(in)=v(hd) fall=1 > /dev/null
+meas tran b6r when v(inb)=v(hd) rise=1 > /dev/null
 let sk = vector(12)
 let sk[0] = abs(a1r - b1f)
 let sk[1] = abs(a1f - b1r)
@@ -169,8 +161,8 @@ let xskew_ns = 1e9*vecmax(sk)
 echo "xskew_ns = $&xskew_ns"
 
 * drivers' average supply current over samples 1..4 (one chop edge, as in operation)
-let ti0 = 1e-6 + 2e-6
-let ti1 = 1e-6 + 5*2e-6
+let ti0 = t_s0 + 2e-6
+let ti1 = t_s0 + 5*2e-6
 meas tran iavg avg i(vddp) from=$&ti0 to=$&ti1 > /dev/null
 let idrv_ua = -1e6*iavg
 echo "idrv_ua = $&idrv_ua"
@@ -178,38 +170,38 @@ echo "idrv_ua = $&idrv_ua"
 * reset: S_A's (ph1e or init) and S_B's (sb: ph1 or init) gates closed, the drives' (ph1) open
 let trs = 1e-6 - 10e-9
 meas tran vdd_v find v(vddp) at=$&trs > /dev/null
-meas tran rs_sa find v(ph1e) at=$&trs > /dev/null
+meas tran rs_sa find v(s1e) at=$&trs > /dev/null
 meas tran rs_sb find v(sb) at=$&trs > /dev/null
-meas tran rs_sab find v(ph1eb) at=$&trs > /dev/null
+meas tran rs_sab find v(s1eb) at=$&trs > /dev/null
 meas tran rs_sbb find v(sbb) at=$&trs > /dev/null
-meas tran rs_d find v(ph1) at=$&trs > /dev/null
-meas tran rs_db find v(ph1b) at=$&trs > /dev/null
+meas tran rs_d find v(s1) at=$&trs > /dev/null
+meas tran rs_db find v(s1b) at=$&trs > /dev/null
 let reset_gates_mv = 1e3*max(max(abs(vdd_v - rs_sa), abs(vdd_v - rs_sb)), max(max(rs_sab, rs_sbb), max(rs_d, abs(vdd_v - rs_db))))
 echo "reset_gates_mv = $&reset_gates_mv"
 * release: init's fall (one tick after ph1, ph1e rise) leaves S_A's and S_B's gates closed
-let tr1 = 1e-6 + 125e-9 - 5e-9
-let tr2 = 1e-6 + 2*125e-9
-meas tran gl_sa min v(ph1e) from=$&tr1 to=$&tr2 > /dev/null
+let tr1 = t_s0 + tk - 5e-9
+let tr2 = t_s0 + 2*tk
+meas tran gl_sa min v(s1e) from=$&tr1 to=$&tr2 > /dev/null
 meas tran gl_sb min v(sb) from=$&tr1 to=$&tr2 > /dev/null
 let release_dip_mv = 1e3*(vdd_v - min(gl_sa, gl_sb))
 echo "release_dip_mv = $&release_dip_mv"
 * end of the first ph1e (sample 0): S_A (ph1e, ph1eb) opens before S_B (sb, sbb) and the drives (ph1, ph1b)
 let tr0 = 1e-6
-meas tran sa_f when v(ph1e)=v(hd) fall=1 from=$&tr0 > /dev/null
+meas tran sa_f when v(s1e)=v(hd) fall=1 from=$&tr0 > /dev/null
 meas tran sb_f when v(sb)=v(hd) fall=1 from=$&tr0 > /dev/null
-meas tran sab_r when v(ph1eb)=v(hd) rise=1 from=$&tr0 > /dev/null
+meas tran sab_r when v(s1eb)=v(hd) rise=1 from=$&tr0 > /dev/null
 meas tran sbb_r when v(sbb)=v(hd) rise=1 from=$&tr0 > /dev/null
-meas tran d_f when v(ph1)=v(hd) fall=1 from=$&tr0 > /dev/null
-meas tran db_r when v(ph1b)=v(hd) rise=1 from=$&tr0 > /dev/null
+meas tran d_f when v(s1)=v(hd) fall=1 from=$&tr0 > /dev/null
+meas tran db_r when v(s1b)=v(hd) rise=1 from=$&tr0 > /dev/null
 let sa_before_sb_ns = 1e9*min(min(sb_f - sa_f, sbb_r - sab_r), min(d_f - sa_f, db_r - sab_r))
 echo "sa_before_sb_ns = $&sa_before_sb_ns"
 * start of ph1 (sample 2): S_B and drive edges no earlier than S_A's
-meas tran sa_r when v(ph1e)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran sa_r when v(s1e)=v(hd) rise=1 from=$&tw > /dev/null
 meas tran sbr when v(sb)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran sab_f when v(ph1eb)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran sab_f when v(s1eb)=v(hd) fall=1 from=$&tw > /dev/null
 meas tran sbb_f when v(sbb)=v(hd) fall=1 from=$&tw > /dev/null
-meas tran dr when v(ph1)=v(hd) rise=1 from=$&tw > /dev/null
-meas tran db_f when v(ph1b)=v(hd) fall=1 from=$&tw > /dev/null
+meas tran dr when v(s1)=v(hd) rise=1 from=$&tw > /dev/null
+meas tran db_f when v(s1b)=v(hd) fall=1 from=$&tw > /dev/null
 let sb_after_sa_close_ns = 1e9*min(min(sbr - sa_r, sbb_f - sab_f), min(dr - sa_r, db_f - sab_f))
 echo "sb_after_sa_close_ns = $&sb_after_sa_close_ns"
 

@@ -1,38 +1,15 @@
 * Maucap readout after a long reset: the operating point with rst_n low, rst_n released at 1 us
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param cp=5p tick=125n trel=1u
+.param cp=5p
 * the bench sensor, C1 = C2
 c1 mass senp 2p
 c2 mass senn 2p
-* supplies steady from the operating point on
-vex vex_s 0 {vex}
-rvex vex_s vex 50
-vdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 10
-vss vss 0 0
-vparam_vdd par_vdd 0 {vdd}
-* the sequencer's outputs on its bench-checked timing (d_cosim gives all-low at the operating point,
-* not the reset state): in reset every phase and chop low, init high; at release (trel) ph1 and ph1e
-* rise, init falls one tick later; 1 ns edges through 2 kohm output cells
-.param tsam={16*tick} tedge=1n
-vph1 ph1_o 0 pulse(0 {vdd} {trel} {tedge} {tedge} {5*tick-tedge} {tsam})
-vph1e ph1e_o 0 pulse(0 {vdd} {trel} {tedge} {tedge} {4*tick-tedge} {tsam})
-vph2 ph2_o 0 pulse(0 {vdd} {trel+6*tick} {tedge} {tedge} {9*tick-tedge} {tsam})
-vph2e ph2e_o 0 pulse(0 {vdd} {trel+6*tick} {tedge} {tedge} {8*tick-tedge} {tsam})
-vchop chop_o 0 pulse(0 {vdd} {trel+4*tsam+tick} {tedge} {tedge} {4*tsam-tedge} {8*tsam})
-vinit init_o 0 pulse({vdd} 0 {trel+tick} {tedge} {tedge} 1 2)
-rph1 ph1_o ph1 2k
-rph1e ph1e_o ph1e 2k
-rph2 ph2_o ph2 2k
-rph2e ph2e_o ph2e 2k
-rchop chop_o chop 2k
-rinit init_o init 2k
-* 5 pF parasitics per side, 1 pF per output
-cpp senp 0 {cp}
-cpn senn 0 {cp}
-clp outp 0 1p
-cln outn 0 1p
+* supplies steady from the operating point on, the master clock, rst_n released at trel = 1 us;
+* the sequencer (its fixture carries init inverted through d_cosim, so the operating point, where
+* d_cosim gives every output 0, is the reset state: every phase and chop low, init high)
+.include $ROOT/benches/lib/readout_supplies.spice
+.include $ROOT/benches/lib/readout_tb.spice
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 
@@ -42,7 +19,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 save v(senp) v(senn) v(xdut.bp) v(xdut.bn) v(xdut.vcm) v(outp) v(outn) v(ph2e) v(ph1) v(ph1e)
 + v(init) v(xdut.cmc) v(xdut.vbcm)
-let vd = @vparam_vdd[dc]
+let vd = @vdd[dc]
 let vh = vd / 2
 * samples 0 to 19 after release: 16 of warm-up, four more to show the level held
 let ns = 20

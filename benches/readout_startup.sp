@@ -1,7 +1,7 @@
 * Maucap readout start-up bench: vex first, vdd ramped in tramp, rst_n released 20 us after the ramp
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/readout.spice
-.param cp=5p tramp=1u tick=125n
+.param cp=5p tramp=1u
 * the bench sensor, C1 = C2
 c1 mass senp 2p
 c2 mass senn 2p
@@ -11,7 +11,7 @@ rvex vex_s vex 50
 vdd vdd_s 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})
 rvdd vdd_s vdd 10
 vss vss 0 0
-vclk clk_a 0 pulse(0 {vdd} {tick/2} 5n 5n {tick/2 - 5n} {tick})
+.include $ROOT/benches/lib/master_clock.spice
 vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 * the sweep's values, read by the control block
 vparam_tramp par_tramp 0 {tramp}

@@ -131,7 +131,11 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        to 4.55 mV of vcm and settled in 3 to 7 samples (``signoff sim`` of 2026-12-24 20:47 to
        20:49 UTC on commit d3d7007, 20-sample bench; base circuit at ss_hot: A 141 mV, B 183 mV,
        8 samples); ``readout_startup`` at a 1 us ramp settles in 7 to 8 samples (20:49 to 20:57
-       UTC, same commit).
+       UTC, same commit). Since 2026-12-25 both ``drives`` and ``readout_long_reset`` run the
+       sequencer itself on the master clock, its fixture carrying init inverted so that the
+       operating point is the reset state, in place of pulse sources on its timing: the same
+       long-reset figures and settled samples at every corner, the drives' rows met (``signoff
+       sim`` of 00:28 to 00:31 UTC; Maucap design failures, Reset and model).
      - Covered (rows long_reset_hold and long_reset_cm_settles met at every corner); settling
        takes 3 to 8 samples, not the 2 to 4 expected; S_B's gate closes 13 ps (tt) to 31 ps
        before S_A's at the start of ph1 (``drives`` prints sb_after_sa_close_ns, no row).

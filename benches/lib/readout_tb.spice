@@ -4,10 +4,14 @@
 a_in [clk_a rst_a] [clk_d rst_d] m_in
 .model m_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * d_cosim runs its Verilog once per process: one transient a deck
-a_seq [clk_d rst_d] [ph1_d ph1e_d ph2_d ph2e_d chop_d init_d valid_d] m_seq
+a_seq [clk_d rst_d] [ph1_d ph1e_d ph2_d ph2e_d chop_d initn_d valid_d] m_seq
 .model m_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
-a_out [ph1_d ph1e_d ph2_d ph2e_d chop_d init_d valid_d] [ph1_o ph1e_o ph2_o ph2e_o chop_o init_o valid] m_out
+a_out [ph1_d ph1e_d ph2_d ph2e_d chop_d valid_d] [ph1_o ph1e_o ph2_o ph2e_o chop_o valid] m_out
 .model m_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n input_load=1f)
+* init comes inverted from the wrapper (its operating point, every output 0, is then the reset
+* state) and leaves its bridge upright
+a_init [initn_d] [init_o] m_outn
+.model m_outn dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n input_load=1f)
 * the sequencer's output cells: about 2 kohm each
 rph1 ph1_o ph1 2k
 rph1e ph1e_o ph1e 2k

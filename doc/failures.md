@@ -395,11 +395,22 @@ corner that printed them.
   The start-up from a 1 us ramp now settles in 8 samples at ss_cold (6 before; first sample
   -69.2 mV against -25.7 mV) and 7 at ff_hot (7), row readout_cm_settles (`signoff sim` of
   2026-12-24 20:34 to 20:37 UTC on commit b6a4a61).
-- **The co-simulated sequencer starts all low at the operating point.** ngspice's d_cosim gives
-  every output 0 before the transient, not the reset state (init high), so a deck that wants
-  the reset state at its operating point (the long-reset bench) drives the sequencer's outputs
-  from sources on the timing that the sequencer bench checks, through 2 kohm, as the drives bench
-  does.
+- **The co-simulated sequencer starts all low at the operating point,** where ngspice's d_cosim
+  gives every output 0, not the reset state (init high). The long-reset and drives benches
+  therefore stood pulse sources on the sequencer bench's timing in for the sequencer, through
+  2 kohm: ideal sources in place of a block, in benches that print rows. Fix: the bench's
+  Verilog wrapper (`benches/lib/sequencer_cosim.sv`) hands init out inverted and its bridge
+  inverts it back (0 to vdd, 1 to 0), so the operating point is the reset state; both benches
+  now run the sequencer on the master clock like the other readout decks (`set xtrtol=7` in
+  drives, its truncation tolerance before the sequencer joined). Before and after (`signoff sim`
+  of 2026-12-25 00:28 to 00:31 UTC on 028aaa2's benches and the changed ones, against the
+  `.ci/run` of 47f4fe5): long_reset_hold, its reset figures and the settled samples equal at
+  every corner; the output CM error after release moves by up to 3.7 mV (ss_hot, sample 19:
+  3.23 -> -0.46 mV), the sequencer's phases being a little later than the table's; drives: the
+  time constants within 0.1 %, refd_first 2.374 -> 2.367 ns (ff_cold), driver_skew 0.21 -> 0.20
+  ns, driver_current 1.021 -> 0.958 uA (ff_hot), sa_opens_first 125.0 ns, the gates' dip at
+  init's fall 0.5 to 1.4 -> 2.9 to 3.6 mV (1 ns bridge edges against the table's 2 ns); power at
+  tt 177.681 uW and its level within 0.04 uV; the start-up bench's figures within 0.02 %.
 - **The model's noise check let a lost term pass.** Cause: it failed only at 25 % from the
   estimate. Fix: the idle record's variance against the model's own noise terms within 3 %
   (row model_noise); a lost ph2 term gives -29.8 %.
