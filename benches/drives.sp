@@ -14,13 +14,13 @@ Vh95 h95 0 {vex*0.95}
 Vh05 h05 0 {vex*0.05}
 Vhd hd 0 {vdd*0.5}
 
-* the sequencer (benches/lib/readout_tb.spice: d_cosim, its bridges and 2 kohm output cells) on the
-* master clock, rst_n released at trel = 1 us; in reset every phase low and init high, the first
+* the sequencer (d_cosim, its bridges and 2 kohm output cells) on the master clock, rst_n released
+* at trel = 1 us; the operating point is the reset state (every phase low, init high), the first
 * sample two clock edges after release
 .param trel=1u cp=5p
 .include $ROOT/benches/lib/master_clock.spice
 vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
-.include $ROOT/benches/lib/readout_tb.spice
+.include $ROOT/benches/lib/readout_tb_reset.spice
 
 * the readout's blocks, wired as in spice/readout.spice, the drivers on vddp
 Xbias vbp vcp vcn vbn vbcm vcm vdd vss bias

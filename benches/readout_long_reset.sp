@@ -6,10 +6,9 @@
 c1 mass senp 2p
 c2 mass senn 2p
 * supplies steady from the operating point on, the master clock, rst_n released at trel = 1 us;
-* the sequencer (its fixture carries init inverted through d_cosim, so the operating point, where
-* d_cosim gives every output 0, is the reset state: every phase and chop low, init high)
+* the sequencer in the fixture whose operating point is the reset state
 .include $ROOT/benches/lib/readout_supplies.spice
-.include $ROOT/benches/lib/readout_tb.spice
+.include $ROOT/benches/lib/readout_tb_reset.spice
 xdut vdd vss vex senp senn mass outp outn ph1 ph1e ph2 ph2e chop init readout
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 

@@ -17,10 +17,16 @@ def env(name):
     return os.environ[name]
 
 
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
 def source(rel):
-    """A project file's text, with $ROOT made absolute."""
+    """A project file's text, with $ROOT made absolute and the project files that it includes
+    written in place (ngspice itself would read a nested $ROOT literally)."""
     with open(os.path.join(ROOT, rel)) as f:
-        return f.read().replace("$ROOT", ROOT)
+        text = f.read()
+    text = INCLUDE.sub(lambda m: source(m.group(1)).rstrip("\n"), text)
+    return text.replace("$ROOT", ROOT)
 
 
 def run(work, name, title, header, netlist, body, wanted):

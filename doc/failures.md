@@ -399,18 +399,29 @@ corner that printed them.
   gives every output 0, not the reset state (init high). The long-reset and drives benches
   therefore stood pulse sources on the sequencer bench's timing in for the sequencer, through
   2 kohm: ideal sources in place of a block, in benches that print rows. Fix: the bench's
-  Verilog wrapper (`benches/lib/sequencer_cosim.sv`) hands init out inverted and its bridge
-  inverts it back (0 to vdd, 1 to 0), so the operating point is the reset state; both benches
-  now run the sequencer on the master clock like the other readout decks (`set xtrtol=7` in
-  drives, its truncation tolerance before the sequencer joined). Before and after (`signoff sim`
-  of 2026-12-25 00:28 to 00:31 UTC on 028aaa2's benches and the changed ones, against the
+  Verilog wrapper (`benches/lib/sequencer_cosim.sv`) hands init out both ways up, and a second
+  fixture (`benches/lib/readout_tb_reset.spice`) bridges the inverted one back, so that its
+  operating point is the reset state; both benches now run the sequencer on the master clock
+  (`set xtrtol=7` in drives, its truncation tolerance before the sequencer joined). The other
+  readout decks keep the fixture whose operating point has init low: with the reset state as
+  their operating point the gain and inl staircases ran about four times slower (a gain
+  transient at 1.62 V, 70 C past 200 s of CPU against 54 s; the first 12 us alone, hand-run
+  copies of the deck, slow against 9.5 s), a cost that the plain capacitors of the long-reset
+  deck do not show. Before and after (`signoff sim` of 2026-12-25 00:28 to 00:48 UTC, against the
   `.ci/run` of 47f4fe5): long_reset_hold, its reset figures and the settled samples equal at
   every corner; the output CM error after release moves by up to 3.7 mV (ss_hot, sample 19:
   3.23 -> -0.46 mV), the sequencer's phases being a little later than the table's; drives: the
   time constants within 0.1 %, refd_first 2.374 -> 2.367 ns (ff_cold), driver_skew 0.21 -> 0.20
   ns, driver_current 1.021 -> 0.958 uA (ff_hot), sa_opens_first 125.0 ns, the gates' dip at
-  init's fall 0.5 to 1.4 -> 2.9 to 3.6 mV (1 ns bridge edges against the table's 2 ns); power at
-  tt 177.681 uW and its level within 0.04 uV; the start-up bench's figures within 0.02 %.
+  init's fall 0.5 to 1.4 -> 2.9 to 3.6 mV (1 ns bridge edges against the table's 2 ns); power,
+  gain at 1.62 V, 70 C and the model bench at tt equal to the print step.
+- **A fixture included from a fixture lost its $ROOT in the command benches.** ngspice reads a
+  nested `.include $ROOT/...` literally, and `benches/spicerun.py` made $ROOT absolute in the
+  top file only: Icarus printed "$root/build/rtl/sequencer_cosim.vvp: Unable to open input
+  file", the sequencer's outputs stayed at 0, and the gain run, stopped after 3 minutes of CPU, had not
+  left its operating point's state (`signoff sim` of 2026-12-25 00:45 UTC). Fix: `source()`
+  writes the project files that a file includes in its place; the signed-off decks were not
+  touched by it, since signoff writes nested includes into the deck itself.
 - **The model's noise check let a lost term pass.** Cause: it failed only at 25 % from the
   estimate. Fix: the idle record's variance against the model's own noise terms within 3 %
   (row model_noise); a lost ph2 term gives -29.8 %.
