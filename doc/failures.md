@@ -418,10 +418,10 @@ corner that printed them.
 - **A fixture included from a fixture lost its $ROOT in the command benches.** ngspice reads a
   nested `.include $ROOT/...` literally, and `benches/spicerun.py` made $ROOT absolute in the
   top file only: Icarus printed "$root/build/rtl/sequencer_cosim.vvp: Unable to open input
-  file", the sequencer's outputs stayed at 0, and the gain run, stopped after 3 minutes of CPU, had not
-  left its operating point's state (`signoff sim` of 2026-12-25 00:45 UTC). Fix: `source()`
-  writes the project files that a file includes in its place; the signed-off decks were not
-  touched by it, since signoff writes nested includes into the deck itself.
+  file", the sequencer's outputs stayed at 0, so no phase moved, and the gain run was stopped
+  after 3 minutes of CPU (`signoff sim` of 2026-12-25 00:45 UTC). Fix: `source()` writes the
+  project files that a file includes in its place; the signed-off decks were not touched by it,
+  since signoff writes nested includes into the deck itself.
 - **The model's noise check let a lost term pass.** Cause: it failed only at 25 % from the
   estimate. Fix: the idle record's variance against the model's own noise terms within 3 %
   (row model_noise); a lost ph2 term gives -29.8 %.
