@@ -234,9 +234,8 @@ today's ctn: +179.8 / -180.0 fF at ff_hot, -136.9 / +137.0 at ss_hot, -1.06 / +1
 the review found. With the arrays, each side's code set by hand to bring C_R to 2.00 pF at the
 corner's MIM (272, 39 and 130 units on at ff, ss and tt) and C_A to 1.00 pF (118, 6 and 49):
 -1.45 / +1.45 fF at ff_hot, -1.22 / +1.22 at ss_hot, -2.23 / +2.23 at tt (`signoff sim` of
-2026-12-25 01:08 to 01:18 UTC on the working tree of branch trims at e245b74, whose offset bench
-takes cp_p and cp_n; not on main). A code set one corner wrong moves the offset as C_R does:
-the ss codes at tt leave C_R at 1.76 pF and give 158 fF, at ff_hot 1.54 pF and 375 fF.
+2026-12-25 01:10 to 01:17 UTC on the working tree of branch trims at e245b74, whose offset bench
+takes cp_p and cp_n; not on main).
 
 ## Tests
 
