@@ -210,6 +210,12 @@ pair's headroom at ss_cold_lowrc (19.6 mV), from `make crossings` of 2026-12-24 
 commit d32f1cc (`doc/crossings.md`; the OTA's DC gain now holds at every crossing). After an
 unbounded reset A and B end within 4.6 mV of vcm at every corner (row long_reset_hold).
 
+The offset and gain trims (architecture, Trims) are not built yet: `python -m budget.trims` sizes
+their arrays from the kit's MIM at its corners, and a trial on a hand-edited netlist, outside the
+sign-off, took the offset with 0 and 5 pF of parasitics from up to 180 fF to under 2.3 fF at tt,
+ss_hot and ff_hot, but the arrays' capacitance on A took the mdc estimate at ss_hot from 53.7 to
+63 to 65 aF by the resolution post (`doc/budget.md`, Trims).
+
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
 load cannot grow because the ph1 loop must settle its A-held load in the three ticks after a chop
