@@ -214,7 +214,8 @@ The offset and gain trims (architecture, Trims) are not built yet: `python -m bu
 their arrays from the kit's MIM at its corners, and a trial on a hand-edited netlist, outside the
 sign-off, took the offset with 0 and 5 pF of parasitics from up to 180 fF to under 2.3 fF at tt,
 ss_hot and ff_hot, but the arrays' capacitance on A took the mdc estimate at ss_hot from 53.7 to
-63 to 65 aF by the resolution post (`doc/budget.md`, Trims).
+63 to 65 aF by the resolution post, whose capacitor model does not know the arrays, and to 57.6
+to 60.0 aF by the budget's ratio (`doc/budget.md`, Trims): the specification's 60 aF is at stake.
 
 The stretch row dynamic_range (80 dB, about 35 aF at every corner) is unmet and out of reach at
 this timing: S_B's kT/C alone is 22 aF at 70 C however large C_CDS is, and C_CDS and the hold
