@@ -32,6 +32,7 @@ N_REC = 65536           # samples in a spectral record
 CYCLES = 29             # sine cycles in it: 221.25 Hz
 SIG_BINS = 4            # the window's main lobe, each side
 DC_BINS = 4             # bins 0 to 3
+V_FIT = 0.5             # the OTA's fit: the full scale's output, +-0.5 pF at up to 1 mV/fF
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # ctn's MIM by the nodes they join: (side p, side n)
 ROLES = {"c_a": (("senp", "outn"), ("senn", "outp")),
@@ -105,8 +106,9 @@ def mim_caps(work, header, netlist):
 
 # ---------------------------------------------------------------- OTA
 def ota_curve(work, header, netlist):
-    """The OTA's input error e(v) = vid(v) - vid(0) for differential outputs v within +-0.75 V:
-    returns the coefficients E1..E5 of e(v) = E1 v + ... + E5 v^5 and the fit's worst residual."""
+    """The OTA's input error e(v) = vid(v) - vid(0) for differential outputs v within the full
+    scale's +-V_FIT, and the core's input capacitance per side: returns the coefficients E1..E5
+    of e(v) = E1 v + ... + E5 v^5, the fit's worst residual and C_G (F)."""
     body = ([source("spice/core.spice"), source("benches/lib/core_dc.spice"),
              source("benches/lib/ota_open.spice"),
              "xdut inp inn outp outn vcm vbp vcp vcn vbn vbcm vdd 0 core_dc phase=2 chop=0",
@@ -128,16 +130,25 @@ def ota_curve(work, header, netlist):
     if vod[0] > -0.6 or vod[-1] < 0.6:
         raise BenchError(f"model_ota: the sweep reached only {vod[0]:.3f} to {vod[-1]:.3f} V")
     vid0 = float(np.interp(0.0, vod, vid))
-    use = np.abs(vod) <= 0.75
+    use = np.abs(vod) <= V_FIT
     if use.sum() < 10:
-        raise BenchError("model_ota: fewer than 10 points within +-0.75 V")
+        raise BenchError(f"model_ota: fewer than 10 points within +-{V_FIT:g} V")
     x, e = vod[use], vid[use] - vid0
     basis = np.vstack([x ** k for k in range(1, 6)]).T
     coef, *_ = np.linalg.lstsq(basis, e, rcond=None)
     resid = float(np.max(np.abs(basis @ coef - e)))
     if coef[0] <= 0.0:
         raise BenchError(f"model_ota: the fitted small-signal error {coef[0]!r} is not positive")
-    return list(coef), resid
+    path = os.path.join(work, "model_ota_cg.txt")
+    try:
+        with open(path) as f:
+            rows = [line.split() for line in f if not line.startswith("*")]
+        c_g = float(rows[0][0]) if len(rows) == 1 and len(rows[0]) == 1 else None
+    except (OSError, ValueError):
+        c_g = None
+    if c_g is None or not 0.0 < c_g < 20e-12:
+        raise BenchError(f"{path}: not one input capacitance between 0 and 20 pF")
+    return list(coef), resid, c_g
 
 
 # ---------------------------------------------------------------- noise
@@ -182,10 +193,10 @@ def readout(work, header, netlist):
 
 
 # ---------------------------------------------------------------- the model in Icarus
-def write_params(path, corner, caps, coef, nz, v_os, v_os_chop, vex):
+def write_params(path, corner, caps, coef, c_g, nz, v_os, v_os_chop, vex):
     vals = [("P_C_A", caps["c_a"]), ("P_C_R", caps["c_r"]), ("P_C_CDS", caps["c_cds"]),
-            ("P_C_S", C_SENSOR), ("P_C_P", C_P), ("P_C_IN", nz["c_in"]), ("P_VEX", vex),
-            ("P_VCM", nz["vcm"])]
+            ("P_C_S", C_SENSOR), ("P_C_P", C_P), ("P_C_IN", nz["c_in"]), ("P_C_G", c_g),
+            ("P_VEX", vex), ("P_VCM", nz["vcm"])]
     vals += [(f"P_E{k + 1}", c) for k, c in enumerate(coef)]
     vals += [("P_V_OS", v_os), ("P_V_OS_CHOP", v_os_chop), ("P_SIGMA_W", nz["sigma_w"]),
              ("P_SIGMA_QH", nz["sigma_qh"])]
@@ -318,11 +329,11 @@ def model_variance(params):
 def characterise(work, header, netlist, corner, temp_c, vex):
     """The block simulations, the parameter file and the model's two images."""
     caps = mim_caps(work, header, netlist)
-    coef, fit = ota_curve(work, header, netlist)
+    coef, fit, c_g = ota_curve(work, header, netlist)
     nz = noise(work, header, netlist, temp_c, vex, caps)
     v_os, v_os_chop, gain_tr = readout(work, header, netlist)
-    params = write_params(os.path.join(work, "maucap_params.svh"), corner, caps, coef, nz, v_os,
-                          v_os_chop, vex)
+    params = write_params(os.path.join(work, "maucap_params.svh"), corner, caps, coef, c_g, nz,
+                          v_os, v_os_chop, vex)
     figures = {
         "mdc_af": nz["mdc_af"],
         "mdc_resolution_af": nz["mdc_res_af"],
@@ -330,6 +341,7 @@ def characterise(work, header, netlist, corner, temp_c, vex):
         "c_r_pf": caps["c_r"] * 1e12,
         "c_cds_pf": caps["c_cds"] * 1e12,
         "c_in_fit_pf": nz["c_in"] * 1e12,
+        "c_g_pf": c_g * 1e12,
         "ota_a0_db": -20.0 * math.log10(coef[0]),
         "ota_fit_uv": fit * 1e6,
         "offset_uv": v_os * 1e6,
@@ -347,10 +359,11 @@ def sine_fit(v, cycles):
     return float(np.hypot(coef[0], coef[1])), float(np.std(v - basis @ coef))
 
 
-def thd_db(v):
-    """Harmonics 2 to 5 over the fundamental of a one-cycle coherent record (no window)."""
+def thd_db(v, harmonics=slice(2, 6)):
+    """Harmonics 2 to 5 (or HARMONICS) over the fundamental of a one-cycle coherent record (no
+    window)."""
     p = np.abs(np.fft.rfft(v)) ** 2
-    return 10.0 * math.log10(float(np.sum(p[2:6])) / float(p[1]))
+    return 10.0 * math.log10(float(np.sum(p[harmonics])) / float(p[1]))
 
 
 def print_figures(figures):
@@ -411,6 +424,8 @@ def sine(n_rec):
                    "amp_readout_v": a_tr, "amp_model_v": a_mo,
                    "resid_readout_uv": r_tr * 1e6, "resid_model_uv": r_mo * 1e6,
                    "thd_readout_db": thd_db(v_tr), "thd_model_db": thd_db(v_model),
+                   "h3_readout_db": thd_db(v_tr, slice(3, 4)),
+                   "h3_model_db": thd_db(v_model, slice(3, 4)),
                    "diff_rms_uv": float(np.sqrt(np.mean(diff ** 2))) * 1e6,
                    "diff_max_uv": float(np.max(np.abs(diff))) * 1e6, **figures})
 

@@ -10,6 +10,7 @@ module maucap_model #(
     parameter real C_S   = 2.0e-12,   // sensor at rest, (C1 + C2) / 2
     parameter real C_P   = 5.0e-12,   // parasitic on A
     parameter real C_IN  = 0.0,       // OTA input, per side, as the ph2 loop's noise gain sees it
+    parameter real C_G   = 0.0,       // the core's input (chopper, gates) per side, charged from B
     parameter real VEX   = 0.9,       // excitation (V)
     parameter real VCM   = 0.75,      // A in reset (V)
     // OTA: input error for a differential output v, e(v) = E1 v + E2 v^2 + ... + E5 v^5 (V),
@@ -42,8 +43,8 @@ module maucap_model #(
   // feedback network
   localparam real C_0     = C_S + C_R + C_P;                       // A to ground
   localparam real C_X     = C_0 + C_A;
-  localparam real C_TOT   = C_X + C_IN * (1.0 + C_X / C_CDS);      // C_A / beta
-  localparam real BETA    = C_A / C_TOT;
+  localparam real C_TOT   = C_X + C_IN * (1.0 + C_X / C_CDS);      // the noise's C_A / beta
+  localparam real BETA    = C_A / (C_X + C_G * (1.0 + C_X / C_CDS));  // static, B charges C_G
   localparam real C_SIGMA = C_X + C_CDS * C_IN / (C_CDS + C_IN);   // A's common mode, B floating
 
   integer rng;

@@ -22,7 +22,8 @@ module maucap_tb #(
 
   maucap_model #(
       .C_A(P_C_A), .C_R(P_C_R), .C_CDS(P_C_CDS), .C_S(P_C_S), .C_P(P_C_P), .C_IN(P_C_IN),
-      .VEX(P_VEX), .VCM(P_VCM), .E1(P_E1), .E2(P_E2), .E3(P_E3), .E4(P_E4), .E5(P_E5),
+      .C_G(P_C_G), .VEX(P_VEX), .VCM(P_VCM),
+      .E1(P_E1), .E2(P_E2), .E3(P_E3), .E4(P_E4), .E5(P_E5),
       .V_OS(P_V_OS), .V_OS_CHOP(P_V_OS_CHOP), .SIGMA_W(P_SIGMA_W), .SIGMA_QH(P_SIGMA_QH),
       .NOISE(NOISE), .SEED(SEED)
   ) u_model (.ph1, .ph1e, .ph2, .ph2e, .chop, .init, .dc, .vout);

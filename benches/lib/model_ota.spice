@@ -15,5 +15,17 @@ while k <= nstep
   setplot const
   let k = k + 1
 end
+* the core's input capacitance per side at vod = 0, into model_ota_cg.txt: differential, at 10 Hz,
+* below the OTA's pole, where the outputs follow as at DC
+setplot const
+alter vid dc = vid_at[0]
+op
+ac lin 1 10 10
+let ip = (v(ip) - v(inp)) / 10
+let in = (v(in) - v(inn)) / 10
+let cg = imag(ip - in) / (2 * pi * frequency)
+set numdgt=9
+echo "* c_g (F)" > model_ota_cg.txt
+echo "$&cg" >> model_ota_cg.txt
 alter vid dc = 0
 .endc
