@@ -186,8 +186,18 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
      - Not yet: the trims and their search are the next step (their own issue).
      - Not yet.
    * - R28 the model misses the transistors' third harmonic
-     - Not yet: with the trims (see R27).
-     - Not yet.
+     - ``make model-sine`` at tt and ff_hot (``benches/model.py sine 512`` prints THD and H3 of
+       both records). The source is the OTA's static transfer as the ph2 loop sees it: the model
+       fitted it over +-0.75 V, where the OTA's compression set E3's sign wrong inside +-0.45 V,
+       and its beta left out the core's input capacitance C_G, which B charges through C_CDS.
+       The fit is now within the full scale's +-0.5 V and C_G comes from an .ac of the OTA deck
+       (5e43fe2). Runs of 2026-12-25 01:20 to 01:39 UTC: model THD -101.49 against -100.80 dB
+       (tt) and -90.35 against -89.39 dB (ff_hot), from -110.42 and -98.18 (00:24 to 00:43 on
+       9310bb0). Settling, leakage, the input common mode, the switches' junction capacitance
+       and injection were each run and ruled out; A's common-mode term and the reset's residue
+       on C_CDS were measured (a quarter of H3 each at most) and offset each other, and are not
+       in the model (``doc/model.md``, The third harmonic).
+     - Met at tt and ff_hot, outside CI (about 20 minutes a corner).
    * - R29 trim units that do not follow their capacitors' corner
      - Not yet: with the trims (see R27).
      - Not yet.

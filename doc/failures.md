@@ -524,3 +524,31 @@ corner that printed them.
   in Maucap the other sample is the one held when S_B opens, which the held-noise term counts
   with the ph1 loop's own bandwidth (R2: the OTA's ph1 noise is counted once). So the ph2 part
   is half the corrected combined variance.
+
+## The model's third harmonic
+
+- **The model's third harmonic sat 9 to 13 dB under the transistors'** (one-cycle +-0.45 pF
+  sine, `signoff sim signoff/model_sine.toml` of 2026-12-25 00:24 to 00:43 UTC on 9310bb0: H3
+  -111.4 against -102.2 dB at tt, -102.6 against -89.6 dB at ff_hot). Cause: the OTA's
+  fifth-order fit over the whole sweep (+-0.75 V) followed its steep compression towards +-0.7 V
+  and bent the wrong way inside the readout's +-0.45 V: E3 -9.9e-6 (tt) and -7.7e-5 (ff_hot)
+  where the points within +-0.5 V give +1.2e-5 and +2.3e-5. And the model's beta left out the
+  core's input capacitance (1.26 pF at tt, 1.45 pF at ff_hot), which B charges through C_CDS
+  as the OTA's input moves: a fifth more of the OTA's error at the output. C_IN, the noise
+  fit, reads about 0 because the resolution deck's source sits ahead of the chopper and the
+  gates. Fix: the fit within the full scale's +-0.5 V and C_G from an .ac of the OTA deck at
+  10 Hz (5e43fe2): H3 -101.5 (tt) and -90.4 dB (ff_hot), THD within 0.7 and 1.0 dB of the
+  transistors' (runs of 01:20 to 01:39 UTC).
+- **A's common-mode term moved the model's H3 away at tt** (model rebuilt by hand on the 00:24
+  runs' parameters, 01:09 UTC: gap -5.6 dB at tt, -0.6 dB at ff_hot with the fit within
+  +-0.5 V; -3.4 and +1.0 dB with C_G too). Cause: A's common mode in ph2, less its level at
+  S_A's opening, follows v^2 (K = -5.0e-5 at tt, +1.3e-4 V/V^2 at ff_hot) and C1 - C2 sees it,
+  but the reset's residue on C_CDS between S_A's and S_B's openings, which the model does not
+  carry, offsets it at tt. Fix: neither term is in the model; together they are -0.2 (tt) and
+  -1.1 (ff_hot) of the output's cubic -2.1 and -6.8 (1e-4 V^-2), and with both the model's gap
+  is -0.15 and +0.18 dB (budget in `doc/model.md`, The third harmonic).
+- **Half the clock left the third harmonic in place, yet part of it is settling.** The readout
+  at a 250 ns tick read H3 within 0.4 (tt) and 0.7 dB (ff_hot) of the 125 ns tick's, which
+  first read as "no settling term"; the probes showed A's common-mode term K moving from -5.0e-5
+  to +4.4e-5 V/V^2 at tt with the clock, offset by the reset's residue. Fix: the budget of the
+  output's cubic from A's charge, term by term, before a term is ruled in or out.
