@@ -90,7 +90,7 @@ slow-ramp: netlist rtl extraction
 # the model, outside CI: the model bench at tt into build/model (its run folder and the run's
 # date and commit in build/model/stamp), the datasheet's spectrum from it, the model's spectra over
 # 2^20 samples from its parameters, and a one-cycle sine of 512 samples on the transistors against
-# the model (signoff/model_sine.toml, about half an hour on one core). doc/model.md holds the results.
+# the model (signoff/model_sine.toml, about 20 minutes on one core). doc/model.md holds the results.
 MODEL_RUN := build/model
 MODEL_TT := $(MODEL_RUN)/spec/model/tt
 model-run: netlist rtl extraction
