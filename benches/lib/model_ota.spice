@@ -24,7 +24,6 @@ ac lin 1 10 10
 let ip = (v(ip) - v(inp)) / 10
 let in = (v(in) - v(inn)) / 10
 let cg = imag(ip - in) / (2 * pi * frequency)
-set numdgt=9
 echo "* c_g (F)" > model_ota_cg.txt
 echo "$&cg" >> model_ota_cg.txt
 alter vid dc = 0
