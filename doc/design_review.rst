@@ -189,8 +189,12 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        transient-noise benches read it under that name; the mdc estimate misses no term by it.
      - Covered.
    * - R27 unequal parasitics turn the reference charge into offset
-     - Not yet: the trims and their search are the next step (their own issue).
-     - Not yet.
+     - Not yet built. A trial outside the sign-off, the arrays of ``budget.trims`` in a
+       hand-edited ctn netlist with the common code set by hand, took the offset with 0 and 5 pF
+       from +-179.8 / +-136.9 / +-1.06 fF (ff_hot / ss_hot / tt, the review's figures again) to
+       +-1.45 / +-1.22 / +-2.23 fF, and the mdc at ss_hot from 53.7 to 63 to 65 aF by the post
+       (``signoff sim`` of 2026-12-25 00:26 and 01:10 to 01:17 UTC; Maucap noise budget, Trims).
+     - Not yet: the trims, their search and rows are the next step.
    * - R28 the model misses the transistors' third harmonic
      - ``make model-sine`` at tt and ff_hot (``benches/model.py sine 512`` prints THD and H3 of
        both records). The source is the OTA's static transfer as the ph2 loop sees it: the model
@@ -205,8 +209,12 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        in the model (``doc/model.md``, The third harmonic).
      - Met at tt and ff_hot, outside CI (about 20 minutes a corner).
    * - R29 trim units that do not follow their capacitors' corner
-     - Not yet: with the trims (see R27).
-     - Not yet.
+     - ``budget/trims.py`` reads the kit's ca and dw at its three capacitance corners and sizes
+       every bit from 1 x 1 um unit cells for the unit's own corner (-25 / +31 %, against -12 /
+       +12 % for a 20 um plate): C_R per side two 20.2 um plates and 9 bits, one step at most
+       3.46 fF; C_A one 20.7 um plate and 7 bits, one step at most 0.35 %, off units on vcm
+       (``tests/test_trims.py`` holds the review's plate and unit figures).
+     - Sized, not built: with the trims (see R27).
    * - R30 the cost budget out of reach with the listed levers
      - A digital clock was tried twice on the power deck at tt (d_osc; the clock inside the
        Verilog wrapper): about 1.4 times less CPU, the level within the measures' print step
