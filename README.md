@@ -16,7 +16,10 @@ closed through a reset (the phase drivers close them while init is high) and the
 (the CMFB's output init switches as lvt NMOS; bench `readout_long_reset` starts from an
 unbounded reset), gives the model bench a noise row (model_noise) and its offset from its own
 readout staircase, shortens the warm-up after release to 16 samples, and brings the sign-off
-within its cost budget (126 core-minutes and 23.6 minutes of `make test`).
+within its cost budget (126 core-minutes and 23.6 minutes of `make test`). Of the fifth step, the
+model now carries the OTA's third harmonic as the ph2 loop sees it (its THD within 1 dB of the
+transistors' at tt and ff_hot, `make model-sine`; `doc/model.md`), and the trims are sized but
+not built (below).
 What is still missed is listed in `signoff/pending`. The results below are from the `.ci/run` that the results section names.
 
 ## Block diagram
