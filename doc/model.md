@@ -127,21 +127,22 @@ C_G's .ac added, the OTA deck took 27 s and the bench 118 s at tt (`signoff sim`
 
 ## Results
 
-From the model bench in the `.ci/run` of 2026-12-24 23:49 to 2026-12-25 00:13 UTC on a fresh
-clone of commit 47f4fe5 (16-sample warm-up, the CMFB's output init switches as lvt NMOS, the
-core's extraction with parallel fingers as one instance), eight runs side by side: 1.9 (tt), 2.0
-(ss_cold), 1.9 (ss_hot), 1.8 (ff_cold) and 1.9 (ff_hot) minutes; every figure within 0.003 % of
-the `.ci/run` of 76a96ad but for the offsets (within 0.15 uV) and gain_match_pct (within 0.0007
-points). The mdc estimate is the budget's `mdc` with the corner's capacitors (mdc_af), the
-resolution post's its own (mdc_resolution_af).
+From the model bench in the `.ci/run` of 2026-12-25 01:49 to 02:13 UTC on a fresh clone of
+commit 5a71876 (the OTA's fit within +-0.5 V and C_G in beta, The third harmonic below; the core's
+extraction with parallel fingers as one instance), eight runs side by side: 1.9 (tt), 2.0
+(ss_cold), 2.1 (ss_hot), 1.9 (ff_cold) and 1.8 (ff_hot) minutes. Against the `.ci/run` of
+47f4fe5, before the model's change: gain_match_pct within 0.035 points, sndr within 0.11 dB
+(ff_hot), the mdc figures within 0.04 %, noise_var_dev_pct and the offsets equal. The mdc
+estimate is the budget's `mdc` with the corner's capacitors (mdc_af), the resolution post's its
+own (mdc_resolution_af).
 
 | Corner | sndr_db | dr_db | gain_match_pct | model mV/fF | transistors mV/fF | noise_var_dev_pct | mdc model aF | mdc estimate aF | mdc resolution post aF | A_0 dB | offset uV (chop part) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 76.97 | 77.73 | -0.013 | 0.89974 | 0.89986 | +1.03 | 45.9 | 47.8 | 47.8 | 79.7 | 0.9 (1.2) |
-| ss_cold | 77.11 | 77.88 | +0.049 | 0.81940 | 0.81900 | +1.05 | 45.1 | 48.3 | 48.3 | 79.7 | 28.0 (46.7) |
-| ss_hot | 76.14 | 76.91 | +0.048 | 0.81949 | 0.81910 | +1.02 | 50.5 | 53.7 | 53.7 | 80.6 | 28.0 (46.8) |
-| ff_cold | 77.74 | 78.51 | -0.064 | 0.99439 | 0.99503 | +1.07 | 42.0 | 42.9 | 42.9 | 77.9 | -36.0 (-61.4) |
-| ff_hot | 76.25 | 77.02 | -0.052 | 0.99442 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.2 | -36.0 (-61.7) |
+| tt | 76.97 | 77.73 | -0.034 | 0.89955 | 0.89986 | +1.03 | 45.9 | 47.8 | 47.8 | 79.8 | 0.9 (1.2) |
+| ss_cold | 77.11 | 77.88 | +0.033 | 0.81927 | 0.81900 | +1.05 | 45.1 | 48.3 | 48.3 | 79.8 | 28.0 (46.7) |
+| ss_hot | 76.14 | 76.91 | +0.030 | 0.81934 | 0.81910 | +1.02 | 50.5 | 53.7 | 53.7 | 81.1 | 28.0 (46.8) |
+| ff_cold | 77.73 | 78.51 | -0.093 | 0.99411 | 0.99503 | +1.07 | 42.0 | 42.9 | 42.9 | 78.0 | -36.0 (-61.4) |
+| ff_hot | 76.14 | 77.02 | -0.086 | 0.99408 | 0.99494 | +1.07 | 49.8 | 51.0 | 51.0 | 78.7 | -36.0 (-61.7) |
 
 sndr (>= 55 dB), model_gain (+-1 %) and model_noise (+-3 %) hold at every corner.
 dynamic_range (stretch, 80 dB) is missed by 1.5 to 3.1 dB, as the budget says it must be at this
@@ -312,4 +313,5 @@ Earlier runs on the benches of 42133fa and 982e944 (2026-12-24 from 03:14 and 03
 every corner for it: in the `.ci/run` of 47f4fe5 (2026-12-25 00:09 to 00:13 UTC) gain_match_pct
 read +9.54 % (tt), +7.68 % (ss_cold), +9.88 % (ss_hot), +8.92 % (ff_cold) and +9.92 % (ff_hot),
 the five corners side by side in 230 s, and the fault passed (the same figures in that of
-76a96ad, about 4 minutes a corner).
+76a96ad, about 4 minutes a corner); with the model's third-harmonic change, in the `.ci/run` of
+5a71876 (2026-12-25 02:09 to 02:13 UTC): +9.52, +7.66, +9.86, +8.89 and +9.88 %, 237 s, passed.
