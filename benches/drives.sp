@@ -18,8 +18,7 @@ Vhd hd 0 {vdd*0.5}
 * at trel = 1 us; the operating point is the reset state (every phase low, init high), the first
 * sample two clock edges after release
 .param trel=1u cp=5p
-.include $ROOT/benches/lib/master_clock.spice
-vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+.include $ROOT/benches/lib/sequencer_inputs.spice
 .include $ROOT/benches/lib/readout_tb_reset.spice
 
 * the readout's blocks, wired as in spice/readout.spice, the drivers on vddp

@@ -11,8 +11,7 @@ rvex vex_s vex 50
 vdd vdd_s 0 pwl(0 0 1.1u 0 {1.1u + tramp} {vdd})
 rvdd vdd_s vdd 10
 vss vss 0 0
-.include $ROOT/benches/lib/master_clock.spice
-vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+.include $ROOT/benches/lib/sequencer_inputs.spice
 * the sweep's values, read by the control block
 vparam_tramp par_tramp 0 {tramp}
 vparam_vdd par_vdd 0 {vdd}

@@ -6,6 +6,5 @@ rvdd vdd_s vdd {r_vdd}
 vss vss 0 0
 vex vex_s 0 {vex}
 rvex vex_s vex {r_vex}
-* the master clock; rst_n released after 1 us
-.include $ROOT/benches/lib/master_clock.spice
-vrst rst_a 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+* the master clock and rst_n, released after 1 us
+.include $ROOT/benches/lib/sequencer_inputs.spice
