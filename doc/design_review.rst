@@ -197,6 +197,10 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        +-1.45 / +-1.22 / +-2.23 fF, and the mdc at ss_hot from 53.7 to 63 to 65 aF by the post
        (``signoff sim`` of 2026-12-25 00:26 and 01:10 to 01:17 UTC; Maucap noise budget, Trims).
      - Not yet: the trims, their search and rows are the next step.
+   * - R27, the datasheet's part
+     - Maucap datasheet, Operating conditions and Binding rows: the sensor at 2.00 pF at rest, and
+       up to 180 fF of offset before trim with 0 and 5 pF (R27's trial above).
+     - Stated.
    * - R28 the model misses the transistors' third harmonic
      - ``make model-sine`` at tt and ff_hot (``benches/model.py sine 512`` prints THD and H3 of
        both records). The source is the OTA's static transfer as the ph2 loop sees it: the model

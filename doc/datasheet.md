@@ -20,7 +20,7 @@ sign-off runs named with each table and curve.
 | outp, outn | output | differential output, read at the fall of ph2e (tick 14 of a sample); 1 pF load each |
 | clk | input | 8 MHz master clock, one tick = 125 ns, 16 ticks a sample |
 | rst_n | input | asynchronous reset, active low; see Start-up and reset |
-| valid | output | high in tick 13 of each sample once the 16-sample warm-up after release is over: the output read at the next fall of ph2e is good |
+| valid | output | high in tick 13 of each sample once the 16-sample warm-up after release is over; after a release by the rule in Start-up and reset, the output read at the next fall of ph2e is good |
 
 The phases (ph1, ph1e, ph2, ph2e, chop, init) run from the sequencer to the phase drivers inside
 the block; the readout's SPICE level (`spice/readout.spice`) brings them out for benches.
@@ -33,8 +33,8 @@ the block; the readout's SPICE level (`spice/readout.spice`) brings them out for
 | Temperature | -20 | 27 | 70 | C |
 | vex | | 0.90 | | V |
 | Master clock | | 8 | | MHz |
-| Sensor capacitors C1, C2 | 1.75 | 2.00 | 2.25 | pF |
-| C1 - C2 (full scale) | -0.5 | | +0.5 | pF |
+| Sensor capacitors C1, C2 at rest | | 2.00 | | pF |
+| C1 - C2 (full scale; C1, C2 = 2.00 pF ± (C1 - C2)/2) | -0.5 | | +0.5 | pF |
 | Parasitic capacitance per sense node | 0 | | 5 | pF |
 | Load per output | | 1 | | pF |
 
@@ -76,6 +76,12 @@ Absolute gain at each corner (slope of the inl bench's nine levels, 5 pF per sid
 | ff_hot | 0.9950 | +10.6 % |
 <!-- /rows -->
 
+The offset row is for the 2 pF sensor with equal parasitics. Before trim, unequal parasitics add
+offset where the sensor's rest capacitance differs from C_R (2 pF at typical, following the MIM
+corner): up to 180 fF with 0 and 5 pF at the process corners (offset bench at tt, ss_hot and
+ff_hot, `signoff sim` of 2026-12-25 01:10 to 01:17 UTC on branch trims at e245b74; Maucap noise
+budget, Trims).
+
 The gain follows the MIM capacitors' corner (the kit moves every cap_mim_m3_1 together by about
 ±10 %), since it is C1 - C2 over C_A: about -9 % at the slow corners and +10 % at the fast ones
 against 0.90 mV/fF, before any trim. The specification bounds the absolute gain at typical
@@ -99,9 +105,13 @@ most of it (row ota_current in the README's results, per corner).
   every corner (row long_reset_hold) and the common mode settles in 3 to 7 samples
   (readout_long_reset bench, `signoff sim` of 2026-12-24 20:30 to 20:32 UTC on commit b6a4a61).
 - Release rule: release rst_n only once the bias has started, that is at least 10 us after vdd
-  has reached its final value (the bias settles to 1 % of its final voltages within 11 us of the
-  start of a 1 us ramp and within 1010 us of the start of a 1 ms ramp, at every corner, with vex
-  first). rst_n is synchronised inside: the first sample starts two clock edges after it rises.
+  has reached its final value (from rest, the bias settles to 1 % of its final voltages within
+  11 us of the start of a 1 us ramp and within 1010 us of the start of a 1 ms ramp, at every
+  corner, with vex first). This rule holds for a power-up from rest, with every node discharged.
+  After vdd dips or browns out below its range while the readout is powered, the bias restarts
+  much later, and the first valid samples after this rule are wrong. No release rule is given
+  for that case. rst_n is synchronised inside: the first sample starts two clock edges after it
+  rises.
 - After release `valid` stays low for 16 samples (32 us); the output common mode settles within
   them (rows readout_cm_settles and long_reset_cm_settles, at most 15 samples).
 - rst_n may fall at any tick: the sample in flight is discarded, ph2 and the other phases fall at

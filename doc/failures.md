@@ -76,6 +76,16 @@ corner that printed them.
   PMOS sources ran short of current and the SC CMFB, a unity level shifter, passed the difference
   on as CM error. Fix: 4/4.5 um replicas: vbp 0.527 V (0.523 V wanted), output CM 0.635 V
   (`resolution`, tt).
+- **After a supply dip the bias restarts only through leakage, and the first valid samples after
+  the release rule are wrong.** Case: the readout running, rst_n low, vdd to 0 V (or browned out
+  far below its range) for tens of microseconds and back, rst_n released 10 us after vdd returns.
+  Cause: nothing discharges vbn and vcn when vdd collapses, so part of their charge stays; the
+  start-up detector (MS1A to MS1H against MS2, both gated by vbn) reads it as a running core and
+  does not fire, and the gm core restarts only through leakage. The start-up benches begin with
+  every node at 0 V and never meet this state. Found by runs outside the sign-off that are not in
+  the repository, so no figure is given here. Fix: none in the circuit; the release rule is
+  stated for a power-up from rest only, with none after a dip (Maucap datasheet, Start-up and
+  reset).
 
 ## Resolution (the mdc row)
 
