@@ -82,8 +82,9 @@ corner that printed them.
   Cause: nothing discharges vbn and vcn when vdd collapses, so part of their charge stays; the
   start-up detector (MS1A to MS1H against MS2, both gated by vbn) reads it as a running core and
   does not fire, and the gm core restarts only through leakage. The start-up benches begin with
-  every node at 0 V and never meet this state. Found by runs outside the sign-off that are not in
-  the repository, so no figure is given here. Fix: none in the circuit; the release rule is
+  every node at 0 V and never meet this state. Seen at tt and ss_cold; at ff_hot the readout
+  recovered within the warm-up. Found by runs outside the sign-off that are not in the
+  repository, so no figure is given here. Fix: none in the circuit; the release rule is
   stated for a power-up from rest only, with none after a dip (Maucap datasheet, Start-up and
   reset).
 
