@@ -183,8 +183,7 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        76a96ad; the README gives both from the run it names.
      - Met (150 core-minutes and 35 minutes) in the ``.ci/run`` of 5a71876 (2026-12-25 01:49 to
        02:13 UTC, 124 and 23.7) and of 3feb05a (02:29 to 02:54 UTC, 128 and 24.6); missed in that
-       of c46dbeb (12:01 to 12:34 UTC, 175 and 32.7), documents only, the results table the same:
-       open in ``signoff/pending``, budget:cost.
+       of c46dbeb: open in ``signoff/pending``, budget:cost, with its figures.
    * - R26 the resolution post's c_in figure
      - The post prints the figure as ``c_in_fit_pf``, the C_in that the closed form needs to give
        the ph2 loop's noise gain from the same .ac (about 0 at every corner, since the .noise
@@ -245,8 +244,7 @@ drawn core's rules, LVS and phase margin in ``signoff run signoff/core.toml``); 
        0.976, another draw of its seeded sources (Maucap design failures, Sign-off cost). A
        digital clock (d_source) was tried once more: again "time reversal" from the shim.
      - Met: 126 core-minutes and 23.6 minutes in the ``.ci/run`` of 47f4fe5, 124 and 23.7 in
-       that of 5a71876, 128 and 24.6 in that of 3feb05a; missed: 175 and 32.7 in that of
-       c46dbeb, on the same benches (see R25).
+       that of 5a71876, 128 and 24.6 in that of 3feb05a; missed in that of c46dbeb (see R25).
    * - R31 the outputs not held at vcm in reset at the slow corners
      - ``xschem/cmfb.sch``: the output init switches MS9 and MS10 are lvt NMOS, 2/0.15 (were
        0.42/0.15 regular), drawn in ``layout/core.tcl`` at the ends of the mirrored switch row;
